@@ -2,6 +2,7 @@
 # sizing.py
 # Reader of the committed device sizing
 # ===========================================================================
+import math
 import tomllib
 from dataclasses import dataclass
 from pathlib import Path
@@ -45,6 +46,8 @@ def device(sizing, cell, name, source="sizing"):
         entry = sizing[cell][name]
     except (KeyError, TypeError):
         raise SizingError(f"{source}: no [{cell}.{name}] table") from None
+    if not isinstance(entry, dict):
+        raise SizingError(f"{source}: {cell}.{name} is not a table")
     unknown = set(entry) - {"model", "w", "l", "fingers"}
     if unknown:
         raise SizingError(f"{source}: [{cell}.{name}] has unknown keys {sorted(unknown)}")
@@ -58,6 +61,8 @@ def device(sizing, cell, name, source="sizing"):
     for key, value in (("w", width), ("l", length)):
         if isinstance(value, bool) or not isinstance(value, (int, float)):
             raise SizingError(f"{source}: [{cell}.{name}] {key} is not a number")
+        if not math.isfinite(value) or value <= 0:
+            raise SizingError(f"{source}: [{cell}.{name}] {key} = {value} is not a positive size")
         if not on_grid(value):
             raise SizingError(f"{source}: [{cell}.{name}] {key} = {value} is off the 5 nm grid")
     if isinstance(fingers, bool) or not isinstance(fingers, int) or fingers < 1:

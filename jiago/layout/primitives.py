@@ -145,8 +145,10 @@ def finger_row(drawing, x0, y0, width, length, gates, straps, region_metal1=True
     that `straps[label]` names ("top", "bottom", "both" or "none").
     `region_metal1` (a bool or a set of region indices) and `strap_metal1`
     (a bool or a set of gate labels) choose where met1 is drawn."""
-    if width < rule("diff_width") or length < rule("poly_width"):
-        raise LayoutError(f"finger {width} x {length} um is under the minimum")
+    narrowest = snap_up(rule("licon_size") + 2 * rule("diff_over_licon_one_way"))
+    if width < narrowest or length < rule("poly_width"):
+        raise LayoutError(f"finger {width} x {length} um is under the contacted minimum "
+                          f"of {narrowest} x {rule('poly_width')} um")
     if not gates:
         raise LayoutError("a finger row needs at least one gate")
     end = end_region_length()

@@ -1,0 +1,57 @@
+# jiago
+
+jiago sizes fully differential OTAs with common-mode feedback on the SKY130
+1.8 V devices, renders their netlists and ngspice testbenches from Jinja2
+templates and draws their layouts with gdstk. Its first design is `cds_amp`,
+the switched-capacitor correlated-double-sampling amplifier between a pixel
+column and the ADC of a power-gated implantable fluorescence imager. The
+amplifier is enabled only for the few hundred nanoseconds of each readout
+slot, so bandwidth per unit of supply current is the design goal.
+
+The first drawn cell is `input_pair`, the common-centroid NMOS input pair of
+the folded-cascode OTA with its tail device, dummies and guard ring. Its sizes
+come from `designs/cds_amp/sizing.toml`.
+
+## 1 Set-up
+
+Two commands set up a fresh machine. The first installs the package and builds
+every netlist and layout of the default design into `build/`, and the second
+runs the tests.
+
+    make
+    make test
+
+The machine must provide the SKY130 PDK under `$PDK_ROOT` (`sky130A`),
+ngspice, Magic, Netgen, KLayout and the `signoff` command. Every Python package
+that jiago imports (numpy, jinja2, gdstk, pytest) is served by PyPI and is
+installed by `make`.
+
+## 2 Sign-off
+
+Sign-off uses `signoff`, a tool that the project needs and does not contain.
+It is configured in `signoff/cds_amp.toml`, which includes the locked
+specification table `signoff/cds_amp.limits.toml`. It runs the kit's DRC
+(KLayout and Magic), LVS with device sizes, RC extraction and the testbenches
+on the extracted netlists, and holds every figure to the table.
+
+    make signoff
+
+Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN`
+means that everything that failed is listed in `signoff/pending`, which also
+holds every row, cell, fault and part of the specification not built yet.
+`make pending` prints that list.
+
+## 3 Layout
+
+The layer map and the drawing rules are in `jiago/layout/layers.py`, taken
+from the kit's KLayout deck and layer map. Generated GDS, extraction output and
+waveforms are never committed. `.ci/run` builds every layout and netlist from
+source and runs `signoff run` on them.
+
+| Target | Result |
+|---|---|
+| `make netlist` | `build/netlist/CELL.spice` from `templates/netlist/` |
+| `make layout` | `build/gds/CELL.gds` from the gdstk generators |
+| `make test` | the pytest suite |
+| `make signoff` | `signoff run signoff/cds_amp.toml` |
+| `make pending` | the open items |
