@@ -5,15 +5,26 @@
 PYTHON ?= python3
 SIZING ?= designs/cds_amp/sizing.toml
 
-.PHONY: all install netlist layout test signoff pending clean
+SPEC   ?= specs/cds_amp.toml
 
-all: install netlist layout
+.PHONY: all install tables netlist layout test signoff pending clean
+
+all: install tables netlist layout
 
 # ---------------------------------------------------------------------------
 # Set-up
 # ---------------------------------------------------------------------------
 install:
 	$(PYTHON) -m pip install --quiet -e .
+
+# ---------------------------------------------------------------------------
+# gm/ID tables, one ngspice run for each corner
+# ---------------------------------------------------------------------------
+tables: build/tables/.done
+
+build/tables/.done: jiago/tables.py jiago/spice/models.py $(SPEC)
+	$(PYTHON) -m jiago.cli tables --spec $(SPEC) --out build/tables
+	touch $@
 
 # ---------------------------------------------------------------------------
 # Views
@@ -27,7 +38,7 @@ layout:
 # ---------------------------------------------------------------------------
 # Checks
 # ---------------------------------------------------------------------------
-test: install
+test: install tables
 	$(PYTHON) -m pytest -q
 
 signoff: netlist layout

@@ -5,10 +5,10 @@
 import argparse
 import sys
 
-from jiago import kit, sizing
+from jiago import kit, netlist, sizing, spec, tables
 from jiago.layout import build
 from jiago.layout.primitives import LayoutError
-from jiago import netlist
+from jiago.spice.models import ModelError
 
 
 def main(argv=None):
@@ -24,18 +24,35 @@ def main(argv=None):
     schematic.add_argument("--sizing", default=str(sizing.DEFAULT_SIZING))
     schematic.add_argument("--out", default="build/netlist")
 
+    sweep = commands.add_parser("tables", help="sweep the gm/ID tables, one ngspice run a corner")
+    sweep.add_argument("--spec", default=str(spec.DEFAULT_SPEC))
+    sweep.add_argument("--corner", action="append", default=[],
+                       help="a corner of the spec or a crossing; all spec corners when absent")
+    sweep.add_argument("--out", default="build/tables")
+    sweep.add_argument("--kit", default="sky130")
+
     arguments = parser.parse_args(argv)
     try:
         if arguments.command == "layout":
             written = build.write_all(arguments.sizing, arguments.out, arguments.kit)
-        else:
+        elif arguments.command == "netlist":
             written = netlist.write_all(arguments.sizing, arguments.out)
-    except (sizing.SizingError, kit.KitError, LayoutError) as error:
+        else:
+            written = _tables(arguments)
+    except (sizing.SizingError, kit.KitError, LayoutError, spec.SpecError, tables.TableError,
+            ModelError) as error:
         print(f"jiago: {error}", file=sys.stderr)
         return 1
     for path in written:
         print(f"wrote {path}")
     return 0
+
+
+def _tables(arguments):
+    kit.resolve(arguments.kit)
+    chosen = tables.choose_corners(spec.load(arguments.spec), arguments.corner)
+    return tables.run_corners(chosen, arguments.out, arguments.kit,
+                              echo=lambda line: print(line, flush=True))
 
 
 if __name__ == "__main__":

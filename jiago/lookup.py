@@ -1,0 +1,155 @@
+# ===========================================================================
+# lookup.py
+# Interpolation in the gm/ID tables
+# ===========================================================================
+import math
+from dataclasses import dataclass
+from itertools import product
+
+import numpy as np
+
+from jiago import tables
+
+LOG_QUANTITIES = ("id", "gm", "gds", "gmbs")
+EDGE = 1e-9
+
+
+class LookupRangeError(ValueError):
+    pass
+
+
+@dataclass(frozen=True)
+class OperatingPoint:
+    """One device's small-signal figures, per um of width where scaled."""
+    device: str
+    length: float
+    vds: float
+    vsb: float
+    vgs: float
+    gm_id: float
+    id_per_um: float
+    gm_per_um: float
+    gds_per_um: float
+    gmbs_per_um: float
+    cgg_per_um: float
+    cgs_per_um: float
+    cgd_per_um: float
+    cdd_per_um: float
+    vth: float
+    vdsat: float
+
+    @property
+    def gm_ro(self):
+        return self.gm_per_um / self.gds_per_um
+
+    @property
+    def ft(self):
+        return self.gm_per_um / (2 * math.pi * self.cgg_per_um)
+
+
+def _bracket(grid, value, name, context):
+    grid = np.asarray(grid, dtype=float)
+    if not grid[0] - EDGE <= value <= grid[-1] + EDGE:
+        raise LookupRangeError(f"{name} = {value:g} is outside {grid[0]:g} to {grid[-1]:g}{context}")
+    upper = int(np.searchsorted(grid, value - EDGE))
+    if upper == 0 or abs(grid[upper] - value) <= EDGE:
+        return [(upper, 1.0)]
+    lower = upper - 1
+    weight = (value - grid[lower]) / (grid[upper] - grid[lower])
+    return [(lower, 1.0 - weight), (upper, weight)]
+
+
+def _at_vgs(vgs_grid, columns, vgs):
+    """Every quantity of one slice at a gate voltage."""
+    result = {"vgs": vgs}
+    for quantity, values in columns.items():
+        if quantity in LOG_QUANTITIES and np.all(values > 0):
+            result[quantity] = float(np.exp(np.interp(vgs, vgs_grid, np.log(values))))
+        else:
+            result[quantity] = float(np.interp(vgs, vgs_grid, values))
+    return result
+
+
+class Tables:
+    """The gm/ID table of one corner."""
+
+    def __init__(self, table, source="table"):
+        self.meta = table["meta"]
+        self.arrays = table["arrays"]
+        self.source = source
+        self.vgs = np.asarray(self.meta["vgs"], dtype=float)
+        self.vds = np.asarray(self.meta["vds"], dtype=float)
+        self.vsb = np.asarray(self.meta["vsb"], dtype=float)
+        self.width = float(self.meta["finger_width"])
+
+    @classmethod
+    def load(cls, path):
+        return cls(tables.load(path), source=str(path))
+
+    @property
+    def corner(self):
+        return self.meta["corner"]["name"]
+
+    def lengths(self, device):
+        return self._device(device)["lengths"]
+
+    def _device(self, device):
+        try:
+            return self.meta["devices"][device]
+        except KeyError:
+            raise LookupRangeError(f"device {device!r} is not in {self.source}") from None
+
+    def point(self, device, length, vds, vsb=0.0, gm_id=None, vgs=None):
+        """Figures of `device` at L, VDS and VSB, and at gm/ID or at VGS.
+
+        VDS and VSB are magnitudes, so a PMOS is asked with positive values."""
+        if (gm_id is None) == (vgs is None):
+            raise ValueError("give exactly one of gm_id and vgs")
+        entry = self._device(device)
+        context = f" for {device} at corner {self.corner}"
+        length_at = _bracket(entry["lengths"], length, "L", context)
+        vds_at = _bracket(self.vds, vds, "VDS", context)
+        vsb_at = _bracket(self.vsb, vsb, "VSB", context)
+        if vgs is not None:
+            _bracket(self.vgs, vgs, "VGS", context)
+
+        total = {}
+        for (li, lw), (si, sw), (di, dw) in product(length_at, vsb_at, vds_at):
+            columns = {quantity: self.arrays[f"{device}/{quantity}"][li, si, di, :].astype(float)
+                       for quantity in tables.QUANTITIES}
+            if gm_id is not None:
+                where = (f" for {device} at L = {entry['lengths'][li]:g} um, "
+                         f"VDS = {self.vds[di]:g} V, VSB = {self.vsb[si]:g} V, "
+                         f"corner {self.corner}")
+                slice_vgs = self._vgs_at_gm_id(columns, gm_id, where)
+            else:
+                slice_vgs = vgs
+            values = _at_vgs(self.vgs, columns, slice_vgs)
+            weight = lw * sw * dw
+            for key, value in values.items():
+                total[key] = total.get(key, 0.0) + weight * value
+
+        width = self.width
+        return OperatingPoint(
+            device=device, length=length, vds=vds, vsb=vsb, vgs=total["vgs"],
+            gm_id=total["gm"] / total["id"],
+            id_per_um=total["id"] / width, gm_per_um=total["gm"] / width,
+            gds_per_um=total["gds"] / width, gmbs_per_um=total["gmbs"] / width,
+            cgg_per_um=total["cgg"] / width, cgs_per_um=total["cgs"] / width,
+            cgd_per_um=total["cgd"] / width, cdd_per_um=total["cdd"] / width,
+            vth=total["vth"], vdsat=total["vdsat"])
+
+    def _vgs_at_gm_id(self, columns, gm_id, where):
+        current = columns["id"]
+        with np.errstate(divide="ignore", invalid="ignore"):
+            ratio = np.where(current > 0, columns["gm"] / current, np.nan)
+        if np.all(np.isnan(ratio)):
+            raise LookupRangeError(f"no conducting point{where}")
+        peak = int(np.nanargmax(ratio))
+        branch = np.minimum.accumulate(np.nan_to_num(ratio[peak:], nan=0.0))
+        gate = self.vgs[peak:]
+        low, high = float(branch[-1]), float(branch[0])
+        if not low - EDGE <= gm_id <= high + EDGE:
+            raise LookupRangeError(f"gm/ID = {gm_id:g} is outside {low:.3g} to {high:.3g}{where}")
+        # the branch falls with VGS, so interpolate on the reversed arrays
+        return float(np.interp(gm_id, branch[::-1], gate[::-1]))

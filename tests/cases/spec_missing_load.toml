@@ -1,0 +1,17 @@
+# ===========================================================================
+# spec_missing_load.toml
+# Spec without a load per side
+# ===========================================================================
+
+include = "../../signoff/cds_amp.limits.toml"
+
+
+closed_loop_gain = 2.0
+step_v           = 0.5
+
+[input_range]
+pixel_min_v            = 0.5
+pixel_max_v            = 1.3
+pixel_difference_max_v = 0.35
+vcmi_v                 = 1.0
+vocm_fraction          = 0.5

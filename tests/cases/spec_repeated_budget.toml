@@ -1,0 +1,19 @@
+# ===========================================================================
+# spec_repeated_budget.toml
+# Spec that repeats the current budget of the limits
+# ===========================================================================
+
+include = "../../signoff/cds_amp.limits.toml"
+
+load_per_side_pf = 1.0
+
+closed_loop_gain = 2.0
+step_v           = 0.5
+current_budget_ua = 700
+
+[input_range]
+pixel_min_v            = 0.5
+pixel_max_v            = 1.3
+pixel_difference_max_v = 0.35
+vcmi_v                 = 1.0
+vocm_fraction          = 0.5
