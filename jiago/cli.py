@@ -5,7 +5,7 @@
 import argparse
 import sys
 
-from jiago import kit, netlist, sizing, spec, tables
+from jiago import kit, netlist, plots, sizing, spec, tables
 from jiago.layout import build
 from jiago.layout.primitives import LayoutError
 from jiago.spice.models import ModelError
@@ -31,12 +31,23 @@ def main(argv=None):
     sweep.add_argument("--out", default="build/tables")
     sweep.add_argument("--kit", default="sky130")
 
+    charts = commands.add_parser("plot-gmid", help="draw the gm/ID charts from the tables")
+    charts.add_argument("--tables", default="build/tables")
+    charts.add_argument("--corner", action="append", default=[],
+                        help="a corner table of the folder; every CORNER.npz when absent")
+    charts.add_argument("--out", default="build/plots")
+    charts.add_argument("--vds", type=float, default=0.9, help="drain-source voltage magnitude (V)")
+    charts.add_argument("--vsb", type=float, default=0.0, help="source-bulk voltage magnitude (V)")
+
     arguments = parser.parse_args(argv)
     try:
         if arguments.command == "layout":
             written = build.write_all(arguments.sizing, arguments.out, arguments.kit)
         elif arguments.command == "netlist":
             written = netlist.write_all(arguments.sizing, arguments.out)
+        elif arguments.command == "plot-gmid":
+            written = plots.plot_gmid(arguments.tables, arguments.out, arguments.corner,
+                                      arguments.vds, arguments.vsb)
         else:
             written = _tables(arguments)
     except (sizing.SizingError, kit.KitError, LayoutError, spec.SpecError, tables.TableError,

@@ -3,9 +3,11 @@
 # gm/ID tables from batch ngspice sweeps
 # ===========================================================================
 import json
+import math
 import os
 import subprocess
 import zipfile
+import zlib
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
@@ -121,8 +123,9 @@ def deck(corner, kit_name="sky130"):
                          f"W={FINGER_WIDTH:g} L={length:g}")
             names.extend(vector_name(kind, length, quantity) for quantity in QUANTITIES)
 
-    steps_vgs = int(round(vdd / VGS_STEP))
-    steps_vds = int(round((vdd - VDS_STEP) / VDS_STEP))
+    # whole steps only, so no sweep runs past the corner's supply
+    steps_vgs = int(math.floor(vdd / VGS_STEP + 1e-6))
+    steps_vds = int(math.floor((vdd - VDS_STEP) / VDS_STEP + 1e-6))
     vgs_stop = steps_vgs * VGS_STEP
     vds_stop = VDS_STEP + steps_vds * VDS_STEP
     lines += [
@@ -277,14 +280,25 @@ def load(path):
         with np.load(path, allow_pickle=False) as data:
             meta = json.loads(str(data["meta"]))
             arrays = {name.replace("__", "/"): data[name] for name in data.files if name != "meta"}
-    except (OSError, ValueError, KeyError, zipfile.BadZipFile, EOFError, json.JSONDecodeError) as error:
+    except (OSError, ValueError, KeyError, zipfile.BadZipFile, zlib.error, EOFError) as error:
         raise TableError(f"{path}: not a readable gm/ID table ({error})") from None
+    if not isinstance(meta, dict):
+        raise TableError(f"{path}: table metadata is not a record")
     if meta.get("format") != FORMAT_VERSION:
         raise TableError(f"{path}: table format {meta.get('format')} is not {FORMAT_VERSION}")
-    for device, entry in meta.get("devices", {}).items():
-        for quantity in QUANTITIES:
-            values = arrays.get(f"{device}/{quantity}")
-            expected = (len(entry["lengths"]), len(meta["vsb"]), len(meta["vds"]), len(meta["vgs"]))
-            if values is None or values.shape != expected:
-                raise TableError(f"{path}: {device}/{quantity} is missing or misshapen")
+    for key in ("corner", "finger_width", "vgs", "vds", "vsb", "devices"):
+        if key not in meta:
+            raise TableError(f"{path}: table metadata lacks {key!r}")
+    if not isinstance(meta["devices"], dict) or not meta["devices"]:
+        raise TableError(f"{path}: table holds no device")
+    try:
+        expected_grid = (len(meta["vsb"]), len(meta["vds"]), len(meta["vgs"]))
+        for device, entry in meta["devices"].items():
+            for quantity in QUANTITIES:
+                values = arrays.get(f"{device}/{quantity}")
+                expected = (len(entry["lengths"]),) + expected_grid
+                if values is None or values.shape != expected:
+                    raise TableError(f"{path}: {device}/{quantity} is missing or misshapen")
+    except (KeyError, TypeError) as error:
+        raise TableError(f"{path}: table metadata is malformed ({error})") from None
     return {"meta": meta, "arrays": arrays}

@@ -14,19 +14,46 @@ come from `designs/cds_amp/sizing.toml`.
 
 ## 1 Set-up
 
-Two commands set up a fresh machine. The first installs the package and builds
-every netlist and layout of the default design into `build/`, and the second
-runs the tests.
+Two commands set up a fresh machine. The first installs the package, sweeps
+the gm/ID tables and builds every netlist and layout of the default design into
+`build/`, and the second runs the tests.
 
     make
     make test
 
 The machine must provide the SKY130 PDK under `$PDK_ROOT` (`sky130A`),
 ngspice, Magic, Netgen, KLayout and the `signoff` command. Every Python package
-that jiago imports (numpy, jinja2, gdstk, pytest) is served by PyPI and is
-installed by `make`.
+that jiago imports (numpy, jinja2, gdstk, matplotlib, pytest) is served by
+PyPI and is installed by `make`.
 
-## 2 Sign-off
+## 2 gm/ID tables
+
+Every sizing decision comes from gm/ID tables that jiago sweeps itself.
+`make tables` (or `jiago tables --spec specs/cds_amp.toml`) starts one batch
+ngspice run for each corner of the spec file. Each run loads the kit library
+once, places nfet_01v8, pfet_01v8, nfet_01v8_lvt and pfet_01v8_lvt at every
+length of the grid with a 5 um finger, and sweeps VGS, VDS and VSB in one
+pass. The result is `build/tables/CORNER.npz`. The crossings of the
+specification's ranges (for example `ss_cold`) are swept with
+`jiago tables --corner NAME`, and `jiago plot-gmid` draws the design charts
+into `build/plots/`.
+
+The sweep grid is given below.
+
+| Axis | Range | Step |
+|---|---|---|
+| L (um) | 0.15, 0.18, 0.25, 0.3, 0.35, 0.4, 0.5, 0.75, 1, 2 (pfet_01v8_lvt from 0.35) | |
+| VGS (V) | 0 to VDD | 0.01 |
+| VDS (V) | 0.05 to VDD | 0.05 |
+| VSB (V) | 0 to 0.9 | 0.15 |
+
+Lookups interpolate in gm/ID, L, VDS and VSB, and a request outside the swept
+range is an error that names the quantity and the range. Every other ngspice
+run of the project includes the files of the corner's library section
+directly (`jiago/spice/models.py`), which loads in well under a second instead
+of about 9 s.
+
+## 3 Sign-off
 
 Sign-off uses `signoff`, a tool that the project needs and does not contain.
 It is configured in `signoff/cds_amp.toml`, which includes the locked
@@ -41,7 +68,7 @@ means that everything that failed is listed in `signoff/pending`, which also
 holds every row, cell, fault and part of the specification not built yet.
 `make pending` prints that list.
 
-## 3 Layout
+## 4 Layout
 
 The layer map and the drawing rules are in `jiago/layout/layers.py`, taken
 from the kit's KLayout deck and layer map. Generated GDS, extraction output and
@@ -50,6 +77,7 @@ source and runs `signoff run` on them.
 
 | Target | Result |
 |---|---|
+| `make tables` | `build/tables/CORNER.npz` for every corner of the spec file |
 | `make netlist` | `build/netlist/CELL.spice` from `templates/netlist/` |
 | `make layout` | `build/gds/CELL.gds` from the gdstk generators |
 | `make test` | the pytest suite |
