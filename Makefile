@@ -7,7 +7,9 @@ SIZING ?= designs/cds_amp/sizing.toml
 
 SPEC   ?= specs/cds_amp.toml
 
-.PHONY: all install tables netlist layout test signoff pending clean
+TOPOLOGY ?= folded_cascode
+
+.PHONY: all install tables crossings size netlist layout test signoff pending clean
 
 all: install tables netlist layout
 
@@ -26,6 +28,18 @@ build/tables/.done: jiago/tables.py jiago/spice/models.py $(SPEC)
 	$(PYTHON) -m jiago.cli tables --spec $(SPEC) --out build/tables
 	touch $@
 
+# The switches are also held to the slow and cold crossing.
+crossings: build/tables/ss_cold.npz
+
+build/tables/ss_cold.npz: jiago/tables.py jiago/spice/models.py
+	$(PYTHON) -m jiago.cli tables --spec $(SPEC) --corner ss_cold --out build/tables
+
+# ---------------------------------------------------------------------------
+# First sizing, written to the committed sizing file
+# ---------------------------------------------------------------------------
+size: tables crossings
+	$(PYTHON) -m jiago.cli size $(SPEC) --topology $(TOPOLOGY) --out designs/cds_amp
+
 # ---------------------------------------------------------------------------
 # Views
 # ---------------------------------------------------------------------------
@@ -38,7 +52,7 @@ layout:
 # ---------------------------------------------------------------------------
 # Checks
 # ---------------------------------------------------------------------------
-test: install tables
+test: install tables crossings
 	$(PYTHON) -m pytest -q
 
 signoff: netlist layout

@@ -4,6 +4,7 @@
 # ===========================================================================
 import argparse
 import sys
+from pathlib import Path
 
 from jiago import kit, netlist, plots, sizing, spec, tables
 from jiago.layout import build
@@ -39,7 +40,17 @@ def main(argv=None):
     charts.add_argument("--vds", type=float, default=0.9, help="drain-source voltage magnitude (V)")
     charts.add_argument("--vsb", type=float, default=0.0, help="source-bulk voltage magnitude (V)")
 
+    sizer = commands.add_parser("size", help="size a topology for a spec file")
+    sizer.add_argument("spec")
+    sizer.add_argument("--topology", required=True)
+    sizer.add_argument("--tables", default="build/tables")
+    sizer.add_argument("--crossing", action="append", default=None,
+                       help="crossing corners the switches are held to (default ss_cold)")
+    sizer.add_argument("--out", default="designs/cds_amp")
+
     arguments = parser.parse_args(argv)
+    if arguments.command == "size":
+        return _size(arguments)
     try:
         if arguments.command == "layout":
             written = build.write_all(arguments.sizing, arguments.out, arguments.kit)
@@ -55,6 +66,48 @@ def main(argv=None):
         print(f"jiago: {error}", file=sys.stderr)
         return 1
     for path in written:
+        print(f"wrote {path}")
+    return 0
+
+
+def _size(arguments):
+    from jiago import report, topologies
+    from jiago.lookup import Tables
+    from jiago.topologies.folded_cascode import Infeasible
+
+    try:
+        topology = topologies.get(arguments.topology)
+        design_spec = spec.load(arguments.spec)
+        folder = Path(arguments.tables)
+        corner_tables = {corner.name: Tables.load(folder / f"{corner.name}.npz")
+                         for corner in design_spec.corners}
+        crossings = ["ss_cold"] if arguments.crossing is None else arguments.crossing
+        crossing_tables = [Tables.load(folder / f"{name}.npz") for name in crossings]
+        result = topology.size(design_spec, corner_tables, crossing_tables)
+    except Infeasible as error:
+        print(f"jiago: infeasible: {error.name}: {error.detail}", file=sys.stderr)
+        return 3
+    except (spec.SpecError, tables.TableError, topologies.TopologyError) as error:
+        print(f"jiago: {error}", file=sys.stderr)
+        return 1
+
+    print(f"Sized {arguments.topology} at corner {result.sizing_corner} for {arguments.spec}")
+    print(report.table(design_spec, result.predictions))
+    missed = report.failing_rows(design_spec, result.tail_halved)
+    print()
+    print("With the tail width halved:")
+    print(report.table(design_spec, result.tail_halved))
+    print("fails " + (", ".join(f"{row} at {corner}" for row, corner in missed) or "nothing"))
+    print()
+    worst = min(values["cmfb_pm_deg"] for values in result.without_ccm.values())
+    print(f"Without Ccm the common-mode margin falls to {worst:.1f} deg "
+          f"(limit {design_spec.row('cmfb_pm')[0]} deg).")
+    design = result.design
+    print(f"Tail {design.tail * 1e6:.1f} uA, PMOS sources {design.branch * 1e6:.1f} uA each, "
+          f"Cs = Cf = {design.cf * 1e15:.0f} fF, Ccm = {design.ccm * 1e15:.0f} fF, "
+          f"switches {result.switch_width:.2f} um (nfet_01v8_lvt).")
+    command = f"jiago size {arguments.spec} --topology {arguments.topology}"
+    for path in report.write(result, arguments.out, command):
         print(f"wrote {path}")
     return 0
 

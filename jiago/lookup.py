@@ -61,12 +61,17 @@ def _bracket(grid, value, name, context):
 
 def _at_vgs(vgs_grid, columns, vgs):
     """Every quantity of one slice at a gate voltage."""
+    upper = int(np.clip(np.searchsorted(vgs_grid, vgs), 1, len(vgs_grid) - 1))
+    lower = upper - 1
+    weight = (vgs - vgs_grid[lower]) / (vgs_grid[upper] - vgs_grid[lower])
+    weight = min(max(weight, 0.0), 1.0)
     result = {"vgs": vgs}
     for quantity, values in columns.items():
-        if quantity in LOG_QUANTITIES and np.all(values > 0):
-            result[quantity] = float(np.exp(np.interp(vgs, vgs_grid, np.log(values))))
+        first, second = float(values[lower]), float(values[upper])
+        if quantity in LOG_QUANTITIES and first > 0 and second > 0:
+            result[quantity] = math.exp(math.log(first) * (1 - weight) + math.log(second) * weight)
         else:
-            result[quantity] = float(np.interp(vgs, vgs_grid, values))
+            result[quantity] = first * (1 - weight) + second * weight
     return result
 
 
@@ -99,12 +104,13 @@ class Tables:
         except KeyError:
             raise LookupRangeError(f"device {device!r} is not in {self.source}") from None
 
-    def point(self, device, length, vds, vsb=0.0, gm_id=None, vgs=None):
-        """Figures of `device` at L, VDS and VSB, and at gm/ID or at VGS.
+    def point(self, device, length, vds, vsb=0.0, gm_id=None, vgs=None, id_per_um=None):
+        """Figures of `device` at L, VDS and VSB, and at one of gm/ID, VGS or
+        current density (A/um).
 
         VDS and VSB are magnitudes, so a PMOS is asked with positive values."""
-        if (gm_id is None) == (vgs is None):
-            raise ValueError("give exactly one of gm_id and vgs")
+        if sum(value is not None for value in (gm_id, vgs, id_per_um)) != 1:
+            raise ValueError("give exactly one of gm_id, vgs and id_per_um")
         entry = self._device(device)
         context = f" for {device} at corner {self.corner}"
         length_at = _bracket(entry["lengths"], length, "L", context)
@@ -117,11 +123,13 @@ class Tables:
         for (li, lw), (si, sw), (di, dw) in product(length_at, vsb_at, vds_at):
             columns = {quantity: self.arrays[f"{device}/{quantity}"][li, si, di, :].astype(float)
                        for quantity in tables.QUANTITIES}
+            where = (f" for {device} at L = {entry['lengths'][li]:g} um, "
+                     f"VDS = {self.vds[di]:g} V, VSB = {self.vsb[si]:g} V, "
+                     f"corner {self.corner}")
             if gm_id is not None:
-                where = (f" for {device} at L = {entry['lengths'][li]:g} um, "
-                         f"VDS = {self.vds[di]:g} V, VSB = {self.vsb[si]:g} V, "
-                         f"corner {self.corner}")
                 slice_vgs = self._vgs_at_gm_id(columns, gm_id, where)
+            elif id_per_um is not None:
+                slice_vgs = self._vgs_at_density(columns, id_per_um, where)
             else:
                 slice_vgs = vgs
             values = _at_vgs(self.vgs, columns, slice_vgs)
@@ -138,6 +146,14 @@ class Tables:
             cgg_per_um=total["cgg"] / width, cgs_per_um=total["cgs"] / width,
             cgd_per_um=total["cgd"] / width, cdd_per_um=total["cdd"] / width,
             vth=total["vth"], vdsat=total["vdsat"])
+
+    def _vgs_at_density(self, columns, id_per_um, where):
+        current = np.maximum.accumulate(columns["id"] / self.width)
+        low, high = float(current[0]), float(current[-1])
+        if not low <= id_per_um <= high or id_per_um <= 0:
+            raise LookupRangeError(f"ID/W = {id_per_um:.4g} A/um is outside {low:.3g} to "
+                                   f"{high:.3g}{where}")
+        return float(np.interp(np.log(id_per_um), np.log(np.maximum(current, 1e-30)), self.vgs))
 
     def _vgs_at_gm_id(self, columns, gm_id, where):
         current = columns["id"]

@@ -15,11 +15,11 @@ PASSIVES     = ("high", "low", "nominal")
 BUDGET_ROW   = "idd"
 
 SPEC_KEYS   = {"include", "kit", "load_per_side_pf", "closed_loop_gain", "step_v",
-               "current_budget_ua", "corner", "input_range"}
+               "current_budget_ua", "corner", "input_range", "spec"}
 LIMITS_KEYS = {"kind", "kit", "corner", "spec"}
 CORNER_KEYS = {"name", "process", "vdd", "temp", "res", "cap"}
 RANGE_KEYS  = ("pixel_min_v", "pixel_max_v", "pixel_difference_max_v", "vcmi_v", "vocm_fraction")
-LIMITED     = ("corner", "current_budget_ua")
+LIMITED     = ("corner", "current_budget_ua", "spec")
 
 
 class SpecError(ValueError):
@@ -66,6 +66,20 @@ class Spec:
     def supply_range(self):
         supplies = [corner.vdd for corner in self.corners]
         return min(supplies), max(supplies)
+
+    def row(self, name):
+        """Bound of a specification row, as (min, max) with None where open."""
+        for row in self.rows:
+            if row.get("name") == name:
+                low, high = row.get("min"), row.get("max")
+                for bound in (low, high):
+                    if bound is not None and (isinstance(bound, bool)
+                                              or not isinstance(bound, (int, float))):
+                        raise SpecError("bad_value", f"{self.path}: row {name!r} bound is not a number")
+                if low is None and high is None:
+                    raise SpecError("missing_field", f"{self.path}: row {name!r} has no bound")
+                return low, high
+        raise SpecError("missing_field", f"{self.path}: no [[spec]] row named {name!r}")
 
     def corner(self, name):
         for corner in self.corners:
@@ -247,7 +261,10 @@ def load(path=DEFAULT_SPEC):
     if "include" in table:
         limits_path, corners, rows, budget = read_limits(path, table)
     else:
-        limits_path, rows = None, []
+        limits_path = None
+        rows = read_rows(path, table)
+        if any(row.get("name") == BUDGET_ROW for row in rows):
+            raise SpecError("repeated", f"{path}: row {BUDGET_ROW!r} repeats current_budget_ua")
         corners = read_corners(path, table)
         budget = number(path, required(path, table, "current_budget_ua", "spec file"),
                         "current_budget_ua")

@@ -24,7 +24,7 @@ LENGTHS = (0.15, 0.18, 0.25, 0.3, 0.35, 0.4, 0.5, 0.75, 1.0, 2.0)
 FINGER_WIDTH = 5.0
 VGS_STEP = 0.01
 VDS_STEP = 0.05
-VSB_VALUES = (0.0, 0.15, 0.3, 0.45, 0.6, 0.75, 0.9)
+VSB_VALUES = (0.0, 0.15, 0.3, 0.45, 0.6, 0.75, 0.9, 1.05, 1.2, 1.35, 1.5)
 QUANTITIES = ("id", "gm", "gds", "gmbs", "cgg", "cgs", "cgd", "cdd", "vth", "vdsat")
 FORMAT_VERSION = 1
 

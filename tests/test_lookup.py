@@ -235,8 +235,8 @@ def ask(table, device, **changes):
     ("pfet_01v8_lvt", {"length": 2.005},             r"L = 2\.005 is outside 0\.35 to 2 "),
     ("nfet_01v8",     {"vds": 0.049},                r"VDS = 0\.049 is outside 0\.05 to 1\.8 "),
     ("nfet_01v8",     {"vds": 1.805},                r"VDS = 1\.805 is outside 0\.05 to 1\.8 "),
-    ("pfet_01v8",     {"vsb": -0.001},               r"VSB = -0\.001 is outside 0 to 0\.9 "),
-    ("pfet_01v8",     {"vsb": 0.901},                r"VSB = 0\.901 is outside 0 to 0\.9 "),
+    ("pfet_01v8",     {"vsb": -0.001},               r"VSB = -0\.001 is outside 0 to 1\.5 "),
+    ("pfet_01v8",     {"vsb": 1.501},                r"VSB = 1\.501 is outside 0 to 1\.5 "),
     ("nfet_01v8_lvt", {"gm_id": None, "vgs": -0.01}, r"VGS = -0\.01 is outside 0 to 1\.8 "),
     ("nfet_01v8_lvt", {"gm_id": None, "vgs": 1.81},  r"VGS = 1\.81 is outside 0 to 1\.8 "),
 ])
@@ -252,7 +252,7 @@ def test_outside_grid_raises(corner_tables, device, changes, message):
     ("pfet_01v8_lvt", {"length": 2.0}),
     ("nfet_01v8",     {"vds": 0.05}),
     ("pfet_01v8",     {"vds": 1.8}),
-    ("pfet_01v8",     {"vsb": 0.9}),
+    ("pfet_01v8",     {"vsb": 1.5}),
     ("nfet_01v8_lvt", {"gm_id": None, "vgs": 0.0}),
     ("nfet_01v8_lvt", {"gm_id": None, "vgs": 1.8}),
 ])

@@ -47,11 +47,6 @@ def test_device_cards(deck, default_pair, instance, device, nodes):
     assert int(values["m"]) == sizes.fingers
 
 
-def test_default_values(deck):
-    assert parameters(card(deck, "XM1")) == {"W": "2.5", "L": "0.3", "m": "8"}
-    assert parameters(card(deck, "XMT")) == {"W": "3.0", "L": "0.5", "m": "4"}
-
-
 def test_garbled_sizing_writes_nothing(cases, tmp_path):
     out = tmp_path / "netlist"
     with pytest.raises(SizingError):

@@ -84,11 +84,11 @@ def input_pair(sizes, name="input_pair"):
     island = row_length(1, pair.length)
     pair_length = row_length(len(upper_labels), pair.length)
     tail_length = row_length(len(tail_labels), tail.length)
-    pair_x0 = snap(island + rule("diff_space"))
-    width_all = snap(pair_length + 2 * pair_x0)
+    pair_block = snap(pair_length + 2 * (island + rule("diff_space")))
+    width_all = max(pair_block, tail_length)
+    block_x0 = snap((width_all - pair_block) / 2)
+    pair_x0 = snap(block_x0 + island + rule("diff_space"))
     tail_x0 = snap((width_all - tail_length) / 2)
-    if tail_x0 < 0:
-        raise LayoutError("the tail row is wider than the pair rows")
     lower_y0 = 0.0
     tail_y0 = snap(lower_y0 + pair.width + channel)
     upper_y0 = snap(tail_y0 + tail.width + channel)
@@ -105,10 +105,11 @@ def input_pair(sizes, name="input_pair"):
     islands = []
     implant = rule("implant_over_diff")
     for row, side in ((lower, "bottom"), (upper, "top")):
-        for x0 in (0.0, snap(pair_x0 + pair_length + rule("diff_space"))):
+        for x0 in (block_x0, snap(pair_x0 + pair_length + rule("diff_space"))):
             islands.append(dummy_island(drawing, x0, row.y0, pair.width, pair.length, side))
         # one implant over the row and its dummies, so no narrow gap is left
-        drawing.rect("nsdm", -implant, row.y0 - implant, width_all + implant, row.y1 + implant)
+        drawing.rect("nsdm", block_x0 - implant, row.y0 - implant,
+                     block_x0 + pair_block + implant, row.y1 + implant)
 
     # ---------------------------------------------------------------------
     # Source and drain tracks on met2

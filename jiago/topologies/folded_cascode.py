@@ -1,0 +1,731 @@
+# ===========================================================================
+# folded_cascode.py
+# gm/ID sizing of the folded-cascode CDS amplifier
+# ===========================================================================
+import cmath
+import math
+from dataclasses import dataclass, field, replace
+
+from jiago.lookup import LookupRangeError
+
+BOLTZMANN = 1.380649e-23
+MARGIN = 1.2
+EPSILON = 1e-3
+
+# ---------------------------------------------------------------------------
+# Estimates the gm/ID tables do not hold
+# ---------------------------------------------------------------------------
+# The kit's cgs and cgd outputs leave out the overlap, and the tables hold
+# no junction capacitance, so both are added per um of finger width.
+OVERLAP_F_PER_UM = 0.25e-15
+JUNCTION_F_PER_UM = 0.5e-15
+SATURATION_MARGIN = 0.05
+GAMMA = 2.0 / 3.0
+MIM_F_PER_UM2 = 2.0e-15
+
+# ---------------------------------------------------------------------------
+# Fixed choices of the first cut
+# ---------------------------------------------------------------------------
+IBIAS = 10e-6
+BIAS_BRANCH = 10e-6
+BIAS_BRANCHES = 4
+CMFB_PAIR = 10e-6
+CASCODE_HEADROOM = 0.08
+BRANCH_RATIO = 1.25
+CC = 50e-15
+CR_RATIO = 0.25
+CF_START = 0.55e-12
+CF_STEP = 0.05e-12
+CF_LIMIT = 1.5e-12
+CCM_STEP = 10e-15
+CCM_LIMIT = 2.0e-12
+TAIL_START = 40e-6
+TAIL_STEP = 1.05
+FINGER_MAX = 4.0
+FINGER_MIN = 1.0
+SWITCH_LEVELS = (0.5, 0.9, 1.3)
+
+PAIR_GM_ID = 16
+TAIL_GM_ID = 10
+SOURCE_GM_ID = 10
+SINK_GM_ID = 12
+CASCODE_GM_IDS = (14, 12, 10)
+LOAD_LENGTHS = (0.5, 0.75, 1.0, 2.0)
+PAIR_LENGTH = 0.3
+TAIL_LENGTH = 0.5
+CMFB_GM_ID = 15
+DIODE_LENGTH_OF = "source"
+
+N = "nfet_01v8"
+P = "pfet_01v8"
+NL = "nfet_01v8_lvt"
+PL = "pfet_01v8_lvt"
+
+
+class Infeasible(Exception):
+    """A specification that this topology cannot meet, named."""
+
+    def __init__(self, name, figure, detail):
+        super().__init__(f"infeasible: {name}: {detail}")
+        self.name = name
+        self.figure = figure
+        self.detail = detail
+
+
+# ---------------------------------------------------------------------------
+# Targets
+# ---------------------------------------------------------------------------
+@dataclass(frozen=True)
+class Targets:
+    gain_db: float
+    ugf_hz: float
+    pm_deg: float
+    cmfb_pm_deg: float
+    settle_s: float
+    settle_input_step_s: float
+    idd_a: float
+    idd_off_a: float
+
+    @classmethod
+    def from_spec(cls, spec, margin=MARGIN):
+        """Binding rows with the design margin: linear quantities are
+        scaled by the margin, so the gain target is 20 log10 of it higher."""
+        def low(name):
+            return spec.row(name)[0]
+
+        def high(name):
+            return spec.row(name)[1]
+
+        return cls(gain_db=low("gain") + 20 * math.log10(margin),
+                   ugf_hz=low("ugf") * 1e6 * margin,
+                   pm_deg=low("pm") * margin,
+                   cmfb_pm_deg=low("cmfb_pm") * margin,
+                   settle_s=high("settle") * 1e-9 / margin,
+                   settle_input_step_s=high("settle_input_step") * 1e-9 / margin,
+                   idd_a=spec.current_budget_ua * 1e-6 / margin,
+                   idd_off_a=high("idd_off") * 1e-6 / margin)
+
+
+# ---------------------------------------------------------------------------
+# Design
+# ---------------------------------------------------------------------------
+@dataclass(frozen=True)
+class Device:
+    model: str
+    width: float
+    length: float
+    fingers: int = 1
+
+    @property
+    def finger_width(self):
+        return self.width / self.fingers
+
+
+@dataclass
+class Design:
+    devices: dict
+    tail: float
+    branch: float
+    cs: float
+    cf: float
+    cc: float
+    cr: float
+    ccm: float
+    choices: dict = field(default_factory=dict)
+
+    @property
+    def output_branch(self):
+        return self.branch - self.tail / 2
+
+    def supply_current(self):
+        return 2 * self.branch + CMFB_PAIR + BIAS_BRANCHES * BIAS_BRANCH + IBIAS
+
+
+def _diode(table, model, lengths, current, vgs):
+    """A diode that drops `vgs` at `current`, on the first length that
+    leaves it at least FINGER_MIN wide."""
+    for length in lengths:
+        point = table.point(model, length, min(vgs, table.vds[-1]), 0.0, vgs=vgs)
+        width = current / point.id_per_um
+        if width >= FINGER_MIN:
+            break
+    return Device(model, width, length)
+
+
+def _width(table, model, length, current, gm_id, vds, vsb=0.0):
+    point = table.point(model, length, vds, vsb, gm_id=gm_id)
+    return current / point.id_per_um
+
+
+def draft(tail, lengths, cascode_gm_id, cf, ccm, sizing_table, spec, cs_ratio=1.0):
+    """Device widths for a tail current, from the sizing corner's table."""
+    vdd = sizing_table.meta["corner"]["vdd"]
+    vocm = spec.input_range.vocm_v(vdd)
+    table = sizing_table
+    branch = BRANCH_RATIO * tail
+    out = branch - tail / 2
+    load, cascode = lengths["load"], lengths["cascode"]
+    devices = {
+        "m1":  Device(N, _width(table, N, PAIR_LENGTH, tail / 2, PAIR_GM_ID, 0.5, 0.3), PAIR_LENGTH),
+        "mt":  Device(N, _width(table, N, TAIL_LENGTH, tail, TAIL_GM_ID, 0.3), TAIL_LENGTH),
+        "m3":  Device(P, _width(table, P, load, branch, SOURCE_GM_ID, 0.35), load),
+        "m5":  Device(P, _width(table, P, cascode, out, cascode_gm_id, vdd - vocm - 0.35, 0.35),
+                      cascode),
+        "m7":  Device(N, _width(table, N, cascode, out, cascode_gm_id, vocm - 0.3, 0.3), cascode),
+        "m9":  Device(N, _width(table, N, load, out, SINK_GM_ID, 0.3), load),
+    }
+    devices["m2"] = devices["m1"]
+    devices["m4"] = devices["m3"]
+    devices["m6"] = devices["m5"]
+    devices["m8"] = devices["m7"]
+    devices["m10"] = devices["m9"]
+
+    # bias: mirrors at the density of the device they copy
+    devices["mb0"] = replace(devices["m9"], width=devices["m9"].width * IBIAS / out)
+    devices["mbn1"] = replace(devices["m9"], width=devices["m9"].width * BIAS_BRANCH / out)
+    devices["mbn2"] = devices["mbn1"]
+    devices["mpb0"] = replace(devices["m3"], width=devices["m3"].width * BIAS_BRANCH / branch)
+    devices["mpb1"] = devices["mpb0"]
+    devices["mpb2"] = devices["mpb0"]
+
+    # cascode gate diodes, sized so that the sink and the source keep a
+    # fixed margin above their saturation voltage at the sizing corner
+    sink_vds = table.point(N, load, 0.3, 0.0, gm_id=SINK_GM_ID).vdsat + CASCODE_HEADROOM
+    source_vds = table.point(P, load, 0.35, 0.0, gm_id=SOURCE_GM_ID).vdsat + CASCODE_HEADROOM
+    cascode_n = table.point(N, cascode, vocm - sink_vds, sink_vds, gm_id=cascode_gm_id)
+    cascode_p = table.point(P, cascode, vdd - source_vds - vocm, source_vds, gm_id=cascode_gm_id)
+    devices["mbnc"] = _diode(table, N, (cascode, 1.0, 2.0), BIAS_BRANCH,
+                             cascode_n.vgs + sink_vds)
+    devices["mbpc"] = _diode(table, P, (cascode, 1.0, 2.0), BIAS_BRANCH,
+                             cascode_p.vgs + source_vds)
+    devices["mbcm"] = Device(N, _width(table, N, TAIL_LENGTH, BIAS_BRANCH, 5, 1.0), TAIL_LENGTH)
+
+    # common-mode feedback pair, its tail and the diode that sets bp
+    pair_width = _width(table, N, TAIL_LENGTH, CMFB_PAIR / 2, CMFB_GM_ID, 0.3, 0.2)
+    devices["mca"] = Device(N, pair_width, TAIL_LENGTH)
+    devices["mcb"] = devices["mca"]
+    devices["mct"] = replace(devices["m9"], width=devices["m9"].width * CMFB_PAIR / out)
+    devices["md"] = replace(devices["m3"], width=devices["m3"].width * (CMFB_PAIR / 2) / branch)
+
+    cr = CR_RATIO * CC
+    return Design(devices=devices, tail=tail, branch=branch, cs=cs_ratio * cf, cf=cf,
+                  cc=CC, cr=cr, ccm=ccm,
+                  choices={"lengths": dict(lengths), "cascode_gm_id": cascode_gm_id})
+
+
+# ---------------------------------------------------------------------------
+# Operating point at one corner
+# ---------------------------------------------------------------------------
+@dataclass
+class Bias:
+    """Operating points of the devices at one corner, by device name."""
+    corner: dict
+    points: dict
+    voltages: dict
+    saturation: dict
+
+
+def _clip(value, low, high):
+    return min(max(value, low), high)
+
+
+def _diode_point(table, device, current, vsb=0.0):
+    """VGS of a diode-connected device, by fixed-point iteration on VDS."""
+    vds = 0.7
+    for _ in range(8):
+        top = table.vds[-1]
+        vds = _clip(vds, table.vds[0], top)
+        point = table.point(device.model, device.length, vds, vsb,
+                            id_per_um=current / device.width)
+        if abs(point.vgs - vds) < 1e-4:
+            break
+        vds = point.vgs
+    return point
+
+
+def operating_point(design, table, spec):
+    """Node voltages and device operating points at one corner."""
+    corner = table.meta["corner"]
+    vdd = corner["vdd"]
+    vocm = spec.input_range.vocm_v(vdd)
+    vcmi = spec.input_range.vcmi_v
+    tail = design.tail
+    branch = design.branch
+    out = design.output_branch
+    device = design.devices
+    low, high = table.vds[0], table.vds[-1]
+    vsb_high = table.vsb[-1]
+
+    def at(name, current, vds, vsb=0.0):
+        part = device[name]
+        return table.point(part.model, part.length, _clip(vds, low, high),
+                           _clip(vsb, 0.0, vsb_high), id_per_um=current / part.width)
+
+    bnc = _diode_point(table, device["mbnc"], BIAS_BRANCH)
+    bpc = _diode_point(table, device["mbpc"], BIAS_BRANCH)
+    bp = _diode_point(table, device["md"], CMFB_PAIR / 2)
+
+    vds9, vsd3, vtail = 0.2, 0.3, 0.3
+    for _ in range(6):
+        p7 = at("m7", out, vocm - vds9, vds9)
+        vds9 = bnc.vgs - p7.vgs
+        p5 = at("m5", out, (vdd - vsd3) - vocm, vsd3)
+        vsd3 = bpc.vgs - p5.vgs
+        fold = vdd - vsd3
+        p1 = at("m1", tail / 2, fold - vtail, vtail)
+        vtail = vcmi - p1.vgs
+    points = {
+        "m1": p1,
+        "mt": at("mt", tail, vtail),
+        "m3": at("m3", branch, vsd3),
+        "m5": p5,
+        "m7": p7,
+        "m9": at("m9", out, vds9),
+        "mbnc": bnc, "mbpc": bpc, "md": bp,
+        "mca": at("mca", CMFB_PAIR / 2, 0.4, 0.3),
+    }
+    voltages = {"vdd": vdd, "vocm": vocm, "vcmi": vcmi, "tail": vtail, "fold": vdd - vsd3,
+                "bnc": bnc.vgs, "bpc": vdd - bpc.vgs, "bp": vdd - bp.vgs,
+                "vds9": vds9, "vsd3": vsd3}
+    vds = {"m1": vdd - vsd3 - vtail, "mt": vtail, "m3": vsd3, "m5": vdd - vsd3 - vocm,
+           "m7": vocm - vds9, "m9": vds9}
+    saturation = {name: vds[name] - points[name].vdsat for name in vds}
+    return Bias(corner=corner, points=points, voltages=voltages, saturation=saturation)
+
+
+# ---------------------------------------------------------------------------
+# Figures at one corner
+# ---------------------------------------------------------------------------
+def _crossover(gain_of):
+    """First frequency where the loop gain magnitude falls to one."""
+    low, high = 1e3, 1e11
+    if abs(gain_of(low)) < 1:
+        return None
+    for _ in range(200):
+        middle = math.sqrt(low * high)
+        if abs(gain_of(middle)) > 1:
+            low = middle
+        else:
+            high = middle
+    return math.sqrt(low * high)
+
+
+def _margin(gain_of):
+    """Crossover and phase margin of a negative-feedback loop gain."""
+    crossover = _crossover(gain_of)
+    if crossover is None:
+        return None, 180.0
+    phase = math.degrees(cmath.phase(gain_of(crossover)))
+    return crossover, 180.0 + phase if phase <= 0 else phase - 180.0
+
+
+def _pole(frequency, pole):
+    return 1.0 / (1.0 + 1j * frequency / pole)
+
+
+def figures(design, table, spec, ccm=None):
+    """Predicted figures of the design at the table's corner."""
+    bias = operating_point(design, table, spec)
+    p = bias.points
+    device = design.devices
+    width = {name: device[name].width for name in device}
+    tail = design.tail
+    ccm = design.ccm if ccm is None else ccm
+    temp_k = bias.corner["temp"] + 273.15
+
+    def per(name, quantity):
+        return getattr(p[name], quantity) * width[name]
+
+    gm = {name: per(name, "gm_per_um") for name in ("m1", "mt", "m3", "m5", "m7", "m9", "mca")}
+    gds = {name: per(name, "gds_per_um") for name in ("m1", "mt", "m3", "m5", "m7", "m9")}
+    gmb = {name: per(name, "gmbs_per_um") for name in ("m5", "m7")}
+    ro = {name: 1.0 / value for name, value in gds.items()}
+    gm_diode = per("md", "gm_per_um")
+
+    # output resistance and gain
+    lower_fold = 1.0 / (gds["m3"] + gds["m1"])
+    up = (gm["m5"] + gmb["m5"]) * ro["m5"] * lower_fold + ro["m5"] + lower_fold
+    down = (gm["m7"] + gmb["m7"]) * ro["m7"] * ro["m9"] + ro["m7"] + ro["m9"]
+    rout = up * down / (up + down)
+    gain = gm["m1"] * rout
+
+    # capacitances
+    cin = per("m1", "cgg_per_um") + OVERLAP_F_PER_UM * width["m1"]
+    beta = design.cf / (design.cf + design.cs + cin)
+    beta_input_step = design.cf / (design.cf + 2 * design.cf + cin)
+    c_parasitic = ((per("m5", "cgd_per_um") + OVERLAP_F_PER_UM * width["m5"]
+                    + JUNCTION_F_PER_UM * width["m5"])
+                   + (per("m7", "cgd_per_um") + OVERLAP_F_PER_UM * width["m7"]
+                      + JUNCTION_F_PER_UM * width["m7"]))
+    c_load = spec.load_per_side_pf * 1e-12
+    c_out = c_load + design.cf * (1 - beta) + design.cc + c_parasitic
+    c_out_input_step = c_load + design.cf * (1 - beta_input_step) + design.cc + c_parasitic
+    c_fold = (per("m5", "cgs_per_um") + (OVERLAP_F_PER_UM + JUNCTION_F_PER_UM) * width["m5"]
+              + (OVERLAP_F_PER_UM + JUNCTION_F_PER_UM) * (width["m3"] + width["m1"])
+              + per("m3", "cgd_per_um") + per("m1", "cgd_per_um"))
+    c_cascode = (per("m7", "cgs_per_um") + (OVERLAP_F_PER_UM + JUNCTION_F_PER_UM) * width["m7"]
+                 + (OVERLAP_F_PER_UM + JUNCTION_F_PER_UM) * width["m9"] + per("m9", "cgd_per_um"))
+    fold_pole = (gm["m5"] + gmb["m5"]) / (2 * math.pi * c_fold)
+    cascode_pole = (gm["m7"] + gmb["m7"]) / (2 * math.pi * c_cascode)
+    feedforward_zero = gm["m1"] / (2 * math.pi * design.cf)
+
+    # differential loop
+    def open_loop(frequency, load=c_out):
+        dominant = 1.0 / (2 * math.pi * rout * load)
+        return (gain * _pole(frequency, dominant) * _pole(frequency, fold_pole)
+                * _pole(frequency, cascode_pole))
+
+    def loop(frequency, network_beta=beta, load=c_out):
+        return (network_beta * open_loop(frequency, load)
+                * (1 - 1j * frequency / feedforward_zero))
+
+    ugf = _crossover(open_loop) or 0.0
+    loop_ugf, pm = _margin(loop)
+    loop_ugf_input_step, pm_input_step = _margin(
+        lambda f: loop(f, beta_input_step, c_out_input_step))
+    slew = tail / c_out
+
+    # settling of both steps
+    settle = _settling(spec.step_v / 2, loop_ugf, tail / c_out)
+    settle_input_step = _settling(spec.step_v * spec.closed_loop_gain / 2,
+                                  loop_ugf_input_step, tail / c_out_input_step)
+
+    # common-mode loop in both phases
+    c_gate = per("mca", "cgg_per_um") + OVERLAP_F_PER_UM * width["mca"]
+    c_bp = (2 * (per("m3", "cgg_per_um") + OVERLAP_F_PER_UM * width["m3"])
+            + per("md", "cgg_per_um") + (OVERLAP_F_PER_UM + 2 * JUNCTION_F_PER_UM) * width["md"]
+            + JUNCTION_F_PER_UM * width["mcb"])
+    bp_pole = gm_diode / (2 * math.pi * c_bp)
+    mirror = gm["m3"] / gm_diode
+    common_mode = {}
+    for phase, switched in (("phi1", 0.0), ("phi2", 2 * design.cr)):
+        divider = (2 * design.cc + switched) / (2 * design.cc + switched + ccm + c_gate)
+        load = c_out if phase == "phi2" else c_load + design.cf + design.cc + c_parasitic
+
+        def cm_loop(frequency, divider=divider, load=load):
+            dominant = 1.0 / (2 * math.pi * rout * load)
+            return (divider * gm["mca"] / 2 * mirror * rout * _pole(frequency, dominant)
+                    * _pole(frequency, bp_pole) * _pole(frequency, fold_pole))
+
+        crossover, margin = _margin(cm_loop)
+        common_mode[phase] = {"divider": divider, "ugf_hz": crossover or 0.0, "pm_deg": margin,
+                              "dc_gain_db": 20 * math.log10(abs(cm_loop(1.0)))}
+    worst = worst_phase(common_mode)
+
+    # noise of one CDS sample, differential
+    kt = BOLTZMANN * temp_k
+    sampled = 2 * kt * (design.cs + design.cf + cin) / design.cf ** 2
+    noise_factor = 1 + (gm["m3"] + gm["m9"]) / gm["m1"]
+    amplified = 2 * kt * GAMMA * noise_factor / (beta * c_out)
+
+    return {
+        "corner": bias.corner["name"],
+        "gm": gm, "ro": ro,
+        "rout_ohm": rout,
+        "gain_db": 20 * math.log10(gain),
+        "ugf_hz": ugf,
+        "loop_ugf_hz": loop_ugf or 0.0,
+        "pm_deg": pm,
+        "slew_v_per_s": slew,
+        "cmfb": common_mode,
+        "cmfb_pm_deg": common_mode[worst]["pm_deg"],
+        "cmfb_phase": worst,
+        "noise_v": math.sqrt(sampled + amplified),
+        "settle_s": settle,
+        "settle_input_step_s": settle_input_step,
+        "idd_a": design.supply_current(),
+        "idd_off_a": leakage(design, table),
+        "c_out_f": c_out, "c_in_f": cin, "beta": beta,
+        "fold_pole_hz": fold_pole, "cascode_pole_hz": cascode_pole, "bp_pole_hz": bp_pole,
+        "saturation": bias.saturation, "voltages": bias.voltages,
+    }
+
+
+def tail_halved(design):
+    """The design with the tail width, and so its current, halved.
+
+    The sinks still fix the output branch current, so the common-mode loop
+    lowers the PMOS source current by a quarter of the tail current."""
+    devices = dict(design.devices)
+    devices["mt"] = replace(devices["mt"], width=devices["mt"].width / 2)
+    return replace(design, devices=devices, tail=design.tail / 2,
+                   branch=design.branch - design.tail / 4)
+
+
+def worst_phase(common_mode):
+    """The clock phase with the lower common-mode phase margin."""
+    phases = sorted(common_mode)
+    return min(phases, key=lambda phase: common_mode[phase]["pm_deg"])
+
+
+def _settling(step, crossover, slew_rate):
+    """Slewing, then first-order settling to within EPSILON of the step."""
+    if not crossover:
+        return math.inf
+    tau = 1.0 / (2 * math.pi * crossover)
+    if step / tau <= slew_rate:
+        return tau * math.log(1.0 / EPSILON)
+    return step / slew_rate - tau + tau * math.log(slew_rate * tau / (EPSILON * step))
+
+
+def leakage(design, table):
+    """Gated supply current: every device off with the whole supply across it."""
+    vdd = table.meta["corner"]["vdd"]
+    vds = min(vdd, table.vds[-1])
+    total = 0.0
+    for part in design.devices.values():
+        if part.model not in (N, P):
+            continue
+        point = table.point(part.model, part.length, vds, 0.0, vgs=0.0)
+        total += point.id_per_um * part.width
+    return total
+
+
+# ---------------------------------------------------------------------------
+# Snapping to the layout grid
+# ---------------------------------------------------------------------------
+def _snapped(device, multiple=1, finger_min=FINGER_MIN):
+    fingers = max(multiple, multiple * math.ceil(device.width / (multiple * FINGER_MAX)))
+    finger = max(finger_min, round(device.width / fingers / 0.005) * 0.005)
+    finger = round(finger, 3)
+    return replace(device, width=round(finger * fingers, 4), fingers=fingers)
+
+
+def snap_design(design):
+    devices = {}
+    for name, part in design.devices.items():
+        if name in ("m1", "m2"):
+            devices[name] = _snapped(part, multiple=8, finger_min=1.8)
+        elif name == "mt":
+            devices[name] = _snapped(part, multiple=2, finger_min=1.8)
+        else:
+            devices[name] = _snapped(part, finger_min=0.42)
+    return replace(design, devices=devices)
+
+
+# ---------------------------------------------------------------------------
+# Switches
+# ---------------------------------------------------------------------------
+def switch_width(tables, spec, cs, taus, default_tau):
+    """nfet_01v8_lvt width of the transmission gates (the pfet is twice as
+    wide), so that R_on Cs stays under a tenth of the loop time constant.
+
+    `taus` maps corner names to their time constant; a crossing corner
+    takes `default_tau`, that of the sizing corner."""
+    worst = 0.0
+    levels = list(SWITCH_LEVELS) + [spec.input_range.vcmi_v]
+    for table in tables:
+        vdd = table.meta["corner"]["vdd"]
+        tau = taus.get(table.meta["corner"]["name"], default_tau)
+        r_max = tau / (10 * cs)
+        for level in levels + [spec.input_range.vocm_v(vdd)]:
+            conductance = 0.0
+            # beyond the swept body bias a device is taken as off
+            if level <= table.vsb[-1] and vdd - level > 0:
+                conductance += table.point(NL, 0.15, table.vds[0], level,
+                                           vgs=min(vdd - level, table.vgs[-1])).gds_per_um
+            if vdd - level <= table.vsb[-1] and level > 0:
+                conductance += 2 * table.point(PL, 0.35, table.vds[0], vdd - level,
+                                               vgs=min(level, table.vgs[-1])).gds_per_um
+            if conductance <= 0:
+                raise Infeasible("input_range", level,
+                                 f"no switch conducts at {level:g} V at corner "
+                                 f"{table.meta['corner']['name']}")
+            worst = max(worst, 1.0 / (conductance * r_max))
+    return worst
+
+
+# ---------------------------------------------------------------------------
+# Sizing
+# ---------------------------------------------------------------------------
+CASCODE_LENGTH = 0.5
+ROWS = (
+    # name            figure                 bound
+    ("gain",              "gain_db",             "min"),
+    ("ugf",               "ugf_hz",              "min"),
+    ("pm",                "pm_deg",              "min"),
+    ("cmfb_pm",           "cmfb_pm_deg",         "min"),
+    ("settle",            "settle_s",            "max"),
+    ("settle_input_step", "settle_input_step_s", "max"),
+    ("idd",               "idd_a",               "max"),
+    ("idd_off",           "idd_off_a",           "max"),
+)
+
+
+@dataclass
+class Result:
+    design: Design
+    targets: Targets
+    predictions: dict
+    tail_halved: dict
+    without_ccm: dict
+    switch_width: float
+    sizing_corner: str
+
+
+def sizing_corner(spec):
+    """The corner with the lowest supply, where headroom and speed bind."""
+    return min(spec.corners, key=lambda corner: (corner.vdd, -corner.temp))
+
+
+def _meets(values, targets, names):
+    for name in names:
+        if name == "ugf" and values["ugf_hz"] < targets.ugf_hz:
+            return False
+        if name == "pm" and values["pm_deg"] < targets.pm_deg:
+            return False
+        if name == "settle" and (values["settle_s"] > targets.settle_s
+                                 or values["settle_input_step_s"] > targets.settle_input_step_s):
+            return False
+        if name == "gain" and values["gain_db"] < targets.gain_db:
+            return False
+        if name == "cmfb_pm" and values["cmfb_pm_deg"] < targets.cmfb_pm_deg:
+            return False
+    return True
+
+
+def _at_corners(design, tables, spec, ccm=None):
+    return {name: figures(design, table, spec, ccm) for name, table in tables.items()}
+
+
+def _worst(predictions, key, bound):
+    values = [corner[key] for corner in predictions.values()]
+    return min(values) if bound == "min" else max(values)
+
+
+def size(spec, tables, crossing_tables=()):
+    """Size the amplifier for every corner of `spec`.
+
+    `tables` maps each spec corner name to its Tables; `crossing_tables`
+    are extra corners (such as ss_cold) that only the switches are held to."""
+    targets = Targets.from_spec(spec)
+    missing = [corner.name for corner in spec.corners if corner.name not in tables]
+    if missing:
+        raise ValueError(f"no gm/ID table for corner(s) {', '.join(missing)}")
+    tables = {corner.name: tables[corner.name] for corner in spec.corners}
+    reference = tables[sizing_corner(spec).name]
+
+    def candidate(tail, load_length, cascode_gm_id, cf):
+        lengths = {"load": load_length, "cascode": CASCODE_LENGTH}
+        try:
+            raw = draft(tail, lengths, cascode_gm_id, cf, 0.0, reference, spec)
+        except LookupRangeError as error:
+            raise Infeasible("headroom", None, f"no bias point at the sizing corner ({error})")
+        return snap_design(raw)
+
+    def evaluate(design, ccm=None):
+        try:
+            return _at_corners(design, tables, spec, ccm)
+        except LookupRangeError as error:
+            raise Infeasible("headroom", None, f"a device leaves the swept range ({error})")
+
+    cf = CF_START
+    first = candidate(TAIL_START * 2, LOAD_LENGTHS[0], CASCODE_GM_IDS[0], cf)
+    _check_bias(first, evaluate(first), spec)
+
+    # lengths from the gain target
+    load_length, best_gain = None, -math.inf
+    for length in LOAD_LENGTHS:
+        design = candidate(TAIL_START * 2, length, CASCODE_GM_IDS[0], cf)
+        gain = _worst(evaluate(design), "gain_db", "min")
+        best_gain = max(best_gain, gain)
+        if gain >= targets.gain_db:
+            load_length = length
+            break
+    if load_length is None:
+        raise Infeasible("dc_gain", best_gain,
+                         f"{best_gain:.1f} dB at the longest allowed length, "
+                         f"{targets.gain_db:.1f} dB needed")
+
+    # tail current from speed, within the budget
+    found = None
+    best_ugf, ugf_met, pm_met = 0.0, False, False
+    tail = TAIL_START
+    while found is None:
+        design = candidate(tail, load_length, CASCODE_GM_IDS[0], cf)
+        if design.supply_current() > targets.idd_a:
+            break
+        for cascode_gm_id in CASCODE_GM_IDS:
+            design = candidate(tail, load_length, cascode_gm_id, cf)
+            predictions = evaluate(design)
+            worst = {"ugf_hz": _worst(predictions, "ugf_hz", "min"),
+                     "pm_deg": _worst(predictions, "pm_deg", "min"),
+                     "gain_db": _worst(predictions, "gain_db", "min"),
+                     "settle_s": _worst(predictions, "settle_s", "max"),
+                     "settle_input_step_s": _worst(predictions, "settle_input_step_s", "max")}
+            best_ugf = max(best_ugf, worst["ugf_hz"])
+            if not _meets(worst, targets, ("ugf",)):
+                continue
+            ugf_met = True
+            if not _meets(worst, targets, ("pm",)):
+                continue
+            pm_met = True
+            if _meets(worst, targets, ("settle", "gain")):
+                found = design
+                break
+        tail *= TAIL_STEP
+    if found is None:
+        if not ugf_met:
+            raise Infeasible("current_budget", best_ugf,
+                             f"UGF reaches {best_ugf / 1e6:.1f} MHz within "
+                             f"{targets.idd_a * 1e6:.0f} uA, {targets.ugf_hz / 1e6:.1f} MHz needed")
+        if not pm_met:
+            raise Infeasible("phase_margin", None,
+                             f"no cascode bias keeps the loop phase margin above "
+                             f"{targets.pm_deg:.1f} deg at the needed crossover")
+        raise Infeasible("settling", None,
+                         f"slewing and linear settling exceed {targets.settle_s * 1e9:.1f} ns "
+                         f"within {targets.idd_a * 1e6:.0f} uA")
+    design = found
+
+    # common-mode compensation from the worse clock phase; the margin rises
+    # with Ccm, so the least passing number of steps is found by bisection
+    def cmfb_margin(steps):
+        return _worst(evaluate(design, steps * CCM_STEP), "cmfb_pm_deg", "min")
+
+    most = int(round(CCM_LIMIT / CCM_STEP))
+    if cmfb_margin(0) >= targets.cmfb_pm_deg:
+        steps = 0
+    else:
+        best_margin = cmfb_margin(most)
+        if best_margin < targets.cmfb_pm_deg:
+            raise Infeasible("cmfb_margin", best_margin,
+                             f"{best_margin:.1f} deg with Ccm up to {CCM_LIMIT * 1e12:.1f} pF, "
+                             f"{targets.cmfb_pm_deg:.1f} deg needed")
+        low, high = 0, most
+        while high - low > 1:
+            middle = (low + high) // 2
+            if cmfb_margin(middle) >= targets.cmfb_pm_deg:
+                high = middle
+            else:
+                low = middle
+        steps = high
+    design = replace(design, ccm=round(steps * CCM_STEP, 18))
+
+    predictions = evaluate(design)
+    taus = {name: 1.0 / (2 * math.pi * values["loop_ugf_hz"]) for name, values in predictions.items()}
+    switch = switch_width(list(tables.values()) + list(crossing_tables), spec, design.cs, taus,
+                          taus[sizing_corner(spec).name])
+    return Result(design=design, targets=targets, predictions=predictions,
+                  tail_halved=evaluate(tail_halved(design)),
+                  without_ccm=evaluate(design, 0.0),
+                  switch_width=switch, sizing_corner=sizing_corner(spec).name)
+
+
+def _check_bias(design, predictions, spec):
+    """Input range and headroom at every corner, before any speed target."""
+    swing = max(spec.step_v, spec.closed_loop_gain * spec.input_range.pixel_difference_max_v) / 2
+    for name, values in predictions.items():
+        saturation = values["saturation"]
+        if min(saturation["mt"], saturation["m1"]) < SATURATION_MARGIN:
+            raise Infeasible("input_range", spec.input_range.vcmi_v,
+                             f"vcmi = {spec.input_range.vcmi_v:g} V leaves the tail or the pair "
+                             f"with {min(saturation['mt'], saturation['m1']) * 1e3:.0f} mV "
+                             f"above saturation at corner {name}")
+        room = min(saturation["m5"], saturation["m7"]) - swing
+        others = min(saturation["m3"], saturation["m9"])
+        if room < SATURATION_MARGIN or others < SATURATION_MARGIN:
+            raise Infeasible("headroom", values["voltages"]["vdd"],
+                             f"a swing of {swing:g} V a side leaves "
+                             f"{min(room, others) * 1e3:.0f} mV of saturation margin at "
+                             f"corner {name}")

@@ -45,7 +45,7 @@ The sweep grid is given below.
 | L (um) | 0.15, 0.18, 0.25, 0.3, 0.35, 0.4, 0.5, 0.75, 1, 2 (pfet_01v8_lvt from 0.35) | |
 | VGS (V) | 0 to VDD | 0.01 |
 | VDS (V) | 0.05 to VDD | 0.05 |
-| VSB (V) | 0 to 0.9 | 0.15 |
+| VSB (V) | 0 to 1.5 | 0.15 |
 
 Lookups interpolate in gm/ID, L, VDS and VSB, and a request outside the swept
 range is an error that names the quantity and the range. Every other ngspice
