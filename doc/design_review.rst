@@ -109,8 +109,9 @@ more than one reviewer are merged into one row.
        times Cc and carries the margin only while the CMFB branch current
        stays small, which the least-energy objective ensures.
      - cmloop bench in both phases (not yet written). Margin without Ccm
-       predicted by jiago (not yet written). Ccm-removed planted fault,
-       with an escape listed as a miss (not yet written).
+       predicted by ``jiago size`` for both phases (written, run by
+       ``make size``). Ccm-removed planted fault, with an escape listed as
+       a miss (not yet written).
    * - 6
      - The tail and output branches both flow through M3/M4, so the supply
        current is 2 I_B plus bias, about 410 uA and not the 610 uA counted.
@@ -127,8 +128,9 @@ more than one reviewer are merged into one row.
        fault. jiago prints the faulted figures, and an escape is listed as a
        miss rather than cured by a weaker design (the architecture, sections
        2.1, 4.4 and 6.4).
-     - Faulted figures predicted by jiago (not yet written). Tail-halved
-       planted fault (not yet written).
+     - Figures with the tail width halved, predicted by ``jiago size``
+       (written, run by ``make size``). Tail-halved planted fault (not yet
+       written).
    * - 7
      - Settling was judged against the end of a 50 ns phase. With
        tau = 8.7 ns the output reaches 0.1% at 60 ns, but v(50 ns) is itself

@@ -28,7 +28,10 @@ def limit_of(spec, row, key):
 def margin(value, limit, key, bound):
     """Relative margin of a figure over its limit; negative is a miss.
 
-    A gain in dB is compared as the linear ratio it stands for."""
+    A gain in dB is compared as the linear ratio it stands for, and a
+    figure that is not a number is a miss."""
+    if math.isnan(value):
+        return -math.inf
     if key == "gain_db":
         return 10 ** ((value - limit) / 20) - 1
     if bound == "min":
@@ -39,7 +42,11 @@ def margin(value, limit, key, bound):
 
 
 def worst(predictions, key, bound):
-    """Worst corner of a figure: the least for a minimum, the greatest for a maximum."""
+    """Worst corner of a figure: the least for a minimum, the greatest for a
+    maximum, and any corner whose figure is not a number before either."""
+    for item in predictions.items():
+        if math.isnan(item[1][key]):
+            return item
     pick = min if bound == "min" else max
     return pick(predictions.items(), key=lambda item: item[1][key])
 
@@ -65,7 +72,10 @@ def table(spec, predictions):
         cells = "".join(f"{predictions[name][key] * scale:>10.3g}" for name in corners)
         corner, values = worst(predictions, key, bound)
         share = margin(values[key], limit, key, bound)
-        shown = f"{share * 100:>8.1f}%" if share < 9.99 else "   >999%"
+        if math.isinf(share) and share < 0:
+            shown = "    miss"
+        else:
+            shown = f"{share * 100:>8.1f}%" if share < 9.99 else "   >999%"
         lines.append(f"{row:<19}{sign + ' ' + format(limit * scale, 'g') + ' ' + unit:>12}"
                      f"{cells}{shown}")
     return "\n".join(lines)
@@ -128,10 +138,14 @@ def sizing_text(result, command):
     return "\n\n".join(blocks) + "\n"
 
 
+def _significant(value, digits=6):
+    return float(f"{value:.{digits}g}")
+
+
 def _figures(values):
     keep = {}
     for key, (unit, scale) in UNITS.items():
-        keep[key.rsplit("_", 1)[0] + "_" + unit.lower()] = round(values[key] * scale, 4)
+        keep[key.rsplit("_", 1)[0] + "_" + unit.lower()] = _significant(values[key] * scale)
     keep["loop_ugf_mhz"] = round(values["loop_ugf_hz"] * 1e-6, 4)
     keep["slew_v_per_us"] = round(values["slew_v_per_s"] * 1e-6, 4)
     keep["noise_uv"] = round(values["noise_v"] * 1e6, 2)

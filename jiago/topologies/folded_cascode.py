@@ -7,6 +7,7 @@ import math
 from dataclasses import dataclass, field, replace
 
 from jiago.lookup import LookupRangeError
+from jiago.spec import SpecError
 
 BOLTZMANN = 1.380649e-23
 MARGIN = 1.2
@@ -35,6 +36,7 @@ BRANCH_RATIO = 1.25
 CC = 50e-15
 CR_RATIO = 0.25
 CF_START = 0.55e-12
+CF_MIN = 0.3e-12
 CF_STEP = 0.05e-12
 CF_LIMIT = 1.5e-12
 CCM_STEP = 10e-15
@@ -141,6 +143,30 @@ class Design:
         return 2 * self.branch + CMFB_PAIR + BIAS_BRANCHES * BIAS_BRANCH + IBIAS
 
 
+class CornerMismatch(ValueError):
+    pass
+
+
+def corner_of(table, spec):
+    """Name, supply and temperature of a table's corner, from the spec when
+    the spec has that corner. The table must then have been swept at the
+    spec corner's process, temperature and passives, and up to at least its
+    supply (a lower supply only narrows the range that is used)."""
+    swept = table.meta["corner"]
+    for corner in spec.corners:
+        if corner.name != swept["name"]:
+            continue
+        for key in ("process", "temp", "res", "cap"):
+            if swept.get(key) != getattr(corner, key):
+                raise CornerMismatch(f"table of corner {corner.name} was swept with {key} = "
+                                     f"{swept.get(key)!r}, the spec has {getattr(corner, key)!r}")
+        if corner.vdd > swept["vdd"] + 1e-9:
+            raise CornerMismatch(f"table of corner {corner.name} was swept to {swept['vdd']} V, "
+                                 f"below the spec's {corner.vdd} V")
+        return {"name": corner.name, "vdd": corner.vdd, "temp": corner.temp}
+    return {"name": swept["name"], "vdd": swept["vdd"], "temp": swept["temp"]}
+
+
 def _diode(table, model, lengths, current, vgs):
     """A diode that drops `vgs` at `current`, on the first length that
     leaves it at least FINGER_MIN wide."""
@@ -157,9 +183,9 @@ def _width(table, model, length, current, gm_id, vds, vsb=0.0):
     return current / point.id_per_um
 
 
-def draft(tail, lengths, cascode_gm_id, cf, ccm, sizing_table, spec, cs_ratio=1.0):
+def draft(tail, lengths, cascode_gm_id, cf, ccm, sizing_table, spec):
     """Device widths for a tail current, from the sizing corner's table."""
-    vdd = sizing_table.meta["corner"]["vdd"]
+    vdd = corner_of(sizing_table, spec)["vdd"]
     vocm = spec.input_range.vocm_v(vdd)
     table = sizing_table
     branch = BRANCH_RATIO * tail
@@ -208,7 +234,9 @@ def draft(tail, lengths, cascode_gm_id, cf, ccm, sizing_table, spec, cs_ratio=1.
     devices["md"] = replace(devices["m3"], width=devices["m3"].width * (CMFB_PAIR / 2) / branch)
 
     cr = CR_RATIO * CC
-    return Design(devices=devices, tail=tail, branch=branch, cs=cs_ratio * cf, cf=cf,
+    # swapped plates give a gain of 2 Cs/Cf
+    cs = spec.closed_loop_gain / 2 * cf
+    return Design(devices=devices, tail=tail, branch=branch, cs=cs, cf=cf,
                   cc=CC, cr=cr, ccm=ccm,
                   choices={"lengths": dict(lengths), "cascode_gm_id": cascode_gm_id})
 
@@ -245,7 +273,7 @@ def _diode_point(table, device, current, vsb=0.0):
 
 def operating_point(design, table, spec):
     """Node voltages and device operating points at one corner."""
-    corner = table.meta["corner"]
+    corner = corner_of(table, spec)
     vdd = corner["vdd"]
     vocm = spec.input_range.vocm_v(vdd)
     vcmi = spec.input_range.vcmi_v
@@ -352,7 +380,7 @@ def figures(design, table, spec, ccm=None):
     # capacitances
     cin = per("m1", "cgg_per_um") + OVERLAP_F_PER_UM * width["m1"]
     beta = design.cf / (design.cf + design.cs + cin)
-    beta_input_step = design.cf / (design.cf + 2 * design.cf + cin)
+    beta_input_step = design.cf / (design.cf + spec.closed_loop_gain * design.cf + cin)
     c_parasitic = ((per("m5", "cgd_per_um") + OVERLAP_F_PER_UM * width["m5"]
                     + JUNCTION_F_PER_UM * width["m5"])
                    + (per("m7", "cgd_per_um") + OVERLAP_F_PER_UM * width["m7"]
@@ -383,12 +411,13 @@ def figures(design, table, spec, ccm=None):
     loop_ugf, pm = _margin(loop)
     loop_ugf_input_step, pm_input_step = _margin(
         lambda f: loop(f, beta_input_step, c_out_input_step))
-    slew = tail / c_out
+    # a full slew moves half the tail current into each side's load
+    slew = tail / (2 * c_out)
 
-    # settling of both steps
-    settle = _settling(spec.step_v / 2, loop_ugf, tail / c_out)
+    # settling of both steps, half of each step a side
+    settle = _settling(spec.step_v / 2, loop_ugf, slew)
     settle_input_step = _settling(spec.step_v * spec.closed_loop_gain / 2,
-                                  loop_ugf_input_step, tail / c_out_input_step)
+                                  loop_ugf_input_step, tail / (2 * c_out_input_step))
 
     # common-mode loop in both phases
     c_gate = per("mca", "cgg_per_um") + OVERLAP_F_PER_UM * width["mca"]
@@ -434,7 +463,7 @@ def figures(design, table, spec, ccm=None):
         "settle_s": settle,
         "settle_input_step_s": settle_input_step,
         "idd_a": design.supply_current(),
-        "idd_off_a": leakage(design, table),
+        "idd_off_a": leakage(design, table, spec),
         "c_out_f": c_out, "c_in_f": cin, "beta": beta,
         "fold_pole_hz": fold_pole, "cascode_pole_hz": cascode_pole, "bp_pole_hz": bp_pole,
         "saturation": bias.saturation, "voltages": bias.voltages,
@@ -468,9 +497,9 @@ def _settling(step, crossover, slew_rate):
     return step / slew_rate - tau + tau * math.log(slew_rate * tau / (EPSILON * step))
 
 
-def leakage(design, table):
+def leakage(design, table, spec):
     """Gated supply current: every device off with the whole supply across it."""
-    vdd = table.meta["corner"]["vdd"]
+    vdd = corner_of(table, spec)["vdd"]
     vds = min(vdd, table.vds[-1])
     total = 0.0
     for part in design.devices.values():
@@ -515,10 +544,15 @@ def switch_width(tables, spec, cs, taus, default_tau):
     worst = 0.0
     levels = list(SWITCH_LEVELS) + [spec.input_range.vcmi_v]
     for table in tables:
-        vdd = table.meta["corner"]["vdd"]
-        tau = taus.get(table.meta["corner"]["name"], default_tau)
+        corner = corner_of(table, spec)
+        vdd = corner["vdd"]
+        tau = taus.get(corner["name"], default_tau)
         r_max = tau / (10 * cs)
         for level in levels + [spec.input_range.vocm_v(vdd)]:
+            if not 0 < level < vdd:
+                raise Infeasible("input_range", level,
+                                 f"level {level:g} V is outside the {vdd:g} V supply of corner "
+                                 f"{corner['name']}")
             conductance = 0.0
             # beyond the swept body bias a device is taken as off
             if level <= table.vsb[-1] and vdd - level > 0:
@@ -529,8 +563,7 @@ def switch_width(tables, spec, cs, taus, default_tau):
                                                vgs=min(level, table.vgs[-1])).gds_per_um
             if conductance <= 0:
                 raise Infeasible("input_range", level,
-                                 f"no switch conducts at {level:g} V at corner "
-                                 f"{table.meta['corner']['name']}")
+                                 f"no switch conducts at {level:g} V at corner {corner['name']}")
             worst = max(worst, 1.0 / (conductance * r_max))
     return worst
 
@@ -619,64 +652,44 @@ def size(spec, tables, crossing_tables=()):
         except LookupRangeError as error:
             raise Infeasible("headroom", None, f"a device leaves the swept range ({error})")
 
-    cf = CF_START
+    noise_limit = _noise_limit(spec)
+    cf = _first_cf(candidate, evaluate, noise_limit)
     first = candidate(TAIL_START * 2, LOAD_LENGTHS[0], CASCODE_GM_IDS[0], cf)
     _check_bias(first, evaluate(first), spec)
 
-    # lengths from the gain target
-    load_length, best_gain = None, -math.inf
-    for length in LOAD_LENGTHS:
-        design = candidate(TAIL_START * 2, length, CASCODE_GM_IDS[0], cf)
-        gain = _worst(evaluate(design), "gain_db", "min")
-        best_gain = max(best_gain, gain)
-        if gain >= targets.gain_db:
-            load_length = length
-            break
-    if load_length is None:
+    def search(cf):
+        # shortest load length that meets every speed and gain target
+        failures, best_gain = [], -math.inf
+        for load_length in LOAD_LENGTHS:
+            outcome, gain = _search_tail(candidate, evaluate, targets, load_length, cf)
+            if isinstance(outcome, Design):
+                return outcome
+            best_gain = max(best_gain, gain)
+            failures.append((outcome, gain))
+
+        # the gain is to blame only where no length reaches it at any speed;
+        # where one does, what stops it there is named instead
+        if best_gain == -math.inf:
+            raise failures[0][0]
+        if best_gain >= targets.gain_db:
+            others = [failure for failure, _ in failures if failure.name != "dc_gain"]
+            if others:
+                raise others[0]
+            raise Infeasible("phase_margin", None,
+                             f"the gain target is reached only where the loop phase margin "
+                             f"is under {targets.pm_deg:.1f} deg")
         raise Infeasible("dc_gain", best_gain,
                          f"{best_gain:.1f} dB at the longest allowed length, "
                          f"{targets.gain_db:.1f} dB needed")
 
-    # tail current from speed, within the budget
-    found = None
-    best_ugf, ugf_met, pm_met = 0.0, False, False
-    tail = TAIL_START
-    while found is None:
-        design = candidate(tail, load_length, CASCODE_GM_IDS[0], cf)
-        if design.supply_current() > targets.idd_a:
+    # Cs and Cf grow until the noise of one CDS sample meets its row; a
+    # stretch row, so a miss at the largest Cf is reported, not raised
+    while True:
+        design = search(cf)
+        noise = _worst(evaluate(design), "noise_v", "max")
+        if noise_limit is None or noise <= noise_limit or cf + CF_STEP > CF_LIMIT + 1e-18:
             break
-        for cascode_gm_id in CASCODE_GM_IDS:
-            design = candidate(tail, load_length, cascode_gm_id, cf)
-            predictions = evaluate(design)
-            worst = {"ugf_hz": _worst(predictions, "ugf_hz", "min"),
-                     "pm_deg": _worst(predictions, "pm_deg", "min"),
-                     "gain_db": _worst(predictions, "gain_db", "min"),
-                     "settle_s": _worst(predictions, "settle_s", "max"),
-                     "settle_input_step_s": _worst(predictions, "settle_input_step_s", "max")}
-            best_ugf = max(best_ugf, worst["ugf_hz"])
-            if not _meets(worst, targets, ("ugf",)):
-                continue
-            ugf_met = True
-            if not _meets(worst, targets, ("pm",)):
-                continue
-            pm_met = True
-            if _meets(worst, targets, ("settle", "gain")):
-                found = design
-                break
-        tail *= TAIL_STEP
-    if found is None:
-        if not ugf_met:
-            raise Infeasible("current_budget", best_ugf,
-                             f"UGF reaches {best_ugf / 1e6:.1f} MHz within "
-                             f"{targets.idd_a * 1e6:.0f} uA, {targets.ugf_hz / 1e6:.1f} MHz needed")
-        if not pm_met:
-            raise Infeasible("phase_margin", None,
-                             f"no cascode bias keeps the loop phase margin above "
-                             f"{targets.pm_deg:.1f} deg at the needed crossover")
-        raise Infeasible("settling", None,
-                         f"slewing and linear settling exceed {targets.settle_s * 1e9:.1f} ns "
-                         f"within {targets.idd_a * 1e6:.0f} uA")
-    design = found
+        cf += CF_STEP
 
     # common-mode compensation from the worse clock phase; the margin rises
     # with Ccm, so the least passing number of steps is found by bisection
@@ -710,6 +723,77 @@ def size(spec, tables, crossing_tables=()):
                   tail_halved=evaluate(tail_halved(design)),
                   without_ccm=evaluate(design, 0.0),
                   switch_width=switch, sizing_corner=sizing_corner(spec).name)
+
+
+def _noise_limit(spec):
+    try:
+        return spec.row("noise")[1] * 1e-6
+    except SpecError:
+        return None
+
+
+def _first_cf(candidate, evaluate, noise_limit):
+    """Least Cf whose noise, on a first draft, meets the noise row."""
+    if noise_limit is None:
+        return CF_START
+    cf = CF_MIN
+    while cf + CF_STEP <= CF_LIMIT + 1e-18:
+        draft_design = candidate(TAIL_START * 2, LOAD_LENGTHS[0], CASCODE_GM_IDS[0], cf)
+        if _worst(evaluate(draft_design), "noise_v", "max") <= noise_limit:
+            return cf
+        cf += CF_STEP
+    return cf
+
+
+def _search_tail(candidate, evaluate, targets, load_length, cf):
+    """Least tail current that meets UGF, phase margin, gain and settling at
+    one load length; otherwise the Infeasible that names what failed first.
+    Also returns the best gain of any design that met the UGF target."""
+    best_ugf, best_gain = 0.0, -math.inf
+    ugf_met = pm_met = gain_met = False
+    tail = TAIL_START
+    while True:
+        if candidate(tail, load_length, CASCODE_GM_IDS[0], cf).supply_current() > targets.idd_a:
+            break
+        for cascode_gm_id in CASCODE_GM_IDS:
+            design = candidate(tail, load_length, cascode_gm_id, cf)
+            predictions = evaluate(design)
+            worst = {key: _worst(predictions, key, bound) for key, bound in (
+                ("ugf_hz", "min"), ("pm_deg", "min"), ("gain_db", "min"),
+                ("settle_s", "max"), ("settle_input_step_s", "max"))}
+            best_ugf = max(best_ugf, worst["ugf_hz"])
+            if not _meets(worst, targets, ("ugf",)):
+                continue
+            ugf_met = True
+            best_gain = max(best_gain, worst["gain_db"])
+            if not _meets(worst, targets, ("pm",)):
+                continue
+            pm_met = True
+            if not _meets(worst, targets, ("gain",)):
+                continue
+            gain_met = True
+            if _meets(worst, targets, ("settle",)):
+                return design, best_gain
+        tail *= TAIL_STEP
+
+    budget = f"{targets.idd_a * 1e6:.0f} uA"
+    if not ugf_met:
+        failure = Infeasible("current_budget", best_ugf,
+                             f"UGF reaches {best_ugf / 1e6:.1f} MHz within {budget}, "
+                             f"{targets.ugf_hz / 1e6:.1f} MHz needed")
+    elif not pm_met:
+        failure = Infeasible("phase_margin", None,
+                             f"no cascode bias keeps the loop phase margin above "
+                             f"{targets.pm_deg:.1f} deg at the needed crossover")
+    elif not gain_met:
+        failure = Infeasible("dc_gain", best_gain,
+                             f"{best_gain:.1f} dB at L = {load_length} um with the phase margin "
+                             f"met, {targets.gain_db:.1f} dB needed")
+    else:
+        failure = Infeasible("settling", None,
+                             f"slewing and linear settling exceed {targets.settle_s * 1e9:.1f} ns "
+                             f"within {budget}")
+    return failure, best_gain
 
 
 def _check_bias(design, predictions, spec):

@@ -1,0 +1,177 @@
+# ===========================================================================
+# test_infeasibility.py
+# Named infeasibilities of the folded-cascode sizer
+# ===========================================================================
+import subprocess
+import sys
+
+import pytest
+
+from jiago import spec
+from jiago.lookup import LookupRangeError, Tables
+from jiago.topologies import folded_cascode
+from jiago.topologies.folded_cascode import Infeasible
+
+CORNERS  = ("tt", "ss_hot", "ff_cold")
+CROSSING = "ss_cold"
+BOUNDS   = {figure: bound for _, figure, bound in folded_cascode.ROWS}
+
+
+# ---------------------------------------------------------------------------
+# Tables and helpers
+# ---------------------------------------------------------------------------
+@pytest.fixture(scope="session")
+def table_folder(repository):
+    # Fail rather than skip, so lost tables never read as a passing run.
+    folder = repository / "build" / "tables"
+    missing = [name for name in CORNERS + (CROSSING,) if not (folder / f"{name}.npz").is_file()]
+    if missing:
+        pytest.fail(f"no gm/ID table for {', '.join(missing)} in build/tables; "
+                    "run `make tables crossings`")
+    return folder
+
+
+@pytest.fixture(scope="session")
+def corner_tables(table_folder):
+    return {name: Tables.load(table_folder / f"{name}.npz") for name in CORNERS + (CROSSING,)}
+
+
+def size(cases, corner_tables, case):
+    design_spec = spec.load(cases / f"{case}.toml")
+    tables = {name: corner_tables[name] for name in CORNERS}
+    return folded_cascode.size(design_spec, tables, [corner_tables[CROSSING]])
+
+
+def jiago_size(repository, case_path, out, tables, topology="folded_cascode"):
+    return subprocess.run(
+        [sys.executable, "-m", "jiago.cli", "size", str(case_path), "--topology", topology,
+         "--tables", str(tables), "--out", str(out)],
+        cwd=repository, capture_output=True, text=True)
+
+
+def written(out):
+    return sorted(out.rglob("*")) if out.exists() else []
+
+
+# ---------------------------------------------------------------------------
+# Just past each limit
+# ---------------------------------------------------------------------------
+@pytest.mark.parametrize("case, name", [
+    ("size_headroom_past",    "headroom"),
+    ("size_budget_past",      "current_budget"),
+    ("size_gain_past",        "dc_gain"),
+    ("size_pm_past",          "phase_margin"),
+    ("size_cmfb_past",        "cmfb_margin"),
+    ("size_settle_past",      "settling"),
+    ("size_input_range_past", "input_range"),
+])
+def test_past_case_is_named(cases, corner_tables, case, name):
+    with pytest.raises(Infeasible) as error:
+        size(cases, corner_tables, case)
+    assert error.value.name == name, error.value.detail
+
+
+# ---------------------------------------------------------------------------
+# Just inside each limit
+# ---------------------------------------------------------------------------
+GAIN_INSIDE = pytest.mark.xfail(
+    strict=True, raises=Infeasible,
+    reason="no design sizes just inside the dc_gain limit: the 2 um loads that reach the "
+           "gain pull the folding and bp poles down until the phase margin fails first "
+           "(and, with that row relaxed, the common-mode margin)")
+
+
+@pytest.mark.parametrize("case, figure", [
+    ("size_headroom_inside",    None),
+    ("size_budget_inside",      None),
+    pytest.param("size_gain_inside", "gain_db", marks=GAIN_INSIDE),
+    ("size_pm_inside",          "pm_deg"),
+    ("size_cmfb_inside",        "cmfb_pm_deg"),
+    ("size_settle_inside",      "settle_s"),
+    ("size_input_range_inside", None),
+])
+def test_inside_case_sizes(cases, corner_tables, case, figure):
+    result = size(cases, corner_tables, case)
+    assert result.design.supply_current() <= result.targets.idd_a
+    if figure:
+        values = [corner[figure] for corner in result.predictions.values()]
+        target = getattr(result.targets, figure)
+        if BOUNDS[figure] == "min":
+            assert min(values) >= target
+        else:
+            assert max(values) <= target
+
+
+def test_gain_just_inside_is_no_longer_dc_gain(cases, corner_tables):
+    with pytest.raises(Infeasible) as error:
+        size(cases, corner_tables, "size_gain_inside")
+    assert error.value.name == "phase_margin", error.value.detail
+
+
+# ---------------------------------------------------------------------------
+# Infeasibilities reached by other inputs
+# ---------------------------------------------------------------------------
+def test_lowered_supply_is_headroom(cases, corner_tables):
+    try:
+        size(cases, corner_tables, "size_headroom_supply")
+    except Infeasible as error:
+        assert error.name == "headroom", error.detail
+    else:
+        raise AssertionError("a spec supply of 1.45 V was sized")
+
+
+def test_gain_lost_at_speed_is_phase_margin(cases, corner_tables):
+    with pytest.raises(Infeasible) as error:
+        size(cases, corner_tables, "size_gain_at_speed")
+    assert error.value.name == "phase_margin", error.value.detail
+
+
+def test_input_above_crossing_supply_is_input_range(cases, corner_tables):
+    with pytest.raises(Infeasible) as error:
+        size(cases, corner_tables, "size_input_range_crossing")
+    assert error.value.name == "input_range", error.value.detail
+
+
+# ---------------------------------------------------------------------------
+# Command line
+# ---------------------------------------------------------------------------
+def test_cli_past_case_exits_three(repository, cases, table_folder, tmp_path):
+    out = tmp_path / "out"
+    run = jiago_size(repository, cases / "size_budget_past.toml", out, table_folder)
+    assert run.returncode == 3, run.stderr
+    assert "jiago: infeasible: current_budget:" in run.stderr
+    assert written(out) == []
+
+
+def test_cli_inside_case_writes_sizing(repository, cases, table_folder, tmp_path):
+    out = tmp_path / "out"
+    run = jiago_size(repository, cases / "size_budget_inside.toml", out, table_folder)
+    assert run.returncode == 0, run.stderr
+    assert [path.name for path in written(out)] == ["predictions.toml", "sizing.toml"]
+
+
+def test_cli_garbled_spec_exits_one(repository, cases, tmp_path):
+    out = tmp_path / "out"
+    run = jiago_size(repository, cases / "spec_garbled.toml", out,
+                     repository / "build" / "tables")
+    assert run.returncode == 1
+    assert "not valid TOML" in run.stderr
+    assert written(out) == []
+
+
+def test_cli_missing_tables_exits_one(repository, cases, tmp_path):
+    out = tmp_path / "out"
+    run = jiago_size(repository, cases / "size_budget_inside.toml", out, tmp_path / "tables")
+    assert run.returncode == 1
+    assert "table not found" in run.stderr
+    assert written(out) == []
+
+
+def test_cli_unknown_topology_exits_one(repository, cases, tmp_path):
+    out = tmp_path / "out"
+    run = jiago_size(repository, cases / "size_budget_inside.toml", out,
+                     repository / "build" / "tables", topology="nosuch")
+    assert run.returncode == 1
+    assert "'nosuch' is unknown" in run.stderr
+    assert "folded_cascode" in run.stderr
+    assert written(out) == []

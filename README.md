@@ -53,7 +53,46 @@ run of the project includes the files of the corner's library section
 directly (`jiago/spice/models.py`), which loads in well under a second instead
 of about 9 s.
 
-## 3 Sign-off
+## 3 First sizing
+
+`make size` runs `jiago size specs/cds_amp.toml --topology folded_cascode`.
+The spec file includes the locked limits, so the corners and the current
+budget come from there, and it adds the load, the closed-loop gain, the step
+and the input levels. The folded-cascode module sizes every device from the
+gm/ID tables at the lowest-supply corner, then predicts each binding row at
+every corner with the sizes fixed and the currents set by the bias mirrors.
+It holds every binding row with a 20% margin (a gain in dB by the linear
+ratio), sizes the common-mode compensation capacitor from the worse clock
+phase, and writes the committed, generated files
+`designs/cds_amp/sizing.toml` and `designs/cds_amp/predictions.toml`. It
+also predicts the design with the tail width halved and the common-mode
+margin without Ccm, which are two of the planted faults.
+
+A specification that the topology cannot meet stops with a named
+infeasibility, exit code 3 and no file written. The names are listed below.
+
+| Name | Raised when |
+|---|---|
+| input_range | vcmi leaves the tail or the input pair within 50 mV of saturation at some corner |
+| headroom | the output swing of the pixel range leaves a stacked device within 50 mV of saturation |
+| dc_gain | the longest allowed load length cannot reach the gain target |
+| current_budget | the UGF target is not reached within the current budget |
+| phase_margin | no cascode bias keeps the loop phase margin at its target |
+| settling | slewing and linear settling exceed the target within the budget |
+| cmfb_margin | no Ccm up to 2 pF brings the common-mode margin to its target |
+
+Cs and Cf are the least that keep the noise of one CDS sample (the charge
+sampled at the end of reset plus the amplify-phase noise) within its row, so
+`make size` chose 450 fF each for the default spec. The predictions rest on
+the tables and on two estimates that the tables do not hold: 0.25 fF/um of
+gate overlap and 0.5 fF/um of junction capacitance on every source and drain.
+
+One test case is a listed miss and is reported by pytest as xfailed. Just
+inside the dc_gain limit no design sizes, because the 2 um loads that reach
+the gain pull the folding and bp poles down until the phase margin fails
+first (`tests/cases/size_gain_inside.toml`).
+
+## 4 Sign-off
 
 Sign-off uses `signoff`, a tool that the project needs and does not contain.
 It is configured in `signoff/cds_amp.toml`, which includes the locked
@@ -68,7 +107,7 @@ means that everything that failed is listed in `signoff/pending`, which also
 holds every row, cell, fault and part of the specification not built yet.
 `make pending` prints that list.
 
-## 4 Layout
+## 5 Layout
 
 The layer map and the drawing rules are in `jiago/layout/layers.py`, taken
 from the kit's KLayout deck and layer map. Generated GDS, extraction output and
@@ -78,6 +117,7 @@ source and runs `signoff run` on them.
 | Target | Result |
 |---|---|
 | `make tables` | `build/tables/CORNER.npz` for every corner of the spec file |
+| `make size` | `designs/cds_amp/sizing.toml` and `predictions.toml` |
 | `make netlist` | `build/netlist/CELL.spice` from `templates/netlist/` |
 | `make layout` | `build/gds/CELL.gds` from the gdstk generators |
 | `make test` | the pytest suite |
