@@ -41,6 +41,8 @@ CF_STEP = 0.05e-12
 CF_LIMIT = 1.5e-12
 CCM_STEP = 10e-15
 CCM_LIMIT = 2.0e-12
+POWER_DOWN_WIDTH = 0.42
+POWER_DOWN_LENGTH = 0.15
 TAIL_START = 40e-6
 TAIL_STEP = 1.05
 FINGER_MAX = 4.0
@@ -232,6 +234,14 @@ def draft(tail, lengths, cascode_gm_id, cf, ccm, sizing_table, spec):
     devices["mcb"] = devices["mca"]
     devices["mct"] = replace(devices["m9"], width=devices["m9"].width * CMFB_PAIR / out)
     devices["md"] = replace(devices["m3"], width=devices["m3"].width * (CMFB_PAIR / 2) / branch)
+
+    # power-down: NMOS bias gates and the ibias pin to vss, PMOS bias gates
+    # to vdd, and the inverter that makes the complement of en
+    for name in ("mpd_bn", "mpd_bnc", "mpd_vbcm", "mpd_ibias", "minv_n"):
+        devices[name] = Device(N, POWER_DOWN_WIDTH, POWER_DOWN_LENGTH)
+    for name in ("mpd_bp", "mpd_bpc", "mpd_bpb"):
+        devices[name] = Device(P, POWER_DOWN_WIDTH, POWER_DOWN_LENGTH)
+    devices["minv_p"] = Device(P, 2 * POWER_DOWN_WIDTH, POWER_DOWN_LENGTH)
 
     cr = CR_RATIO * CC
     # swapped plates give a gain of 2 Cs/Cf
