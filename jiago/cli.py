@@ -73,7 +73,7 @@ def main(argv=None):
 def _size(arguments):
     from jiago import report, topologies
     from jiago.lookup import Tables
-    from jiago.topologies.folded_cascode import Infeasible
+    from jiago.topologies.folded_cascode import CornerMismatch, Infeasible
 
     try:
         topology = topologies.get(arguments.topology)
@@ -87,7 +87,8 @@ def _size(arguments):
     except Infeasible as error:
         print(f"jiago: infeasible: {error.name}: {error.detail}", file=sys.stderr)
         return 3
-    except (spec.SpecError, tables.TableError, topologies.TopologyError) as error:
+    except (spec.SpecError, tables.TableError, topologies.TopologyError,
+            CornerMismatch) as error:
         print(f"jiago: {error}", file=sys.stderr)
         return 1
 

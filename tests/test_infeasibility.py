@@ -8,7 +8,7 @@ import sys
 import pytest
 
 from jiago import spec
-from jiago.lookup import LookupRangeError, Tables
+from jiago.lookup import Tables
 from jiago.topologies import folded_cascode
 from jiago.topologies.folded_cascode import Infeasible
 

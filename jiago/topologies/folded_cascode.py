@@ -22,7 +22,6 @@ OVERLAP_F_PER_UM = 0.25e-15
 JUNCTION_F_PER_UM = 0.5e-15
 SATURATION_MARGIN = 0.05
 GAMMA = 2.0 / 3.0
-MIM_F_PER_UM2 = 2.0e-15
 
 # ---------------------------------------------------------------------------
 # Fixed choices of the first cut
@@ -58,7 +57,6 @@ LOAD_LENGTHS = (0.5, 0.75, 1.0, 2.0)
 PAIR_LENGTH = 0.3
 TAIL_LENGTH = 0.5
 CMFB_GM_ID = 15
-DIODE_LENGTH_OF = "source"
 
 N = "nfet_01v8"
 P = "pfet_01v8"
@@ -94,11 +92,17 @@ class Targets:
     def from_spec(cls, spec, margin=MARGIN):
         """Binding rows with the design margin: linear quantities are
         scaled by the margin, so the gain target is 20 log10 of it higher."""
+        def bound(name, index, word):
+            value = spec.row(name)[index]
+            if value is None:
+                raise SpecError("missing_field", f"{spec.path}: row {name!r} needs a {word}")
+            return value
+
         def low(name):
-            return spec.row(name)[0]
+            return bound(name, 0, "min")
 
         def high(name):
-            return spec.row(name)[1]
+            return bound(name, 1, "max")
 
         return cls(gain_db=low("gain") + 20 * math.log10(margin),
                    ugf_hz=low("ugf") * 1e6 * margin,

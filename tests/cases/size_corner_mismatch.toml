@@ -1,0 +1,76 @@
+# ===========================================================================
+# size_corner_mismatch.toml
+# Spec corner unlike the swept ss_hot table
+# ===========================================================================
+
+# The ss_hot corner is given at 100 C, while its table was swept at 85 C.
+
+load_per_side_pf  = 1.0
+closed_loop_gain  = 2.0
+step_v            = 0.5
+current_budget_ua = 700
+
+[input_range]
+pixel_min_v            = 0.5
+pixel_max_v            = 1.3
+pixel_difference_max_v = 0.35
+vcmi_v                 = 1.0
+vocm_fraction          = 0.5
+
+# ---------------------------------------------------------------------------
+# Corner
+# ---------------------------------------------------------------------------
+
+[[corner]]
+name    = "ss_hot"
+process = "ss"
+vdd     = 1.62
+temp    = 100
+res     = "high"
+cap     = "high"
+
+# ---------------------------------------------------------------------------
+# Binding rows
+# ---------------------------------------------------------------------------
+
+[[spec]]
+name   = "gain"
+figure = "ac.gain_db"
+min    = 55
+unit   = "dB"
+
+[[spec]]
+name   = "ugf"
+figure = "ac.ugf_mhz"
+min    = 100
+unit   = "MHz"
+
+[[spec]]
+name   = "pm"
+figure = "loop.pm_deg"
+min    = 60
+unit   = "deg"
+
+[[spec]]
+name   = "cmfb_pm"
+figure = "cmloop.pm_deg"
+min    = 45
+unit   = "deg"
+
+[[spec]]
+name   = "settle"
+figure = "step.settle_ns"
+max    = 50
+unit   = "ns"
+
+[[spec]]
+name   = "settle_input_step"
+figure = "bigstep.settle_ns"
+max    = 50
+unit   = "ns"
+
+[[spec]]
+name   = "idd_off"
+figure = "op.idd_off_ua"
+max    = 1
+unit   = "uA"
