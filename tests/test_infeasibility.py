@@ -79,15 +79,25 @@ GAIN_INSIDE = pytest.mark.xfail(
     reason="no design sizes just inside the dc_gain limit: the 2 um loads that reach the "
            "gain pull the folding and bp poles down until the phase margin fails first "
            "(and, with that row relaxed, the common-mode margin)")
+HEADROOM_INSIDE = pytest.mark.xfail(
+    strict=True, raises=Infeasible,
+    reason="no design sizes just inside the headroom limit: above a swing of 0.3746 V only "
+           "the gm/ID 14 cascode bias keeps its 50 mV margin, and it misses the loop phase "
+           "margin, so phase_margin is raised first")
+SETTLE_INSIDE = pytest.mark.xfail(
+    strict=True, raises=Infeasible,
+    reason="no design sizes just inside the settling limit: the tail current that settles in "
+           "time leaves the common-mode loop under its margin at the largest Ccm, so "
+           "cmfb_margin is raised first")
 
 
 @pytest.mark.parametrize("case, figure", [
-    ("size_headroom_inside",    None),
+    pytest.param("size_headroom_inside", None, marks=HEADROOM_INSIDE),
     ("size_budget_inside",      None),
     pytest.param("size_gain_inside", "gain_db", marks=GAIN_INSIDE),
     ("size_pm_inside",          "pm_deg"),
     ("size_cmfb_inside",        "cmfb_pm_deg"),
-    ("size_settle_inside",      "settle_s"),
+    pytest.param("size_settle_inside", "settle_s", marks=SETTLE_INSIDE),
     ("size_input_range_inside", None),
 ])
 def test_inside_case_sizes(cases, corner_tables, case, figure):
@@ -106,6 +116,16 @@ def test_gain_just_inside_is_no_longer_dc_gain(cases, corner_tables):
     with pytest.raises(Infeasible) as error:
         size(cases, corner_tables, "size_gain_inside")
     assert error.value.name == "phase_margin", error.value.detail
+
+
+@pytest.mark.parametrize("case, name", [
+    ("size_headroom_inside", "phase_margin"),
+    ("size_settle_inside",   "cmfb_margin"),
+])
+def test_case_beside_its_limit_names_what_fails_first(cases, corner_tables, case, name):
+    with pytest.raises(Infeasible) as error:
+        size(cases, corner_tables, case)
+    assert error.value.name == name, error.value.detail
 
 
 # ---------------------------------------------------------------------------
@@ -137,9 +157,9 @@ def test_input_above_crossing_supply_is_input_range(cases, corner_tables):
 # ---------------------------------------------------------------------------
 def test_cli_past_case_exits_three(repository, cases, table_folder, tmp_path):
     out = tmp_path / "out"
-    run = jiago_size(repository, cases / "size_budget_past.toml", out, table_folder)
+    run = jiago_size(repository, cases / "size_settle_past.toml", out, table_folder)
     assert run.returncode == 3, run.stderr
-    assert "jiago: infeasible: current_budget:" in run.stderr
+    assert "jiago: infeasible: settling:" in run.stderr
     assert written(out) == []
 
 

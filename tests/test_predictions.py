@@ -473,3 +473,15 @@ def test_leakage_is_table_sum(result, design, tables, spec, corner):
     assert expected > 0
     assert leakage(design, tables[corner], spec) == pytest.approx(expected, rel=1e-6)
     assert result.predictions[corner]["idd_off_a"] == pytest.approx(expected, rel=1e-6)
+
+
+# ---------------------------------------------------------------------------
+# Bias of the sized design
+# ---------------------------------------------------------------------------
+def test_sized_design_keeps_headroom_and_input_range(result, spec):
+    assert folded_cascode._bias_problem(result.predictions, spec) is None
+    swing = max(spec.step_v, spec.closed_loop_gain * spec.input_range.pixel_difference_max_v) / 2
+    for values in result.predictions.values():
+        saturation = values["saturation"]
+        assert min(saturation["m5"], saturation["m7"]) - swing >= folded_cascode.SATURATION_MARGIN
+        assert min(saturation["m1"], saturation["mt"]) >= folded_cascode.SATURATION_MARGIN

@@ -675,7 +675,7 @@ def size(spec, tables, crossing_tables=()):
         # shortest load length that meets every speed and gain target
         failures, best_gain = [], -math.inf
         for load_length in LOAD_LENGTHS:
-            outcome, gain = _search_tail(candidate, evaluate, targets, load_length, cf)
+            outcome, gain = _search_tail(candidate, evaluate, targets, load_length, cf, spec)
             if isinstance(outcome, Design):
                 return outcome
             best_gain = max(best_gain, gain)
@@ -759,12 +759,13 @@ def _first_cf(candidate, evaluate, noise_limit):
     return cf
 
 
-def _search_tail(candidate, evaluate, targets, load_length, cf):
+def _search_tail(candidate, evaluate, targets, load_length, cf, spec):
     """Least tail current that meets UGF, phase margin, gain and settling at
     one load length; otherwise the Infeasible that names what failed first.
     Also returns the best gain of any design that met the UGF target."""
     best_ugf, best_gain = 0.0, -math.inf
     ugf_met = pm_met = gain_met = False
+    blocked, fitted = None, False
     tail = TAIL_START
     while True:
         if candidate(tail, load_length, CASCODE_GM_IDS[0], cf).supply_current() > targets.idd_a:
@@ -772,6 +773,12 @@ def _search_tail(candidate, evaluate, targets, load_length, cf):
         for cascode_gm_id in CASCODE_GM_IDS:
             design = candidate(tail, load_length, cascode_gm_id, cf)
             predictions = evaluate(design)
+            # a cascode bias that leaves no headroom is never chosen
+            problem = _bias_problem(predictions, spec)
+            if problem:
+                blocked = problem
+                continue
+            fitted = True
             worst = {key: _worst(predictions, key, bound) for key, bound in (
                 ("ugf_hz", "min"), ("pm_deg", "min"), ("gain_db", "min"),
                 ("settle_s", "max"), ("settle_input_step_s", "max"))}
@@ -791,7 +798,9 @@ def _search_tail(candidate, evaluate, targets, load_length, cf):
         tail *= TAIL_STEP
 
     budget = f"{targets.idd_a * 1e6:.0f} uA"
-    if not ugf_met:
+    if not fitted and blocked:
+        failure = blocked
+    elif not ugf_met:
         failure = Infeasible("current_budget", best_ugf,
                              f"UGF reaches {best_ugf / 1e6:.1f} MHz within {budget}, "
                              f"{targets.ugf_hz / 1e6:.1f} MHz needed")
@@ -812,18 +821,26 @@ def _search_tail(candidate, evaluate, targets, load_length, cf):
 
 def _check_bias(design, predictions, spec):
     """Input range and headroom at every corner, before any speed target."""
+    problem = _bias_problem(predictions, spec)
+    if problem:
+        raise problem
+
+
+def _bias_problem(predictions, spec):
+    """The Infeasible that a design's bias would raise, or None."""
     swing = max(spec.step_v, spec.closed_loop_gain * spec.input_range.pixel_difference_max_v) / 2
     for name, values in predictions.items():
         saturation = values["saturation"]
         if min(saturation["mt"], saturation["m1"]) < SATURATION_MARGIN:
-            raise Infeasible("input_range", spec.input_range.vcmi_v,
-                             f"vcmi = {spec.input_range.vcmi_v:g} V leaves the tail or the pair "
-                             f"with {min(saturation['mt'], saturation['m1']) * 1e3:.0f} mV "
-                             f"above saturation at corner {name}")
+            return Infeasible("input_range", spec.input_range.vcmi_v,
+                              f"vcmi = {spec.input_range.vcmi_v:g} V leaves the tail or the pair "
+                              f"with {min(saturation['mt'], saturation['m1']) * 1e3:.0f} mV "
+                              f"above saturation at corner {name}")
         room = min(saturation["m5"], saturation["m7"]) - swing
         others = min(saturation["m3"], saturation["m9"])
         if room < SATURATION_MARGIN or others < SATURATION_MARGIN:
-            raise Infeasible("headroom", values["voltages"]["vdd"],
-                             f"a swing of {swing:g} V a side leaves "
-                             f"{min(room, others) * 1e3:.0f} mV of saturation margin at "
-                             f"corner {name}")
+            return Infeasible("headroom", values["voltages"]["vdd"],
+                              f"a swing of {swing:g} V a side leaves "
+                              f"{min(room, others) * 1e3:.0f} mV of saturation margin at "
+                              f"corner {name}")
+    return None

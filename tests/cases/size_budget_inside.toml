@@ -3,8 +3,8 @@
 # Current budget just over the sizing's need
 # ===========================================================================
 
-# Current budget lowered from 700 uA to 482 uA. The sizing draws 398.6 uA,
-# which with the design margin needs a budget of 478.37 uA.
+# Current budget lowered from 700 uA to 482 uA. The sizing draws 398.64 uA,
+# which with the design margin needs a budget of 478.36 uA.
 
 load_per_side_pf  = 1.0
 closed_loop_gain  = 2.0
@@ -75,3 +75,15 @@ name   = "idd_off"
 figure = "op.idd_off_ua"
 max    = 1
 unit   = "uA"
+
+# ---------------------------------------------------------------------------
+# Stretch row
+# ---------------------------------------------------------------------------
+
+[[spec]]
+name    = "noise"
+figure  = "noise.vn_out_uvrms"
+max     = 300
+unit    = "uV"
+stretch = true
+about   = "differential output noise of one CDS sample: the charge sampled at the end of reset plus the amplify-phase noise integrated from 1 kHz to 10 GHz"

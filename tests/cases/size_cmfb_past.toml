@@ -3,8 +3,8 @@
 # Common-mode margin just above reach
 # ===========================================================================
 
-# Common-mode margin row raised from 45 deg to 52 deg. The largest Ccm gives
-# 61.8 deg, so the threshold is a row of 51.536 deg.
+# Common-mode margin row raised from 45 deg to 51.5 deg. The largest Ccm
+# gives 61.14 deg, so the threshold is a row of 50.954 deg.
 
 load_per_side_pf  = 1.0
 closed_loop_gain  = 2.0
@@ -55,7 +55,7 @@ unit   = "deg"
 [[spec]]
 name   = "cmfb_pm"
 figure = "cmloop.pm_deg"
-min    = 52
+min    = 51.5
 unit   = "deg"
 
 [[spec]]
@@ -75,3 +75,15 @@ name   = "idd_off"
 figure = "op.idd_off_ua"
 max    = 1
 unit   = "uA"
+
+# ---------------------------------------------------------------------------
+# Stretch row
+# ---------------------------------------------------------------------------
+
+[[spec]]
+name    = "noise"
+figure  = "noise.vn_out_uvrms"
+max     = 300
+unit    = "uV"
+stretch = true
+about   = "differential output noise of one CDS sample: the charge sampled at the end of reset plus the amplify-phase noise integrated from 1 kHz to 10 GHz"

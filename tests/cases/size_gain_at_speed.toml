@@ -1,11 +1,11 @@
 # ===========================================================================
 # size_gain_at_speed.toml
-# Gain row lost only at the needed tail current
+# Gain row reached only without the phase margin
 # ===========================================================================
 
-# Gain row raised from 55 dB to 58 dB. The 0.5 um load loses the gain at
-# the tail current where the phase margin is met, and the longer loads that
-# keep the gain lose the phase margin, so phase_margin is raised.
+# Gain row raised from 55 dB to 61.5 dB. The loads up to 1 um fall short of
+# the gain, and the 2 um load that reaches it misses the loop phase margin,
+# so phase_margin is raised. Rows from 60.543 dB to 62.587 dB raise it.
 
 load_per_side_pf  = 1.0
 closed_loop_gain  = 2.0
@@ -38,7 +38,7 @@ cap     = "high"
 [[spec]]
 name   = "gain"
 figure = "ac.gain_db"
-min    = 58
+min    = 61.5
 unit   = "dB"
 
 [[spec]]
@@ -76,3 +76,15 @@ name   = "idd_off"
 figure = "op.idd_off_ua"
 max    = 1
 unit   = "uA"
+
+# ---------------------------------------------------------------------------
+# Stretch row
+# ---------------------------------------------------------------------------
+
+[[spec]]
+name    = "noise"
+figure  = "noise.vn_out_uvrms"
+max     = 300
+unit    = "uV"
+stretch = true
+about   = "differential output noise of one CDS sample: the charge sampled at the end of reset plus the amplify-phase noise integrated from 1 kHz to 10 GHz"

@@ -3,8 +3,9 @@
 # Gain row just within the longest load
 # ===========================================================================
 
-# Gain row raised from 55 dB to 62.4 dB, under the 62.583 dB row that the
-# 2 um load reaches.
+# Gain row raised from 55 dB to 62.4 dB, under the 62.587 dB row that the
+# 2 um load reaches. That load misses the loop phase margin, so
+# phase_margin is raised for rows from 60.543 dB up to the threshold.
 
 load_per_side_pf  = 1.0
 closed_loop_gain  = 2.0
@@ -75,3 +76,15 @@ name   = "idd_off"
 figure = "op.idd_off_ua"
 max    = 1
 unit   = "uA"
+
+# ---------------------------------------------------------------------------
+# Stretch row
+# ---------------------------------------------------------------------------
+
+[[spec]]
+name    = "noise"
+figure  = "noise.vn_out_uvrms"
+max     = 300
+unit    = "uV"
+stretch = true
+about   = "differential output noise of one CDS sample: the charge sampled at the end of reset plus the amplify-phase noise integrated from 1 kHz to 10 GHz"

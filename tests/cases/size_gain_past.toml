@@ -3,8 +3,8 @@
 # Gain row just beyond the longest load
 # ===========================================================================
 
-# Gain row raised from 55 dB to 62.8 dB. The 2 um load gives 64.2 dB, so
-# dc_gain is raised above a row of 62.583 dB.
+# Gain row raised from 55 dB to 62.8 dB. The 2 um load gives 64.17 dB, so
+# dc_gain is raised above a row of 62.587 dB.
 
 load_per_side_pf  = 1.0
 closed_loop_gain  = 2.0
@@ -75,3 +75,15 @@ name   = "idd_off"
 figure = "op.idd_off_ua"
 max    = 1
 unit   = "uA"
+
+# ---------------------------------------------------------------------------
+# Stretch row
+# ---------------------------------------------------------------------------
+
+[[spec]]
+name    = "noise"
+figure  = "noise.vn_out_uvrms"
+max     = 300
+unit    = "uV"
+stretch = true
+about   = "differential output noise of one CDS sample: the charge sampled at the end of reset plus the amplify-phase noise integrated from 1 kHz to 10 GHz"

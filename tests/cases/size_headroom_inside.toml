@@ -4,7 +4,9 @@
 # ===========================================================================
 
 # Differential pixel step widened from 0.35 V to 0.405 V, so the output
-# swings 0.405 V a side. Headroom is raised for swings above 0.4102 V.
+# swings 0.405 V a side. Headroom is raised for swings above 0.41025 V.
+# Above 0.37456 V only the gm/ID 14 cascode bias keeps its 50 mV margin,
+# and it misses the loop phase margin, so phase_margin is raised instead.
 
 load_per_side_pf  = 1.0
 closed_loop_gain  = 2.0
@@ -75,3 +77,15 @@ name   = "idd_off"
 figure = "op.idd_off_ua"
 max    = 1
 unit   = "uA"
+
+# ---------------------------------------------------------------------------
+# Stretch row
+# ---------------------------------------------------------------------------
+
+[[spec]]
+name    = "noise"
+figure  = "noise.vn_out_uvrms"
+max     = 300
+unit    = "uV"
+stretch = true
+about   = "differential output noise of one CDS sample: the charge sampled at the end of reset plus the amplify-phase noise integrated from 1 kHz to 10 GHz"

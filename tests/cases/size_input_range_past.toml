@@ -3,7 +3,7 @@
 # Input common mode just too low for the tail
 # ===========================================================================
 
-# Input common mode lowered from 1.0 V to 0.945 V. Below 0.9476 V the
+# Input common mode lowered from 1.0 V to 0.945 V. Below 0.94764 V the
 # tail keeps less than its 50 mV saturation margin.
 
 load_per_side_pf  = 1.0
@@ -75,3 +75,15 @@ name   = "idd_off"
 figure = "op.idd_off_ua"
 max    = 1
 unit   = "uA"
+
+# ---------------------------------------------------------------------------
+# Stretch row
+# ---------------------------------------------------------------------------
+
+[[spec]]
+name    = "noise"
+figure  = "noise.vn_out_uvrms"
+max     = 300
+unit    = "uV"
+stretch = true
+about   = "differential output noise of one CDS sample: the charge sampled at the end of reset plus the amplify-phase noise integrated from 1 kHz to 10 GHz"

@@ -3,8 +3,8 @@
 # Phase margin row just above reach
 # ===========================================================================
 
-# Phase margin row raised from 60 deg to 61 deg. The threshold is a row of
-# 60.706 deg.
+# Phase margin row raised from 60 deg to 62.4 deg. The threshold is a row
+# of 62.089 deg.
 
 load_per_side_pf  = 1.0
 closed_loop_gain  = 2.0
@@ -49,7 +49,7 @@ unit   = "MHz"
 [[spec]]
 name   = "pm"
 figure = "loop.pm_deg"
-min    = 61
+min    = 62.4
 unit   = "deg"
 
 [[spec]]
@@ -75,3 +75,15 @@ name   = "idd_off"
 figure = "op.idd_off_ua"
 max    = 1
 unit   = "uA"
+
+# ---------------------------------------------------------------------------
+# Stretch row
+# ---------------------------------------------------------------------------
+
+[[spec]]
+name    = "noise"
+figure  = "noise.vn_out_uvrms"
+max     = 300
+unit    = "uV"
+stretch = true
+about   = "differential output noise of one CDS sample: the charge sampled at the end of reset plus the amplify-phase noise integrated from 1 kHz to 10 GHz"

@@ -3,8 +3,8 @@
 # Settling row just shorter than the budget allows
 # ===========================================================================
 
-# Settling row cut from 50 ns to 19.6 ns, with the 700 uA budget kept. The
-# threshold is a row of 19.864 ns.
+# Settling row cut from 50 ns to 16.2 ns, with the 700 uA budget kept. The
+# threshold is a row of 16.415 ns.
 
 load_per_side_pf  = 1.0
 closed_loop_gain  = 2.0
@@ -61,7 +61,7 @@ unit   = "deg"
 [[spec]]
 name   = "settle"
 figure = "step.settle_ns"
-max    = 19.6
+max    = 16.2
 unit   = "ns"
 
 [[spec]]
@@ -75,3 +75,15 @@ name   = "idd_off"
 figure = "op.idd_off_ua"
 max    = 1
 unit   = "uA"
+
+# ---------------------------------------------------------------------------
+# Stretch row
+# ---------------------------------------------------------------------------
+
+[[spec]]
+name    = "noise"
+figure  = "noise.vn_out_uvrms"
+max     = 300
+unit    = "uV"
+stretch = true
+about   = "differential output noise of one CDS sample: the charge sampled at the end of reset plus the amplify-phase noise integrated from 1 kHz to 10 GHz"

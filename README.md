@@ -83,14 +83,19 @@ infeasibility, exit code 3 and no file written. The names are listed below.
 
 Cs and Cf are the least that keep the noise of one CDS sample (the charge
 sampled at the end of reset plus the amplify-phase noise) within its row, so
-`make size` chose 450 fF each for the default spec. The predictions rest on
+`make size` chose 400 fF each for the default spec. The predictions rest on
 the tables and on two estimates that the tables do not hold: 0.25 fF/um of
 gate overlap and 0.5 fF/um of junction capacitance on every source and drain.
 
-One test case is a listed miss and is reported by pytest as xfailed. Just
-inside the dc_gain limit no design sizes, because the 2 um loads that reach
-the gain pull the folding and bp poles down until the phase margin fails
-first (`tests/cases/size_gain_inside.toml`).
+Three test cases are listed misses, reported by pytest as xfailed. Each is
+a spec just inside one infeasibility limit that still does not size, because
+another limit binds first.
+
+| Case | Limit bracketed | What is raised instead |
+|---|---|---|
+| `size_gain_inside` | dc_gain | phase_margin: the 2 um loads that reach the gain pull the folding and bp poles down |
+| `size_headroom_inside` | headroom | phase_margin: only the gm/ID 14 cascode bias keeps its 50 mV margin at that swing |
+| `size_settle_inside` | settling | cmfb_margin: the tail current that settles in time leaves the common-mode loop short at the largest Ccm |
 
 ## 4 Sign-off
 
