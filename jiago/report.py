@@ -152,6 +152,7 @@ def _figures(values):
     keep["cmfb_phase"] = values["cmfb_phase"]
     for phase, entry in values["cmfb"].items():
         keep[f"cmfb_{phase}_pm_deg"] = round(entry["pm_deg"], 3)
+        keep[f"cmfb_{phase}_ugf_mhz"] = round(entry["ugf_hz"] * 1e-6, 3)
         keep[f"cmfb_{phase}_divider"] = round(entry["divider"], 4)
     for name in sorted(values["gm"]):
         keep[f"gm_{name}_us"] = round(values["gm"][name] * 1e6, 3)
