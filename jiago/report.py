@@ -5,7 +5,7 @@
 import math
 from pathlib import Path
 
-from jiago.topologies.folded_cascode import ROWS
+from jiago.topologies.folded_cascode import ROWS, worst_corner
 
 UNITS = {
     "gain_db": ("dB", 1.0), "ugf_hz": ("MHz", 1e-6), "pm_deg": ("deg", 1.0),
@@ -41,14 +41,7 @@ def margin(value, limit, key, bound):
     return limit / value - 1
 
 
-def worst(predictions, key, bound):
-    """Worst corner of a figure: the least for a minimum, the greatest for a
-    maximum, and any corner whose figure is not a number before either."""
-    for item in predictions.items():
-        if math.isnan(item[1][key]):
-            return item
-    pick = min if bound == "min" else max
-    return pick(predictions.items(), key=lambda item: item[1][key])
+worst = worst_corner
 
 
 def failing_rows(spec, predictions):

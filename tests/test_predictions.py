@@ -485,3 +485,30 @@ def test_sized_design_keeps_headroom_and_input_range(result, spec):
         saturation = values["saturation"]
         assert min(saturation["m5"], saturation["m7"]) - swing >= folded_cascode.SATURATION_MARGIN
         assert min(saturation["m1"], saturation["mt"]) >= folded_cascode.SATURATION_MARGIN
+
+
+# ---------------------------------------------------------------------------
+# Figures that are not a number
+# ---------------------------------------------------------------------------
+def test_figure_that_is_not_a_number_is_short(result):
+    values = dict(result.predictions["ss_hot"])
+    assert folded_cascode._meets(values, result.targets, ("ugf", "pm", "settle"))
+    for key in ("ugf_hz", "pm_deg", "settle_s"):
+        broken = dict(values, **{key: math.nan})
+        assert not folded_cascode._meets(broken, result.targets, ("ugf", "pm", "settle"))
+
+
+@pytest.mark.parametrize("order", [("tt", "ss_hot"), ("ss_hot", "tt")])
+def test_worst_corner_puts_not_a_number_first(order):
+    figures = {"tt": {"ugf_hz": 140e6}, "ss_hot": {"ugf_hz": math.nan}}
+    ordered = {name: figures[name] for name in order}
+    name, _ = folded_cascode.worst_corner(ordered, "ugf_hz", "min")
+    assert name == "ss_hot"
+
+
+@pytest.mark.parametrize("margins", [{"phi1": math.nan, "phi2": 50.0},
+                                     {"phi1": 50.0, "phi2": math.nan}])
+def test_worst_phase_puts_not_a_number_first(margins):
+    common_mode = {phase: {"pm_deg": value} for phase, value in margins.items()}
+    expected = next(phase for phase, value in margins.items() if math.isnan(value))
+    assert folded_cascode.worst_phase(common_mode) == expected

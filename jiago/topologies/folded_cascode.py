@@ -498,6 +498,9 @@ def tail_halved(design):
 def worst_phase(common_mode):
     """The clock phase with the lower common-mode phase margin."""
     phases = sorted(common_mode)
+    for phase in phases:
+        if math.isnan(common_mode[phase]["pm_deg"]):
+            return phase
     return min(phases, key=lambda phase: common_mode[phase]["pm_deg"])
 
 
@@ -615,19 +618,23 @@ def sizing_corner(spec):
     return min(spec.corners, key=lambda corner: (corner.vdd, -corner.temp))
 
 
+def _short(value, target, bound):
+    """A figure short of its target; a figure that is not a number is short."""
+    return not (value >= target) if bound == "min" else not (value <= target)
+
+
 def _meets(values, targets, names):
+    checks = {
+        "ugf":     [("ugf_hz", "min")],
+        "pm":      [("pm_deg", "min")],
+        "settle":  [("settle_s", "max"), ("settle_input_step_s", "max")],
+        "gain":    [("gain_db", "min")],
+        "cmfb_pm": [("cmfb_pm_deg", "min")],
+    }
     for name in names:
-        if name == "ugf" and values["ugf_hz"] < targets.ugf_hz:
-            return False
-        if name == "pm" and values["pm_deg"] < targets.pm_deg:
-            return False
-        if name == "settle" and (values["settle_s"] > targets.settle_s
-                                 or values["settle_input_step_s"] > targets.settle_input_step_s):
-            return False
-        if name == "gain" and values["gain_db"] < targets.gain_db:
-            return False
-        if name == "cmfb_pm" and values["cmfb_pm_deg"] < targets.cmfb_pm_deg:
-            return False
+        for key, bound in checks[name]:
+            if _short(values[key], getattr(targets, key), bound):
+                return False
     return True
 
 
@@ -635,9 +642,19 @@ def _at_corners(design, tables, spec, ccm=None):
     return {name: figures(design, table, spec, ccm) for name, table in tables.items()}
 
 
+def worst_corner(predictions, key, bound):
+    """Name and figures of the worst corner: the least for a minimum, the
+    greatest for a maximum, and before either any corner whose figure is
+    not a number."""
+    for item in predictions.items():
+        if math.isnan(item[1][key]):
+            return item
+    pick = min if bound == "min" else max
+    return pick(predictions.items(), key=lambda item: item[1][key])
+
+
 def _worst(predictions, key, bound):
-    values = [corner[key] for corner in predictions.values()]
-    return min(values) if bound == "min" else max(values)
+    return worst_corner(predictions, key, bound)[1][key]
 
 
 def size(spec, tables, crossing_tables=()):
@@ -715,7 +732,7 @@ def size(spec, tables, crossing_tables=()):
         steps = 0
     else:
         best_margin = cmfb_margin(most)
-        if best_margin < targets.cmfb_pm_deg:
+        if _short(best_margin, targets.cmfb_pm_deg, "min"):
             raise Infeasible("cmfb_margin", best_margin,
                              f"{best_margin:.1f} deg with Ccm up to {CCM_LIMIT * 1e12:.1f} pF, "
                              f"{targets.cmfb_pm_deg:.1f} deg needed")
