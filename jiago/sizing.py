@@ -8,9 +8,10 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from jiago.layout.layers import on_grid
+from jiago.tables import DEVICES
 
 DEFAULT_SIZING = Path("designs/cds_amp/sizing.toml")
-MODELS = {"nfet_01v8": 0.15, "pfet_01v8": 0.15, "nfet_01v8_lvt": 0.15, "pfet_01v8_lvt": 0.35}
+MODELS = {name: kind.min_length for name, kind in DEVICES.items()}
 
 
 class SizingError(ValueError):
