@@ -11,7 +11,7 @@ TOPOLOGY ?= folded_cascode
 
 .PHONY: all install tables crossings size netlist layout test signoff pending clean
 
-all: install tables netlist layout
+all: install tables crossings netlist layout
 
 # ---------------------------------------------------------------------------
 # Set-up

@@ -71,6 +71,21 @@ CROSSINGS = {
 }
 
 
+# Crossings that a make target sweeps; the others are swept by name.
+CROSSING_TARGETS = {
+    "ss_cold": "crossings",
+}
+
+
+def sweep_command(corner_name):
+    """The command that writes the table of a corner."""
+    if corner_name in CROSSING_TARGETS:
+        return f"make {CROSSING_TARGETS[corner_name]}"
+    if corner_name in CROSSINGS:
+        return f"jiago tables --corner {corner_name}"
+    return "make tables"
+
+
 def choose_corners(spec, names=()):
     """The spec's corners, or those named (the spec's or crossings)."""
     if not names:
@@ -275,7 +290,7 @@ def load(path):
     """Read a table written by `save`; any damage is a TableError."""
     path = Path(path)
     if not path.is_file():
-        raise TableError(f"{path}: table not found (run `make tables`)")
+        raise TableError(f"{path}: table not found (run `{sweep_command(path.stem)}`)")
     try:
         with np.load(path, allow_pickle=False) as data:
             meta = json.loads(str(data["meta"]))

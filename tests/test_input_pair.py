@@ -6,8 +6,9 @@ from dataclasses import replace
 
 import pytest
 
-from jiago.layout.input_pair import centroid, input_pair, swapped, unit_pattern
-from jiago.layout.layers import GRID
+from jiago.layout.input_pair import (CHANNEL_SPACE, COLUMN_PITCH, RING_CLEARANCE, RING_WIDTH,
+                                     TRACK_WIDTH, centroid, input_pair, swapped, unit_pattern)
+from jiago.layout.layers import GRID, rule, snap_up
 from jiago.layout.primitives import LayoutError
 
 PAIR_ROWS = ("lower", "upper")
@@ -37,6 +38,37 @@ def finger_pitch(row):
     return row.gates[1][0] - row.gates[0][0]
 
 
+def contacted_row_length(fingers, length):
+    end = rule("licon_gate_space") + rule("licon_size") + rule("diff_over_licon_one_way")
+    inner = 2 * rule("licon_gate_space") + rule("licon_size")
+    return 2 * end + fingers * length + (fingers - 1) * inner
+
+
+def expected_outline(sizes):
+    """Width and height of the drawn cell from the sizing and the drawing rules."""
+    pair, tail = sizes.m1, sizes.mt
+
+    # gate strap and its gap to the diffusion
+    strap = snap_up(rule("licon_size") + 2 * rule("poly_over_licon_one_way"))
+    gap = snap_up(max(rule("poly_diff_space"),
+                      rule("poly_licon_diff_space") - rule("poly_over_licon_one_way"),
+                      rule("li_space") + rule("li_over_licon_one_way")
+                      - rule("diff_over_licon_one_way")))
+    ring = RING_CLEARANCE + RING_WIDTH + rule("implant_over_diff")
+
+    # three rows, two channels, outer straps and the ring
+    channel = 2 * (gap + strap) + CHANNEL_SPACE
+    height = 2 * pair.width + tail.width + 2 * channel + 2 * (gap + strap) + 2 * ring
+
+    # widest row, gate columns on met1 and the ring
+    pair_block = (contacted_row_length(pair.fingers, pair.length)
+                  + 2 * (contacted_row_length(1, pair.length) + rule("diff_space")))
+    tail_row = contacted_row_length(tail.fingers + 2, tail.length)
+    columns = rule("implant_over_diff") + 2.5 * COLUMN_PITCH + TRACK_WIDTH / 2
+    width = max(pair_block, tail_row) + 2 * columns + 2 * ring
+    return width, height
+
+
 # ---------------------------------------------------------------------------
 # Drawn cell
 # ---------------------------------------------------------------------------
@@ -63,6 +95,19 @@ def test_default_pair_shares_one_centroid(arrays):
 def test_centroid_offset_is_symmetric(arrays):
     labels, rows = arrays
     assert centroid_offset(labels, rows, "A", "B") == centroid_offset(labels, rows, "B", "A")
+
+
+# ---------------------------------------------------------------------------
+# Cell outline
+# ---------------------------------------------------------------------------
+def test_cell_outline_follows_sizing(default_pair):
+    cell, _ = input_pair(default_pair)
+    (x0, y0), (x1, y1) = cell.bounding_box()
+    width, height = expected_outline(default_pair)
+
+    assert x1 - x0 == pytest.approx(width, rel=0.02)
+    assert y1 - y0 == pytest.approx(height, rel=0.02)
+    assert (x1 - x0) * (y1 - y0) == pytest.approx(width * height, rel=0.02)
 
 
 # ---------------------------------------------------------------------------

@@ -7,8 +7,8 @@ import itertools
 import gdstk
 import pytest
 
-from jiago.layout.layers import layer, rule
-from jiago.layout.primitives import Drawing, LayoutError, guard_ring, mosfet
+from jiago.layout.layers import layer, rule, snap_up
+from jiago.layout.primitives import Drawing, LayoutError, guard_ring, mosfet, strap_height
 
 
 def shapes(cell, name):
@@ -127,6 +127,16 @@ def test_mosfet_contact_limits_width():
     assert row.width == pytest.approx(least)
     with pytest.raises(LayoutError):
         mosfet("m", width=least - 0.005, length=0.15, fingers=1)
+
+
+def test_gate_strap_is_one_contact_high(four_fingers):
+    cell, row = four_fingers
+    expected = snap_up(rule("licon_size") + 2 * rule("poly_over_licon_one_way"))
+    bars = [box(poly) for poly in shapes(cell, "poly") if box(poly)[1] > row.y1]
+
+    assert strap_height() == pytest.approx(expected)
+    assert len(bars) == 1
+    assert bars[0][3] - bars[0][1] == pytest.approx(expected)
 
 
 def test_pmos_gets_nwell():
