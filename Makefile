@@ -9,7 +9,7 @@ SPEC   ?= specs/cds_amp.toml
 
 TOPOLOGY ?= folded_cascode
 
-.PHONY: all install tables crossings size netlist layout test signoff pending clean
+.PHONY: all install tables crossings size netlist layout check-prediction test signoff pending clean
 
 all: install tables crossings netlist layout
 
@@ -52,6 +52,9 @@ layout:
 # ---------------------------------------------------------------------------
 # Checks
 # ---------------------------------------------------------------------------
+check-prediction: install
+	$(PYTHON) -m jiago.cli check-prediction --sizing $(SIZING)
+
 test: install tables crossings
 	$(PYTHON) -m pytest -q
 

@@ -14,19 +14,26 @@ requirements and the architecture. They tried to break it by working concrete
 cases through it at the worst corner, with real loads and parasitics, some of
 them in small ngspice decks on the SKY130 models, and they recomputed its
 budgets. Ten faults were found, each with a failing case, and the architecture
-was changed for every one of them. Section numbers below refer to the
-architecture as it now stands.
+was changed for every one of them. A second round after the first sizing found
+nine more, which are listed in section 3 below. Sections of the architecture
+are cited as the architecture now stands.
 
-Only the ``input_pair`` cell is built so far. None of the tests and runs that
-cover the findings exists yet, and each is named as it is planned.
+Schematic netlists of every cell (``input_pair``, ``fc_ota``, ``sc_cmfb``,
+``cds_sw``, ``cds_amp`` and ``cds_amp_probe``) are rendered from Jinja2
+templates by ``make netlist``. ``cds_amp_probe`` is ``cds_amp`` with the
+differential loop cut at the OTA gates (xinp to ginp, xinn to ginn), the
+common-mode loop cut at the MCa gate (xcmc to gcmc) and the preset latch cut at
+its output (xpreset to preset). Only ``input_pair`` has a layout, so no run
+uses an extracted netlist yet. A few of the tests and runs that cover the
+findings exist. The others are named as they are planned.
 
 
 1 Findings
 ==========
 
-The findings are listed below with the case that failed, the change made to
-the architecture and the test or run that will cover it. Cases reported by
-more than one reviewer are merged into one row.
+The findings of the first round are listed below with the case that failed,
+the change made to the architecture and the test or run that covers it. Cases
+reported by more than one reviewer are merged into one row.
 
 .. list-table::
    :header-rows: 1
@@ -63,9 +70,13 @@ more than one reviewer are merged into one row.
        the level that the switched network holds at balance). The
        transient-op fallback is switched off, and supply current is measured
        in a transient slot (the architecture, section 3.2).
-     - DC-path test with a floating-node deck that must fail (not yet
-       written). Operating point reached by Newton iteration in every bench
-       (not yet written).
+     - DC-path screen in jiago's ngspice runner (``jiago/spice/run.py``).
+       A run fails when its output shows a singular matrix, failed gmin or
+       source stepping, or the start of ngspice's transient operating point,
+       so a node with no DC level is an error and never a silent bias point.
+       Its tests run decks that must fail (written, run by ``make test``).
+       The screen applies to every bench, of which only the prediction bench
+       is written so far.
    * - 3
      - While en is low the bias is off and ``vbcm`` sits at vss, so the
        preset stored vocm minus 0 V on Cc. After en rises the output common
@@ -206,3 +217,190 @@ The reviewers recomputed the following budgets and found them sound.
      - well under 25,000 um2
    * - Swapped-plate sampling
      - zero common-mode step at the OTA inputs, gain 2 Cs/Cf
+
+
+3 Second round
+==============
+
+After the first sizing was committed, the architecture was examined again in
+three ways: a set of cases filed from a second reading of the plan, a
+schematic run of the committed sizing with ideal references at three corners,
+and an independent reading of the changed sections. Every finding was
+confirmed by hand or in simulation, and the architecture now carries each
+fix. Cases 1 to 3 of the second reading are the same faults as findings 11,
+12 and 13.
+
+The findings of the second round are listed below in the form of section 1,
+numbered on from the first round.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 8 30 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 11
+     - The ac, loop, cmloop and bigstep benches joined sub-cells that were
+       extracted one by one, with ideal MIM models. The capacitance of the
+       switches and the routing, tens of fF per node, never reached the
+       ugf, gain, pm, cmfb_pm and settle_input_step rows. A crossover of
+       105 MHz with 1.35 pF falls to 98 MHz with 0.1 pF more, below the
+       100 MHz row, and the bench would still report a pass.
+     - high
+     - Every bench runs on the whole extracted block. Transient benches
+       use ``cds_amp``, and small-signal benches use ``cds_amp_probe``, the
+       same layout with the loops cut at pins (the architecture, sections
+       3.2, 5.1 and 6.1).
+     - Netlists of ``cds_amp`` and ``cds_amp_probe`` (written, rendered by
+       ``make netlist``). Benches of the binding rows on the extracted
+       whole block (not yet written). Layout of the whole block for DRC,
+       LVS and extraction (not yet written).
+   * - 12
+     - The common-mode loop is open during the first phi1. The mismatch
+       between source and sink currents (about 4 uA) flows through a
+       43 kOhm output preset switch and leaves the outputs 160 mV from
+       vocm. Cc stores that error, and each phi2 removes only about 20% of
+       it.
+     - high
+     - The output-side preset switches are sized for an error of at most
+       5 mV. The project adds its own row vocm_first, which allows at most
+       20 mV at the end of the first phi2 after enable on 20 mismatch
+       samples (the architecture, sections 2.2 and 3.2). In ``cds_sw`` these
+       switches are lvt transmission gates sized by ``jiago size`` so that
+       2% of the PMOS source current gives at most 5 mV at vocm at every
+       corner and at the ss_cold crossing. The committed sizing gives about
+       3 x 3.9 um of nfet_01v8_lvt, with the PMOS twice as wide.
+     - Switch sizing against the 5 mV bound at every corner and the
+       ss_cold crossing (written, run by ``make size``). Row vocm_first on
+       the step bench with 20 mismatch samples (not yet written).
+   * - 13
+     - Once the wake time is counted, a 10 uA CMFB pair needs about 98 ns
+       to pull ``bp`` down. A 60 uA pair, which reaches 58 deg to 64 deg
+       with no Ccm, would then cost less energy. The least-energy objective
+       would choose it, and the Ccm-removed fault would pass.
+     - high
+     - The energy of a sample counts the wake time and the assist current.
+       A wake assist at the same current density keeps the lean branch the
+       cheaper choice, with Ccm load-bearing. The sizing and the cmloop
+       bench give the margin with and without Ccm. The first sizing gave
+       61.5 deg to 63 deg with Ccm and 10 deg to 11 deg without it in a
+       schematic run (the architecture, sections 2.2 and 4.4).
+     - Common-mode margin without Ccm printed by ``jiago size`` from the
+       gm/ID equations and not simulated (written, run by ``make size``).
+       It gives 11.9 deg at the committed sizing against 45 deg. cmloop
+       bench with and without Ccm (not yet written). Ccm-removed planted
+       fault (not yet written).
+   * - 14
+     - The tail mirror carried 62% of its design current. MT is sized at a
+       gm/ID of 10 but shared its gate with the sinks' diode at a gm/ID of
+       12, and it sits at 0.25 V VDS against 0.74 V on that diode. A
+       schematic run gave a tail current of 83 uA to 85 uA against
+       135.5 uA and a unity-gain frequency of 82 MHz to 106 MHz against
+       124 MHz to 155 MHz predicted. The 100 MHz row failed at tt and ss,
+       and the slew rate was 0.61 times its prediction.
+     - high
+     - The tail has its own one-finger diode (mbt). Its drain is held at
+       the tail's VDS by a replica of the input device (mr, gate on vcmi).
+       ``jiago size`` solves the operating point from the bias network at
+       every corner (the architecture, sections 2.1 and 4.3).
+     - ``make check-prediction`` (written, run in CI). It runs an op, ac
+       and transient bench of the ``cds_amp_probe`` schematic at tt, ss_hot
+       and ff_cold. It compares gm and ro of m1, mt, m3, m5, m7, m9 and mca,
+       the tail, source and sink currents, the unity-gain frequency with
+       the gain-2 loading and the slew rate with the predictions, and it
+       fails beyond 25%. On the sizing before the repair it failed, with a
+       tail current of 84.5 uA against 135.5 uA and a unity-gain frequency
+       of 94.5 MHz against 139.8 MHz at tt. On the committed sizing it
+       passes at all three corners, and the largest error is 22.4% (ro of
+       m9).
+   * - 15
+     - A wake assist that adds current into md moves ``bp``. M3 and M4
+       copy md about 34 times, so they ask for far more current than the
+       sinks can take. At 45 uA the outputs rise by about 0.5 V at ss, and
+       the preset stores that level.
+     - high
+     - A switched diode in parallel with md runs at the same current
+       density, so only the impedance of ``bp`` changes (the architecture,
+       section 2.2). In ``fc_ota`` the diode mda is nine md fingers wide
+       and is joined to ``bp`` through a transmission gate while the preset
+       is asserted. A switched sink mwa, nine times the md current, is fed
+       from the ibias mirror. ``vbcm`` has the same assist (mva beside
+       mbcm, fed from mpva).
+     - Wake bench printing ``bp`` and the output common mode at preset
+       release (not yet written).
+   * - 16
+     - ``cmc`` could not reach ``vbcm`` before the preset opened. Its
+       1.6 pF through a 43 kOhm switch gives 69 ns, and ``vbcm`` starts at
+       vss. An error of ``cmc`` reaches the output common mode multiplied
+       by (2 Cc + Ccm) / (2 Cc), about 16, so the outputs would rail in the
+       first phi2.
+     - high
+     - The ``cmc`` preset switch is sized for a time constant under 10 ns,
+       with a dummy for its charge injection, and ``vbcm`` gets the
+       same-density assist. The wake bench prints ``cmc`` minus ``vbcm``
+       and the output common mode at preset release (the architecture,
+       section 2.2). In ``sc_cmfb`` the preset transmission gate is sized
+       for that time constant on the whole ``cmc`` node at the ss_cold
+       crossing, with a half-size dummy driven in antiphase.
+     - Wake bench printing ``cmc`` minus ``vbcm`` at preset release (not
+       yet written). Row vocm_first (not yet written).
+   * - 17
+     - With 1 TOhm from ``cmc`` to a fixed level, the common-mode loop was
+       open at DC. The gain from ``cmc`` to the output common mode is about
+       130, so an error of 0.4 mV used up the whole 50 mV saturation margin.
+       The ac, loop, cmloop and mc benches would be read at a wrong
+       operating point.
+     - high
+     - The bench DC paths follow the DC law of the switched network
+       through controlled sources. Every static bench prints its output
+       common mode and differential output and fails when either is more
+       than 10 mV off (the architecture, section 3.2). The prediction bench
+       connects ``cmc`` to a controlled source at ``vbcm`` plus the output
+       common-mode error, and a servo filtered far below 1 Hz holds the
+       differential output at zero through the OTA gates. A schematic trial
+       showed that the 1 TOhm path named in the architecture is swamped at
+       ``cmc`` by the leakage of the off switches (about 0.5 pA at tt), which
+       left the output common mode 452 mV low. That bench therefore uses
+       10 MOhm, whose pole with the 1.6 pF on ``cmc`` lies near 10 kHz, far
+       below the common-mode crossover.
+     - Output common mode and differential output printed and bounded by
+       the prediction bench (written, run by ``make check-prediction``).
+       A test in ``tests/test_check_prediction.py`` replaces the ``cmc``
+       law with a fixed level at ``vbcm`` and shows that the check then
+       fails the 10 mV bound (written, run by ``make test``). The same bound
+       in the other static benches (not yet written).
+   * - 18
+     - phi1 shorts the outputs, so a 0.5 V input at gain 2 moves each
+       output by 0.5 V (to 1.31 V and 0.31 V at ss/1.62 V). That is past
+       the 0.35 V a side that the output stacks were sized for. Measured
+       against its own end value, the clipped output looks settled.
+     - high
+     - Settling is measured against twice the settled value of the step
+       bench. The output stacks are sized for 0.5 V a side at ss, or the
+       row is declared out of reach after three attempts (the architecture,
+       sections 3.1 and 3.2). The sizing now reports, per corner, the
+       saturation room of the output cascodes at 0.5 V a side. At ss_hot
+       the committed sizing leaves a room of -67 mV against the 50 mV
+       margin, so the stacks are not yet sized for the bigstep swing and
+       this finding stays open.
+     - Saturation room at 0.5 V a side reported by ``jiago size`` (written,
+       run by ``make size``). Final error printed by the bigstep bench (not
+       yet written). Clipped-output case for the settling measure that must
+       not report settled (not yet written).
+   * - 19
+     - The preset is held by a latch, so a static phi1 state has two DC
+       solutions. The preset can be closed, with a loop gain far below 1 and
+       no crossover, or open.
+     - medium
+     - The output of the preset latch is cut in ``cds_amp_probe`` and set
+       by a pin. Every static run states its preset state (the
+       architecture, sections 2.2 and 3.2).
+     - Separate pins for the latch output (xpreset) and the preset control
+       (preset) in the ``cds_amp_probe`` netlist (written, rendered by
+       ``make netlist``). The prediction bench drives preset low (open) and
+       states it in its title and comments (written, run by
+       ``make check-prediction``). The other static benches (not yet
+       written).

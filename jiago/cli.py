@@ -48,9 +48,19 @@ def main(argv=None):
                        help="crossing corners the switches are held to (default ss_cold)")
     sizer.add_argument("--out", default="designs/cds_amp")
 
+    checker = commands.add_parser("check-prediction",
+                                  help="predicted gm, ro, currents, GBW and slew against ngspice")
+    checker.add_argument("--spec", default=str(spec.DEFAULT_SPEC))
+    checker.add_argument("--sizing", default=str(sizing.DEFAULT_SIZING))
+    checker.add_argument("--predictions", default=None,
+                         help="default: predictions.toml beside the sizing file")
+    checker.add_argument("--out", default="build/check_prediction")
+
     arguments = parser.parse_args(argv)
     if arguments.command == "size":
         return _size(arguments)
+    if arguments.command == "check-prediction":
+        return _check_prediction(arguments)
     try:
         if arguments.command == "layout":
             written = build.write_all(arguments.sizing, arguments.out, arguments.kit)
@@ -111,6 +121,26 @@ def _size(arguments):
     for path in report.write(result, arguments.out, command):
         print(f"wrote {path}")
     return 0
+
+
+def _check_prediction(arguments):
+    from jiago import bench
+    from jiago.checks import prediction
+
+    try:
+        design_spec = spec.load(arguments.spec)
+        netlist_dir = Path(arguments.out) / "netlist"
+        netlist.write_all(arguments.sizing, netlist_dir)
+    except (spec.SpecError, sizing.SizingError) as error:
+        print(f"check-prediction: FAIL: {error}", file=sys.stderr)
+        return 1
+    corners = {corner.name: corner for corner in design_spec.corners}
+
+    def render(name):
+        return bench.render_prediction(corners[name], design_spec, arguments.sizing, netlist_dir)
+
+    predictions = arguments.predictions or Path(arguments.sizing).with_name("predictions.toml")
+    return prediction.main(render, list(corners), predictions, Path(arguments.out) / "runs")
 
 
 def _tables(arguments):

@@ -147,6 +147,46 @@ class Tables:
             cgd_per_um=total["cgd"] / width, cdd_per_um=total["cdd"] / width,
             vth=total["vth"], vdsat=total["vdsat"])
 
+    # -----------------------------------------------------------------------
+    # Current-only lookups
+    # -----------------------------------------------------------------------
+    def _currents(self, device):
+        """The drain current array of a device, as float64, kept once."""
+        cache = self.__dict__.setdefault("_current_cache", {})
+        if device not in cache:
+            cache[device] = self.arrays[f"{device}/id"].astype(float)
+        return cache[device]
+
+    def _slices(self, device, length, vds, vsb):
+        entry = self._device(device)
+        context = f" for {device} at corner {self.corner}"
+        length_at = _bracket(entry["lengths"], length, "L", context)
+        vds_at = _bracket(self.vds, vds, "VDS", context)
+        vsb_at = _bracket(self.vsb, vsb, "VSB", context)
+        currents = self._currents(device)
+        for (li, lw), (si, sw), (di, dw) in product(length_at, vsb_at, vds_at):
+            where = (f" for {device} at L = {entry['lengths'][li]:g} um, "
+                     f"VDS = {self.vds[di]:g} V, VSB = {self.vsb[si]:g} V, "
+                     f"corner {self.corner}")
+            yield lw * sw * dw, currents[li, si, di, :], where
+
+    def density(self, device, length, vds, vsb, vgs):
+        """Drain current per um at a gate voltage; the same interpolation as
+        `point`, on the current alone."""
+        _bracket(self.vgs, vgs, "VGS", f" for {device} at corner {self.corner}")
+        total = 0.0
+        for weight, current, _ in self._slices(device, length, vds, vsb):
+            total += weight * _at_vgs(self.vgs, {"id": current}, vgs)["id"]
+        return total / self.width
+
+    def gate(self, device, length, vds, vsb, id_per_um):
+        """Gate voltage at a current density; the same interpolation as
+        `point`, on the current alone."""
+        total = 0.0
+        for weight, current, where in self._slices(device, length, vds, vsb):
+            total += weight * self._vgs_at_density({"id": current}, id_per_um, where)
+        return total
+
     def _vgs_at_density(self, columns, id_per_um, where):
         current = np.maximum.accumulate(columns["id"] / self.width)
         low, high = float(current[0]), float(current[-1])

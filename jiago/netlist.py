@@ -9,11 +9,24 @@ import jinja2
 from jiago import sizing
 
 TEMPLATES = Path(__file__).resolve().parent.parent / "templates" / "netlist"
+CELLS = ("input_pair", "fc_ota", "sc_cmfb", "cds_sw", "cds_amp", "cds_amp_probe")
+
+
+def fet(part):
+    return (f"sky130_fd_pr__{part.model} W={part.width:g} L={part.length:g} "
+            f"m={part.fingers}")
+
+
+def mim(part):
+    return f"sky130_fd_pr__{part.model} W={part.width:g} L={part.length:g} m={part.count}"
 
 
 def environment():
-    return jinja2.Environment(loader=jinja2.FileSystemLoader(str(TEMPLATES)),
-                              undefined=jinja2.StrictUndefined, keep_trailing_newline=True)
+    env = jinja2.Environment(loader=jinja2.FileSystemLoader(str(TEMPLATES)),
+                             undefined=jinja2.StrictUndefined, keep_trailing_newline=True,
+                             trim_blocks=True, lstrip_blocks=True)
+    env.globals.update(fet=fet, mim=mim)
+    return env
 
 
 def render_input_pair(sizes, source):
@@ -21,11 +34,30 @@ def render_input_pair(sizes, source):
     return template.render(m1=sizes.m1, m2=sizes.m2, mt=sizes.mt, source=source)
 
 
+def render(cell, table, source):
+    """One cell's netlist from a loaded sizing table."""
+    if cell == "input_pair":
+        return render_input_pair(sizing.input_pair(table, source), source)
+    devices = sizing.cell_devices(table, cell, source) if cell in table else {}
+    parts = sizing.capacitors(table, source) if cell in ("sc_cmfb", "cds_sw") else {}
+    try:
+        return environment().get_template(f"{cell}.spice.j2").render(
+            devices=devices, c=parts, source=source)
+    except jinja2.UndefinedError as error:
+        raise sizing.SizingError(f"{source}: cell {cell} needs a size that is missing "
+                                 f"({error.message})") from None
+
+
 def write_all(sizing_path, out_dir):
     """Write every cell's schematic netlist; returns the written paths."""
-    sizes = sizing.input_pair(sizing.load(sizing_path), source=str(sizing_path))
+    source = str(sizing_path)
+    table = sizing.load(sizing_path)
+    texts = {cell: render(cell, table, source) for cell in CELLS}
     out_dir = Path(out_dir)
     out_dir.mkdir(parents=True, exist_ok=True)
-    path = out_dir / "input_pair.spice"
-    path.write_text(render_input_pair(sizes, str(sizing_path)))
-    return [path]
+    written = []
+    for cell, text in texts.items():
+        path = out_dir / f"{cell}.spice"
+        path.write_text(text)
+        written.append(path)
+    return written

@@ -5,7 +5,7 @@
 import math
 from pathlib import Path
 
-from jiago.topologies.folded_cascode import ROWS, worst_corner
+from jiago.topologies.folded_cascode import CELLS, ROWS, cell_of, mim_units, worst_corner
 
 UNITS = {
     "gain_db": ("dB", 1.0), "ugf_hz": ("MHz", 1e-6), "pm_deg": ("deg", 1.0),
@@ -94,10 +94,6 @@ def _table(name, entries):
     return "\n".join(lines)
 
 
-CELL_OF = {"m1": "input_pair", "m2": "input_pair", "mt": "input_pair",
-           "mca": "sc_cmfb", "mcb": "sc_cmfb", "mct": "sc_cmfb", "md": "sc_cmfb"}
-
-
 def banner(name, description, command):
     rule = "# " + "=" * 75
     return (f"{rule}\n# {name}\n# {description}\n{rule}\n"
@@ -107,20 +103,16 @@ def banner(name, description, command):
 def sizing_text(result, command):
     design = result.design
     blocks = [banner("sizing.toml", "Device sizes of cds_amp", command)]
-    cells = ("input_pair", "fc_ota", "sc_cmfb")
     order = sorted(design.devices,
-                   key=lambda name: (cells.index(CELL_OF.get(name, "fc_ota")), len(name), name))
+                   key=lambda name: (CELLS.index(cell_of(name)), len(name), name))
     for name in order:
         part = design.devices[name]
-        cell = CELL_OF.get(name, "fc_ota")
-        blocks.append(_table(f"{cell}.{name}", {
+        blocks.append(_table(f"{cell_of(name)}.{name}", {
             "model": part.model, "w": round(part.finger_width, 3),
             "l": part.length, "fingers": part.fingers}))
-    switch = round(math.ceil(result.switch_width / 0.005) * 0.005, 3)
-    blocks.append(_table("cds_sw.switch_n", {"model": "nfet_01v8_lvt", "w": switch,
-                                              "l": 0.15, "fingers": 1}))
-    blocks.append(_table("cds_sw.switch_p", {"model": "pfet_01v8_lvt", "w": round(2 * switch, 3),
-                                              "l": 0.35, "fingers": 1}))
+    for name, part in mim_units(design).items():
+        blocks.append(_table(f"mim.{name}", {
+            "model": part.model, "w": part.width, "l": part.length, "count": part.count}))
     blocks.append(_table("capacitors", {
         "cs_ff": round(design.cs * 1e15, 1), "cf_ff": round(design.cf * 1e15, 1),
         "cc_ff": round(design.cc * 1e15, 1), "cr_ff": round(design.cr * 1e15, 1),
@@ -152,6 +144,10 @@ def _figures(values):
     for name in sorted(values["ro"]):
         keep[f"ro_{name}_kohm"] = round(values["ro"][name] * 1e-3, 3)
     keep["rout_kohm"] = round(values["rout_ohm"] * 1e-3, 3)
+    for name in ("tail", "branch", "sink"):
+        keep[f"{name}_ua"] = round(values[f"{name}_a"] * 1e6, 3)
+    keep["cm_error_mv"] = round(values["cm_error_v"] * 1e3, 3)
+    keep["bigstep_room_mv"] = round(values["bigstep_room_v"] * 1e3, 1)
     return keep
 
 

@@ -77,6 +77,77 @@ def device(sizing, cell, name, source="sizing"):
 
 
 # ---------------------------------------------------------------------------
+# MIM capacitors
+# ---------------------------------------------------------------------------
+MIM_MODEL = "cap_mim_m3_1"
+MIM_F_PER_UM2 = 2e-15
+MIM_GROWTH_UM = 0.15
+MIM_SIDE_MIN = 2.0
+
+
+@dataclass(frozen=True)
+class Capacitor:
+    name: str
+    model: str
+    width: float
+    length: float
+    count: int
+
+    @property
+    def farads(self):
+        """Nominal value: the kit grows each side by 0.15 um."""
+        return (MIM_F_PER_UM2 * (self.width + MIM_GROWTH_UM) * (self.length + MIM_GROWTH_UM)
+                * self.count)
+
+
+def mim_side(unit_farads):
+    """Side of a square unit of the given nominal value, on the grid."""
+    side = math.sqrt(unit_farads / MIM_F_PER_UM2) - MIM_GROWTH_UM
+    return round(max(side, MIM_SIDE_MIN) / 0.005) * 0.005
+
+
+def capacitor(sizing, name, source="sizing"):
+    try:
+        entry = sizing["mim"][name]
+    except (KeyError, TypeError):
+        raise SizingError(f"{source}: no [mim.{name}] table") from None
+    if not isinstance(entry, dict) or set(entry) != {"model", "w", "l", "count"}:
+        raise SizingError(f"{source}: [mim.{name}] needs exactly model, w, l and count")
+    if entry["model"] != MIM_MODEL:
+        raise SizingError(f"{source}: [mim.{name}] model {entry['model']!r} is not {MIM_MODEL}")
+    for key in ("w", "l"):
+        value = entry[key]
+        if isinstance(value, bool) or not isinstance(value, (int, float)) \
+                or not math.isfinite(value) or value < MIM_SIDE_MIN:
+            raise SizingError(f"{source}: [mim.{name}] {key} = {value!r} is not a side of at "
+                              f"least {MIM_SIDE_MIN} um")
+        if not on_grid(value):
+            raise SizingError(f"{source}: [mim.{name}] {key} = {value} is off the 5 nm grid")
+    count = entry["count"]
+    if isinstance(count, bool) or not isinstance(count, int) or count < 1:
+        raise SizingError(f"{source}: [mim.{name}] count must be a positive integer")
+    return Capacitor(name, MIM_MODEL, float(entry["w"]), float(entry["l"]), count)
+
+
+# ---------------------------------------------------------------------------
+# Cells
+# ---------------------------------------------------------------------------
+def cell_devices(sizing, cell, source="sizing"):
+    """Every transistor of one cell's table, by name."""
+    entries = sizing.get(cell) if isinstance(sizing, dict) else None
+    if not isinstance(entries, dict) or not entries:
+        raise SizingError(f"{source}: no [{cell}] devices")
+    return {name: device(sizing, cell, name, source) for name in entries}
+
+
+def capacitors(sizing, source="sizing"):
+    entries = sizing.get("mim") if isinstance(sizing, dict) else None
+    if not isinstance(entries, dict) or not entries:
+        raise SizingError(f"{source}: no [mim] capacitors")
+    return {name: capacitor(sizing, name, source) for name in entries}
+
+
+# ---------------------------------------------------------------------------
 # Input pair
 # ---------------------------------------------------------------------------
 @dataclass(frozen=True)

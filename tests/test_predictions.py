@@ -26,8 +26,6 @@ CHECKED    = "ss_hot"
 BOLTZMANN  = 1.380649e-23
 GAMMA      = 2.0 / 3.0
 EPSILON    = 1e-3
-CMFB_PAIR  = 10e-6
-BIAS       = 4 * 10e-6
 IBIAS      = 10e-6
 PAIR_GM_ID = 16
 
@@ -155,8 +153,8 @@ def input_step_loop(values, design, gain):
 # ---------------------------------------------------------------------------
 # Open-loop gain and UGF
 # ---------------------------------------------------------------------------
-def test_pair_runs_at_its_gm_id(values, design):
-    assert values["gm"]["m1"] / (design.tail / 2) == pytest.approx(PAIR_GM_ID, rel=0.05)
+def test_pair_runs_at_its_gm_id(values):
+    assert values["gm"]["m1"] / (values["tail_a"] / 2) == pytest.approx(PAIR_GM_ID, rel=0.05)
 
 
 def test_ugf_near_gm_over_c(values):
@@ -202,8 +200,9 @@ def test_rout_of_both_cascodes(values, design, bias):
 # ---------------------------------------------------------------------------
 # Slew rate and loop
 # ---------------------------------------------------------------------------
-def test_slew_is_half_tail_over_load(values, design):
-    assert values["slew_v_per_s"] == pytest.approx(design.tail / (2 * values["c_out_f"]), rel=1e-9)
+def test_slew_is_half_tail_over_load(values):
+    assert values["slew_v_per_s"] == pytest.approx(values["tail_a"] / (2 * values["c_out_f"]),
+                                                   rel=1e-9)
 
 
 def test_feedback_factor(values, design):
@@ -357,7 +356,7 @@ def test_settling_of_both_steps(values, design, spec, kind):
         predicted = values["settle_input_step_s"]
 
     # half the step a side, slewed at tail/2 into each side's load
-    expected = settling_time(step / 2, frequency, design.tail / (2 * load))
+    expected = settling_time(step / 2, frequency, values["tail_a"] / (2 * load))
     assert predicted == pytest.approx(expected, rel=0.01)
 
 
@@ -423,23 +422,31 @@ def test_noise_of_one_sample(values, design, spec):
 # ---------------------------------------------------------------------------
 # Supply current
 # ---------------------------------------------------------------------------
-def test_supply_current(result, design):
-    expected = 2 * design.branch + CMFB_PAIR + BIAS + IBIAS
-    for values in result.predictions.values():
-        assert values["idd_a"] == pytest.approx(expected, rel=1e-12)
+def test_supply_current(result, design, tables, spec):
+    for corner, values in result.predictions.items():
+        currents = operating_point(design, tables[corner], spec).currents
+        expected = 2 * currents["branch"] + currents["pair"] + currents["bias"] + IBIAS
+        assert values["idd_a"] == pytest.approx(expected, rel=1e-12), corner
+        assert values["idd_a"] > 2 * values["branch_a"], corner
 
 
-def test_tail_halved_design(design):
+def test_sources_feed_tail_and_sinks(result):
+    """The common-mode loop sets each source to half the tail plus a sink."""
+    for corner, values in result.predictions.items():
+        assert values["branch_a"] == pytest.approx(values["tail_a"] / 2 + values["sink_a"],
+                                                   rel=1e-12), corner
+
+
+def test_tail_halved_design(design, tables, spec):
     halved = tail_halved(design)
-    assert halved.tail == pytest.approx(design.tail / 2, rel=1e-12)
-    assert halved.branch == pytest.approx(design.branch - design.tail / 4, rel=1e-12)
-    assert halved.output_branch == pytest.approx(design.output_branch, rel=1e-12)
     assert halved.devices["mt"].width == pytest.approx(design.devices["mt"].width / 2)
     for name, part in design.devices.items():
         if name != "mt":
             assert halved.devices[name] == part, name
-    assert halved.supply_current() == pytest.approx(
-        2 * (design.branch - design.tail / 4) + CMFB_PAIR + BIAS + IBIAS, rel=1e-12)
+    nominal = operating_point(design, tables[CHECKED], spec).currents
+    faulted = operating_point(halved, tables[CHECKED], spec).currents
+    assert faulted["tail"] / nominal["tail"] == pytest.approx(0.5, abs=0.03)
+    assert faulted["sink"] == pytest.approx(nominal["sink"], rel=0.02)
 
 
 def test_tail_halved_ugf(result):
@@ -460,6 +467,9 @@ def table_leakage(design, table):
     assert table.vgs[0] == 0.0 and table.vsb[0] == 0.0
     total = 0.0
     for name, part in design.devices.items():
+        # lvt transmission gates sit between signal nodes, not across the supply
+        if part.model.endswith("_lvt"):
+            continue
         lengths = table.lengths(part.model)
         assert part.length in lengths, name
         current = table.arrays[f"{part.model}/id"][lengths.index(part.length), 0, column, 0]

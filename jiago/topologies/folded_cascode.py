@@ -28,7 +28,7 @@ GAMMA = 2.0 / 3.0
 # ---------------------------------------------------------------------------
 IBIAS = 10e-6
 BIAS_BRANCH = 10e-6
-BIAS_BRANCHES = 4
+BIAS_BRANCHES = 5
 CMFB_PAIR = 10e-6
 CASCODE_HEADROOM = 0.08
 BRANCH_RATIO = 1.25
@@ -46,7 +46,17 @@ TAIL_START = 40e-6
 TAIL_STEP = 1.05
 FINGER_MAX = 4.0
 FINGER_MIN = 1.0
+DIODE_WIDTH_MIN = 2.0
+TAIL_FINGER_MIN = 1.8
 SWITCH_LEVELS = (0.5, 0.9, 1.3)
+WAKE_RATIO = 9
+ASSIST_WIDTH = 1.0
+INVERTER_WIDTH = 2.0
+PRESET_ERROR = 5e-3
+CMC_PRESET_TAU = 10e-9
+CMC_GATE_ESTIMATE = 20e-15
+CMC_LEVEL_FRACTION = 0.5
+MISMATCH_SHARE = 0.02
 
 PAIR_GM_ID = 16
 TAIL_GM_ID = 10
@@ -57,6 +67,9 @@ LOAD_LENGTHS = (0.5, 0.75, 1.0, 2.0)
 PAIR_LENGTH = 0.3
 TAIL_LENGTH = 0.5
 CMFB_GM_ID = 15
+CMFB_TAIL_ROOM = 0.12
+SOLVE_TOLERANCE = 1e-5
+PREF_GM_ID = 10
 
 N = "nfet_01v8"
 P = "pfet_01v8"
@@ -174,14 +187,16 @@ def corner_of(table, spec):
 
 
 def _diode(table, model, lengths, current, vgs):
-    """A diode that drops `vgs` at `current`, on the first length that
-    leaves it at least FINGER_MIN wide."""
+    """A diode that drops `vgs`, on the first length that leaves it at least
+    DIODE_WIDTH_MIN wide; at the longest length its current is raised to
+    reach that width, because narrow devices stray from the 5 um tables.
+    Returns the device and its current."""
     for length in lengths:
         point = table.point(model, length, min(vgs, table.vds[-1]), 0.0, vgs=vgs)
         width = current / point.id_per_um
-        if width >= FINGER_MIN:
-            break
-    return Device(model, width, length)
+        if width >= DIODE_WIDTH_MIN:
+            return Device(model, width, length), current
+    return Device(model, DIODE_WIDTH_MIN, length), point.id_per_um * DIODE_WIDTH_MIN
 
 
 def _width(table, model, length, current, gm_id, vds, vsb=0.0):
@@ -189,22 +204,68 @@ def _width(table, model, length, current, gm_id, vds, vsb=0.0):
     return current / point.id_per_um
 
 
+def _diode_at(table, model, length, gm_id, vsb=0.0):
+    """Point of a diode-connected device at a gm/ID, VDS equal to VGS."""
+    vds = 0.7
+    for _ in range(8):
+        point = table.point(model, length, _clip(vds, table.vds[0], table.vds[-1]), vsb,
+                            gm_id=gm_id)
+        if abs(point.vgs - vds) < 1e-4:
+            break
+        vds = point.vgs
+    return point
+
+
+def _tail_fingers(part):
+    """The tail in as many even fingers as TAIL_FINGER_MIN allows, so that
+    its one-finger diode, and the replica branch, take the least current."""
+    fingers = 2 * max(1, math.floor(part.width / (2 * TAIL_FINGER_MIN)))
+    finger = round(part.width / fingers / 0.005) * 0.005
+    return replace(part, width=round(finger * fingers, 4), fingers=fingers)
+
+
+def _carry(table, model, length, current, vgs, vds, vsb=0.0):
+    """Width that carries `current` at a given VGS, VDS and VSB."""
+    vds = _clip(vds, table.vds[0], table.vds[-1])
+    return current / table.point(model, length, vds, vsb, vgs=vgs).id_per_um
+
+
 def draft(tail, lengths, cascode_gm_id, cf, ccm, sizing_table, spec):
-    """Device widths for a tail current, from the sizing corner's table."""
+    """Device widths for a tail current, from the sizing corner's table.
+
+    Every mirror is sized for the VDS it will really see at the sizing
+    corner, so its current there is the intended one."""
     vdd = corner_of(sizing_table, spec)["vdd"]
     vocm = spec.input_range.vocm_v(vdd)
+    vcmi = spec.input_range.vcmi_v
     table = sizing_table
     branch = BRANCH_RATIO * tail
     out = branch - tail / 2
     load, cascode = lengths["load"], lengths["cascode"]
+    source_gm_id = lengths.get("source_gm_id", SOURCE_GM_ID)
+    sink_gm_id = lengths.get("sink_gm_id", SINK_GM_ID)
+    source_length = lengths.get("source", load)
+
+    # stack voltages at the sizing corner
+    sink_vds = table.point(N, load, 0.3, 0.0, gm_id=sink_gm_id).vdsat + CASCODE_HEADROOM
+    source_vds = (table.point(P, source_length, 0.35, 0.0, gm_id=source_gm_id).vdsat
+                  + CASCODE_HEADROOM)
+    vtail = 0.3
+    for _ in range(6):
+        vtail = vcmi - table.point(N, PAIR_LENGTH, vdd - source_vds - vtail, vtail,
+                                   gm_id=PAIR_GM_ID).vgs
+    sink = table.point(N, load, sink_vds, 0.0, gm_id=sink_gm_id)
+    source = table.point(P, source_length, source_vds, 0.0, gm_id=source_gm_id)
     devices = {
-        "m1":  Device(N, _width(table, N, PAIR_LENGTH, tail / 2, PAIR_GM_ID, 0.5, 0.3), PAIR_LENGTH),
-        "mt":  Device(N, _width(table, N, TAIL_LENGTH, tail, TAIL_GM_ID, 0.3), TAIL_LENGTH),
-        "m3":  Device(P, _width(table, P, load, branch, SOURCE_GM_ID, 0.35), load),
-        "m5":  Device(P, _width(table, P, cascode, out, cascode_gm_id, vdd - vocm - 0.35, 0.35),
-                      cascode),
-        "m7":  Device(N, _width(table, N, cascode, out, cascode_gm_id, vocm - 0.3, 0.3), cascode),
-        "m9":  Device(N, _width(table, N, load, out, SINK_GM_ID, 0.3), load),
+        "m1":  Device(N, _width(table, N, PAIR_LENGTH, tail / 2, PAIR_GM_ID,
+                                vdd - source_vds - vtail, vtail), PAIR_LENGTH),
+        "mt":  Device(N, _width(table, N, TAIL_LENGTH, tail, TAIL_GM_ID, vtail), TAIL_LENGTH),
+        "m3":  Device(P, branch / source.id_per_um, source_length),
+        "m5":  Device(P, _width(table, P, cascode, out, cascode_gm_id, vdd - vocm - source_vds,
+                                source_vds), cascode),
+        "m7":  Device(N, _width(table, N, cascode, out, cascode_gm_id, vocm - sink_vds,
+                                sink_vds), cascode),
+        "m9":  Device(N, out / sink.id_per_um, load),
     }
     devices["m2"] = devices["m1"]
     devices["m4"] = devices["m3"]
@@ -212,40 +273,86 @@ def draft(tail, lengths, cascode_gm_id, cf, ccm, sizing_table, spec):
     devices["m8"] = devices["m7"]
     devices["m10"] = devices["m9"]
 
-    # bias: mirrors at the density of the device they copy
-    devices["mb0"] = replace(devices["m9"], width=devices["m9"].width * IBIAS / out)
-    devices["mbn1"] = replace(devices["m9"], width=devices["m9"].width * BIAS_BRANCH / out)
-    devices["mbn2"] = devices["mbn1"]
-    devices["mpb0"] = replace(devices["m3"], width=devices["m3"].width * BIAS_BRANCH / branch)
-    devices["mpb1"] = devices["mpb0"]
-    devices["mpb2"] = devices["mpb0"]
-
     # cascode gate diodes, sized so that the sink and the source keep a
     # fixed margin above their saturation voltage at the sizing corner
-    sink_vds = table.point(N, load, 0.3, 0.0, gm_id=SINK_GM_ID).vdsat + CASCODE_HEADROOM
-    source_vds = table.point(P, load, 0.35, 0.0, gm_id=SOURCE_GM_ID).vdsat + CASCODE_HEADROOM
     cascode_n = table.point(N, cascode, vocm - sink_vds, sink_vds, gm_id=cascode_gm_id)
     cascode_p = table.point(P, cascode, vdd - source_vds - vocm, source_vds, gm_id=cascode_gm_id)
-    devices["mbnc"] = _diode(table, N, (cascode, 1.0, 2.0), BIAS_BRANCH,
-                             cascode_n.vgs + sink_vds)
-    devices["mbpc"] = _diode(table, P, (cascode, 1.0, 2.0), BIAS_BRANCH,
-                             cascode_p.vgs + source_vds)
-    devices["mbcm"] = Device(N, _width(table, N, TAIL_LENGTH, BIAS_BRANCH, 5, 1.0), TAIL_LENGTH)
+    bnc = cascode_n.vgs + sink_vds
+    bpc = cascode_p.vgs + source_vds
+    devices["mbnc"], bnc_current = _diode(table, N, (cascode, 1.0, 2.0), BIAS_BRANCH, bnc)
+    devices["mbpc"], bpc_current = _diode(table, P, (cascode, 1.0, 2.0), BIAS_BRANCH, bpc)
 
-    # common-mode feedback pair, its tail and the diode that sets bp
+    # vbcm keeps the common-mode pair's tail CMFB_TAIL_ROOM above its vdsat
     pair_width = _width(table, N, TAIL_LENGTH, CMFB_PAIR / 2, CMFB_GM_ID, 0.3, 0.2)
+    sink_unit = table.point(N, load, 0.3, 0.0, gm_id=sink_gm_id)
+    cms = sink_unit.vdsat + CMFB_TAIL_ROOM
+    pair_vgs = table.point(N, TAIL_LENGTH, 0.4, cms, id_per_um=CMFB_PAIR / 2 / pair_width).vgs
+    devices["mbcm"], vbcm_current = _diode(table, N, (TAIL_LENGTH, 1.0, 2.0), BIAS_BRANCH,
+                                           cms + pair_vgs)
+    vbcm = cms + pair_vgs
+
+    # reference diode at the sinks' gate voltage, and the NMOS mirrors
+    bn = sink.vgs
+    devices["mb0"] = Device(N, _carry(table, N, load, IBIAS, bn, bn), load)
+    pref = _diode_at(table, P, load, PREF_GM_ID)
+    devices["mpb0"] = Device(P, BIAS_BRANCH / pref.id_per_um, load)
+    devices["mbn1"] = Device(N, _carry(table, N, load, BIAS_BRANCH, bn, vdd - pref.vgs), load)
+    devices["mbn2"] = Device(N, _carry(table, N, load, bpc_current, bn, vdd - bpc), load)
+
+    # PMOS mirrors from bpr into the NMOS diodes and the tail replica
+    tail_point = table.point(N, TAIL_LENGTH, vtail, 0.0, gm_id=TAIL_GM_ID)
+    devices["mpb1"] = Device(P, _carry(table, P, load, bnc_current, pref.vgs, vdd - bnc), load)
+    devices["mpb2"] = Device(P, _carry(table, P, load, vbcm_current, pref.vgs, vdd - vbcm), load)
+
+    # the tail's own diode, one tail finger wide, held at the tail's VDS by
+    # a replica of the input device at the pair's density
+    devices["mt"] = _tail_fingers(devices["mt"])
+    unit = devices["mt"].finger_width
+    replica = tail * unit / devices["mt"].width
+    devices["mbt"] = Device(N, unit, TAIL_LENGTH)
+    devices["mr"] = replace(devices["m1"], width=devices["m1"].width * replica / (tail / 2))
+    devices["mpb3"] = Device(P, _carry(table, P, load, replica, pref.vgs,
+                                       vdd - tail_point.vgs), load)
+
+    # common-mode pair and its tail; md at the density of M3 at its own VSD
     devices["mca"] = Device(N, pair_width, TAIL_LENGTH)
     devices["mcb"] = devices["mca"]
-    devices["mct"] = replace(devices["m9"], width=devices["m9"].width * CMFB_PAIR / out)
-    devices["md"] = replace(devices["m3"], width=devices["m3"].width * (CMFB_PAIR / 2) / branch)
+    cms = 0.3
+    for _ in range(6):
+        cms = vbcm - table.point(N, TAIL_LENGTH, 0.4, cms, id_per_um=CMFB_PAIR / 2
+                                 / pair_width).vgs
+    devices["mct"] = Device(N, _carry(table, N, load, CMFB_PAIR, bn, cms), load)
+    bp_vsg = source.vgs
+    devices["md"] = Device(P, _carry(table, P, source_length, CMFB_PAIR / 2, bp_vsg, bp_vsg),
+                           source_length)
+    devices["mwa"] = Device(N, _carry(table, N, load, WAKE_RATIO * CMFB_PAIR / 2, bn,
+                                      vdd - bp_vsg), load)
+
+    devices["mdx"] = devices["md"]
+
+    # wake assists: a second diode beside md and mbcm, WAKE_RATIO times as
+    # wide and fed WAKE_RATIO times the current, so only the impedance falls
+    devices["mda"] = replace(devices["md"], width=devices["md"].width * WAKE_RATIO)
+    devices["mva"] = replace(devices["mbcm"], width=devices["mbcm"].width * WAKE_RATIO)
+    devices["mpva"] = replace(devices["mpb2"], width=devices["mpb2"].width * WAKE_RATIO)
+    devices["assist_n"] = Device(NL, ASSIST_WIDTH, 0.15)
+    devices["assist_p"] = Device(PL, 2 * ASSIST_WIDTH, 0.35)
 
     # power-down: NMOS bias gates and the ibias pin to vss, PMOS bias gates
     # to vdd, and the inverter that makes the complement of en
-    for name in ("mpd_bn", "mpd_bnc", "mpd_vbcm", "mpd_ibias", "minv_n"):
+    for name in ("mpd_ibias", "mpd_bnc", "mpd_vbcm", "mpd_bt", "minv_n"):
         devices[name] = Device(N, POWER_DOWN_WIDTH, POWER_DOWN_LENGTH)
-    for name in ("mpd_bp", "mpd_bpc", "mpd_bpb"):
+    for name in ("mpd_bp", "mpd_bpc", "mpd_bpr"):
         devices[name] = Device(P, POWER_DOWN_WIDTH, POWER_DOWN_LENGTH)
     devices["minv_p"] = Device(P, 2 * POWER_DOWN_WIDTH, POWER_DOWN_LENGTH)
+
+    # phase inverters, latch gates and the Cr switches
+    devices["inv_n"] = Device(N, INVERTER_WIDTH, 0.15)
+    devices["inv_p"] = Device(P, 2 * INVERTER_WIDTH, 0.15)
+    devices["logic_n"] = Device(N, POWER_DOWN_WIDTH, 0.15)
+    devices["logic_p"] = Device(P, 2 * POWER_DOWN_WIDTH, 0.15)
+    devices["cr_n"] = Device(NL, POWER_DOWN_WIDTH, 0.15)
+    devices["cr_p"] = Device(PL, 2 * POWER_DOWN_WIDTH, 0.35)
 
     cr = CR_RATIO * CC
     # swapped plates give a gain of 2 Cs/Cf
@@ -265,6 +372,7 @@ class Bias:
     points: dict
     voltages: dict
     saturation: dict
+    currents: dict = field(default_factory=dict)
 
 
 def _clip(value, low, high):
@@ -272,28 +380,30 @@ def _clip(value, low, high):
 
 
 def _diode_point(table, device, current, vsb=0.0):
-    """VGS of a diode-connected device, by fixed-point iteration on VDS."""
+    """Point of a diode-connected device, by fixed-point iteration on VDS."""
     vds = 0.7
     for _ in range(8):
-        top = table.vds[-1]
-        vds = _clip(vds, table.vds[0], top)
-        point = table.point(device.model, device.length, vds, vsb,
-                            id_per_um=current / device.width)
-        if abs(point.vgs - vds) < 1e-4:
+        vds = _clip(vds, table.vds[0], table.vds[-1])
+        vgs = table.gate(device.model, device.length, vds, vsb, current / device.width)
+        if abs(vgs - vds) < 1e-4:
             break
-        vds = point.vgs
-    return point
+        vds = vgs
+    return table.point(device.model, device.length, _clip(vds, table.vds[0], table.vds[-1]),
+                       vsb, id_per_um=current / device.width)
+
+
+class BalanceError(LookupRangeError):
+    """The common-mode pair cannot balance the source and sink currents."""
 
 
 def operating_point(design, table, spec):
-    """Node voltages and device operating points at one corner."""
+    """Node voltages, branch currents and device operating points at one
+    corner, solved from the bias network: every mirror takes the gate
+    voltage of its diode and its own VDS and VSB."""
     corner = corner_of(table, spec)
     vdd = corner["vdd"]
     vocm = spec.input_range.vocm_v(vdd)
     vcmi = spec.input_range.vcmi_v
-    tail = design.tail
-    branch = design.branch
-    out = design.output_branch
     device = design.devices
     low, high = table.vds[0], table.vds[-1]
     vsb_high = table.vsb[-1]
@@ -303,36 +413,125 @@ def operating_point(design, table, spec):
         return table.point(part.model, part.length, _clip(vds, low, high),
                            _clip(vsb, 0.0, vsb_high), id_per_um=current / part.width)
 
-    bnc = _diode_point(table, device["mbnc"], BIAS_BRANCH)
-    bpc = _diode_point(table, device["mbpc"], BIAS_BRANCH)
-    bp = _diode_point(table, device["md"], CMFB_PAIR / 2)
+    def driven(name, vgs, vds, vsb=0.0):
+        """Current of a device at a given gate voltage."""
+        part = device[name]
+        return part.width * table.density(part.model, part.length, _clip(vds, low, high),
+                                          _clip(vsb, 0.0, vsb_high), vgs)
 
-    vds9, vsd3, vtail = 0.2, 0.3, 0.3
-    for _ in range(6):
-        p7 = at("m7", out, vocm - vds9, vds9)
-        vds9 = bnc.vgs - p7.vgs
-        p5 = at("m5", out, (vdd - vsd3) - vocm, vsd3)
-        vsd3 = bpc.vgs - p5.vgs
+    def gate(name, current, vds, vsb=0.0):
+        """Gate voltage of a device at a given current."""
+        part = device[name]
+        return table.gate(part.model, part.length, _clip(vds, low, high),
+                          _clip(vsb, 0.0, vsb_high), current / part.width)
+
+    def diode_vgs(name, current):
+        vgs = 0.7
+        for _ in range(8):
+            last, vgs = vgs, gate(name, current, vgs)
+            if abs(vgs - last) < 1e-4:
+                break
+        return vgs
+
+    def diode_fed(mirror, diode, gate_voltage):
+        """A diode fed by a mirror whose own VDS is the supply less the diode."""
+        current = BIAS_BRANCH
+        for _ in range(8):
+            fed = driven(mirror, gate_voltage, vdd - diode_vgs(diode, current))
+            if abs(fed - current) < 1e-4 * current:
+                break
+            current = fed
+        return current, _diode_point(table, device[diode], current)
+
+    # reference and the diodes it feeds
+    b0 = _diode_point(table, device["mb0"], IBIAS)
+    bn = b0.vgs
+    i_pref, pref = diode_fed("mbn1", "mpb0", bn)
+    i_bpc, bpc = diode_fed("mbn2", "mbpc", bn)
+    i_bnc, bnc = diode_fed("mpb1", "mbnc", pref.vgs)
+    i_vbcm, vbcm_point = diode_fed("mpb2", "mbcm", pref.vgs)
+    vbcm = vbcm_point.vgs
+
+    # tail replica: mr holds the drain of mbt at the tail's VDS
+    i_replica, rt, bt = BIAS_BRANCH, 0.25, 0.6
+    for _ in range(10):
+        rt = vcmi - gate("mr", i_replica, bt - rt, rt)
+        last, bt = bt, gate("mbt", i_replica, rt)
+        i_replica = driven("mpb3", pref.vgs, vdd - bt)
+        if abs(bt - last) < SOLVE_TOLERANCE:
+            break
+
+    # sinks under the NMOS cascodes
+    vds9 = 0.2
+    for _ in range(10):
+        i_sink = driven("m9", bn, vds9)
+        last, vds9 = vds9, _clip(bnc.vgs - gate("m7", i_sink, vocm - vds9, vds9), low, high)
+        if abs(vds9 - last) < SOLVE_TOLERANCE:
+            break
+    i_sink = driven("m9", bn, vds9)
+    p7 = at("m7", i_sink, vocm - vds9, vds9)
+
+    # tail and pair; the common-mode loop sets the sources to tail/2 + sink
+    vsd3, vtail = 0.3, 0.3
+    for _ in range(10):
+        i_tail = driven("mt", bt, vtail)
+        vsd3 = _clip(bpc.vgs - gate("m5", i_sink, (vdd - vsd3) - vocm, vsd3), low, high)
         fold = vdd - vsd3
-        p1 = at("m1", tail / 2, fold - vtail, vtail)
-        vtail = vcmi - p1.vgs
+        last, vtail = vtail, _clip(vcmi - gate("m1", i_tail / 2, fold - vtail, vtail), low, high)
+        if abs(vtail - last) < SOLVE_TOLERANCE:
+            break
+    i_tail = driven("mt", bt, vtail)
+    p5 = at("m5", i_sink, (vdd - vsd3) - vocm, vsd3)
+    p1 = at("m1", i_tail / 2, vdd - vsd3 - vtail, vtail)
+    i_branch = i_tail / 2 + i_sink
+    p3 = at("m3", i_branch, vsd3)
+    bp = vdd - p3.vgs
+
+    # common-mode pair: md runs at the voltage that M3 needs, and MCa takes
+    # what MCb does not; the level of cmc that this needs is the error
+    cms = 0.3
+    i_md = driven("md", p3.vgs, p3.vgs)
+    for _ in range(10):
+        last, cms = cms, _clip(vbcm - gate("mcb", i_md, bp - cms, cms), low, high)
+        if abs(cms - last) < SOLVE_TOLERANCE:
+            break
+    i_pair = driven("mct", bn, cms)
+    i_mca = i_pair - i_md
+    if i_mca <= 0:
+        raise BalanceError(f"the common-mode pair ({i_pair * 1e6:.2f} uA) cannot carry md's "
+                           f"{i_md * 1e6:.2f} uA at corner {corner['name']}")
+    dx = _diode_point(table, device["mdx"], i_mca)
+    pca = at("mca", i_mca, (vdd - dx.vgs) - cms, cms)
+    cmc = cms + pca.vgs
+
     points = {
         "m1": p1,
-        "mt": at("mt", tail, vtail),
-        "m3": at("m3", branch, vsd3),
+        "mt": at("mt", i_tail, vtail),
+        "m3": p3,
         "m5": p5,
         "m7": p7,
-        "m9": at("m9", out, vds9),
-        "mbnc": bnc, "mbpc": bpc, "md": bp,
-        "mca": at("mca", CMFB_PAIR / 2, 0.4, 0.3),
+        "m9": at("m9", i_sink, vds9),
+        "mbnc": bnc, "mbpc": bpc, "md": at("md", i_md, p3.vgs),
+        "mca": pca,
     }
     voltages = {"vdd": vdd, "vocm": vocm, "vcmi": vcmi, "tail": vtail, "fold": vdd - vsd3,
-                "bnc": bnc.vgs, "bpc": vdd - bpc.vgs, "bp": vdd - bp.vgs,
+                "bn": bn, "bnc": bnc.vgs, "bpc": vdd - bpc.vgs, "bp": bp, "bpr": vdd - pref.vgs,
+                "bt": bt, "rt": rt, "vbcm": vbcm, "cmc": cmc, "cms": cms,
                 "vds9": vds9, "vsd3": vsd3}
     vds = {"m1": vdd - vsd3 - vtail, "mt": vtail, "m3": vsd3, "m5": vdd - vsd3 - vocm,
-           "m7": vocm - vds9, "m9": vds9}
-    saturation = {name: vds[name] - points[name].vdsat for name in vds}
-    return Bias(corner=corner, points=points, voltages=voltages, saturation=saturation)
+           "m7": vocm - vds9, "m9": vds9, "mct": cms, "mr": bt - rt, "mbt": rt}
+    vdsat = {name: points[name].vdsat for name in ("m1", "mt", "m3", "m5", "m7", "m9")}
+    vdsat["mct"] = at("mct", i_pair, cms).vdsat
+    vdsat["mr"] = at("mr", i_replica, bt - rt, rt).vdsat
+    vdsat["mbt"] = at("mbt", i_replica, rt).vdsat
+    saturation = {name: vds[name] - vdsat[name] for name in vds}
+    currents = {"tail": i_tail, "branch": i_branch, "sink": i_sink, "pair": i_pair,
+                "md": i_md, "replica": i_replica, "reference": IBIAS,
+                "bias": i_pref + i_bpc + i_bnc + i_vbcm + i_replica,
+                "cm_error": cmc - vbcm}
+    currents["supply"] = 2 * i_branch + i_pair + currents["bias"] + IBIAS
+    return Bias(corner=corner, points=points, voltages=voltages, saturation=saturation,
+                currents=currents)
 
 
 # ---------------------------------------------------------------------------
@@ -371,7 +570,7 @@ def figures(design, table, spec, ccm=None):
     p = bias.points
     device = design.devices
     width = {name: device[name].width for name in device}
-    tail = design.tail
+    tail = bias.currents["tail"]
     ccm = design.ccm if ccm is None else ccm
     temp_k = bias.corner["temp"] + 273.15
 
@@ -379,7 +578,7 @@ def figures(design, table, spec, ccm=None):
         return getattr(p[name], quantity) * width[name]
 
     gm = {name: per(name, "gm_per_um") for name in ("m1", "mt", "m3", "m5", "m7", "m9", "mca")}
-    gds = {name: per(name, "gds_per_um") for name in ("m1", "mt", "m3", "m5", "m7", "m9")}
+    gds = {name: per(name, "gds_per_um") for name in ("m1", "mt", "m3", "m5", "m7", "m9", "mca")}
     gmb = {name: per(name, "gmbs_per_um") for name in ("m5", "m7")}
     ro = {name: 1.0 / value for name, value in gds.items()}
     gm_diode = per("md", "gm_per_um")
@@ -476,7 +675,11 @@ def figures(design, table, spec, ccm=None):
         "noise_v": math.sqrt(sampled + amplified),
         "settle_s": settle,
         "settle_input_step_s": settle_input_step,
-        "idd_a": design.supply_current(),
+        "idd_a": bias.currents["supply"],
+        "tail_a": tail, "branch_a": bias.currents["branch"], "sink_a": bias.currents["sink"],
+        "cm_error_v": bias.currents["cm_error"],
+        "bigstep_room_v": (min(bias.saturation["m5"], bias.saturation["m7"])
+                           - spec.step_v * spec.closed_loop_gain / 2),
         "idd_off_a": leakage(design, table, spec),
         "c_out_f": c_out, "c_in_f": cin, "beta": beta,
         "fold_pole_hz": fold_pole, "cascode_pole_hz": cascode_pole, "bp_pole_hz": bp_pole,
@@ -485,14 +688,11 @@ def figures(design, table, spec, ccm=None):
 
 
 def tail_halved(design):
-    """The design with the tail width, and so its current, halved.
-
-    The sinks still fix the output branch current, so the common-mode loop
-    lowers the PMOS source current by a quarter of the tail current."""
+    """The design with the tail width halved; the bias network then sets
+    every current, and the common-mode loop lowers the PMOS sources."""
     devices = dict(design.devices)
     devices["mt"] = replace(devices["mt"], width=devices["mt"].width / 2)
-    return replace(design, devices=devices, tail=design.tail / 2,
-                   branch=design.branch - design.tail / 4)
+    return replace(design, devices=devices)
 
 
 def worst_phase(common_mode):
@@ -528,6 +728,43 @@ def leakage(design, table, spec):
 
 
 # ---------------------------------------------------------------------------
+# Cells and capacitor units
+# ---------------------------------------------------------------------------
+CELLS = ("input_pair", "fc_ota", "sc_cmfb", "cds_sw")
+CELL_MEMBERS = {
+    "input_pair": ("m1", "m2", "mt"),
+    "sc_cmfb":    ("cr_n", "cr_p", "preset_n", "preset_p", "dummy_n", "dummy_p"),
+    "cds_sw":     ("switch_n", "switch_p", "short_n", "short_p", "inv_n", "inv_p",
+                   "logic_n", "logic_p"),
+}
+MIM_UNIT = 100e-15
+
+
+def cell_of(name):
+    for cell, members in CELL_MEMBERS.items():
+        if name in members:
+            return cell
+    return "fc_ota"
+
+
+def mim_units(design):
+    """Unit cap_mim_m3_1 arrays: Cs, Cf and Ccm in units near MIM_UNIT, Cc
+    and Cr as one unit each."""
+    from jiago.sizing import MIM_MODEL, Capacitor, mim_side
+
+    units = {}
+    for name, value, arrayed in (("cs", design.cs, True), ("cf", design.cf, True),
+                                 ("cc", design.cc, False), ("cr", design.cr, False),
+                                 ("ccm", design.ccm, True)):
+        if value <= 0:
+            continue
+        count = max(1, round(value / MIM_UNIT)) if arrayed else 1
+        side = mim_side(value / count)
+        units[name] = Capacitor(name, MIM_MODEL, side, side, count)
+    return units
+
+
+# ---------------------------------------------------------------------------
 # Snapping to the layout grid
 # ---------------------------------------------------------------------------
 def _snapped(device, multiple=1, finger_min=FINGER_MIN):
@@ -537,15 +774,49 @@ def _snapped(device, multiple=1, finger_min=FINGER_MIN):
     return replace(device, width=round(finger * fingers, 4), fingers=fingers)
 
 
+# Mirrors share one finger width with their reference device, so every
+# ratio is a finger count and every finger sits in the same model bin.
+FAMILIES = (
+    ("mb0",  ("m9", "m10", "mbn1", "mbn2", "mwa")),
+    ("mpb0", ("mpb1", "mpb2", "mpb3", "mpva")),
+    ("md",   ("m3", "m4", "mdx", "mda")),
+    ("mt",   ("mbt",)),
+    ("mbcm", ("mva",)),
+)
+
+
+def balance(design, table, spec, rounds=4):
+    """Trim the common-mode pair's tail so that, with cmc at vbcm, each half
+    carries exactly what md needs at the sizing corner; the output common
+    mode then sits at vocm there, and the other corners track it."""
+    for _ in range(rounds):
+        currents = operating_point(design, table, spec).currents
+        part = design.devices["mct"]
+        width = part.width * 2 * currents["md"] / currents["pair"]
+        width = max(0.42, round(width / 0.005) * 0.005)
+        if abs(width - part.width) < 0.005:
+            break
+        devices = dict(design.devices)
+        devices["mct"] = replace(part, width=width, fingers=1)
+        design = replace(design, devices=devices)
+    return design
+
+
 def snap_design(design):
     devices = {}
     for name, part in design.devices.items():
         if name in ("m1", "m2"):
-            devices[name] = _snapped(part, multiple=8, finger_min=1.8)
+            devices[name] = _snapped(part, multiple=8, finger_min=TAIL_FINGER_MIN)
         elif name == "mt":
-            devices[name] = _snapped(part, multiple=2, finger_min=1.8)
+            devices[name] = part if part.fingers > 1 else _tail_fingers(part)
         else:
             devices[name] = _snapped(part, finger_min=0.42)
+    for reference, members in FAMILIES:
+        unit = devices[reference].finger_width
+        for name in members:
+            part = design.devices[name]
+            fingers = max(1, round(part.width / unit))
+            devices[name] = replace(part, width=round(unit * fingers, 4), fingers=fingers)
     return replace(design, devices=devices)
 
 
@@ -558,14 +829,24 @@ def switch_width(tables, spec, cs, taus, default_tau):
 
     `taus` maps corner names to their time constant; a crossing corner
     takes `default_tau`, that of the sizing corner."""
-    worst = 0.0
+    def limit(corner):
+        return taus.get(corner["name"], default_tau) / (10 * cs)
+
     levels = list(SWITCH_LEVELS) + [spec.input_range.vcmi_v]
+    return gate_width(tables, spec, levels, limit, with_vocm=True)
+
+
+def gate_width(tables, spec, levels, limit, with_vocm=False):
+    """Least nfet_01v8_lvt width of a transmission gate (pfet twice as wide)
+    whose resistance stays under `limit(corner)` at every level and table."""
+    worst = 0.0
     for table in tables:
         corner = corner_of(table, spec)
         vdd = corner["vdd"]
-        tau = taus.get(corner["name"], default_tau)
-        r_max = tau / (10 * cs)
-        for level in levels + [spec.input_range.vocm_v(vdd)]:
+        r_max = limit(corner)
+        extra = [spec.input_range.vocm_v(vdd)] if with_vocm else []
+        for level in list(levels) + extra:
+            level = level(vdd) if callable(level) else level
             if not 0 < level < vdd:
                 raise Infeasible("input_range", level,
                                  f"level {level:g} V is outside the {vdd:g} V supply of corner "
@@ -583,6 +864,32 @@ def switch_width(tables, spec, cs, taus, default_tau):
                                  f"no switch conducts at {level:g} V at corner {corner['name']}")
             worst = max(worst, 1.0 / (conductance * r_max))
     return worst
+
+
+def gate_pair(width):
+    """nfet and pfet of a transmission gate, snapped to the grid."""
+    width = max(POWER_DOWN_WIDTH, math.ceil(width / 0.005) * 0.005)
+    return (_snapped(Device(NL, width, 0.15), finger_min=0.42),
+            _snapped(Device(PL, 2 * width, 0.35), finger_min=0.42))
+
+
+def add_switches(design, tables, spec, switch, mismatch):
+    """Transmission gates of the phase network and the presets.
+
+    The output presets carry the source-sink mismatch current while the
+    common-mode loop is open, so they are sized for PRESET_ERROR at vocm;
+    the cmc preset must settle the whole cmc node within CMC_PRESET_TAU."""
+    devices = dict(design.devices)
+    devices["switch_n"], devices["switch_p"] = gate_pair(switch)
+    vocm = [spec.input_range.vocm_v]
+    short = gate_width(tables, spec, vocm, lambda corner: PRESET_ERROR / mismatch)
+    devices["short_n"], devices["short_p"] = gate_pair(short)
+    cmc_node = 2 * design.cc + design.ccm + 2 * design.cr + CMC_GATE_ESTIMATE
+    levels = [lambda vdd: CMC_LEVEL_FRACTION * vdd]
+    preset = gate_width(tables, spec, levels, lambda corner: CMC_PRESET_TAU / cmc_node)
+    devices["preset_n"], devices["preset_p"] = gate_pair(preset)
+    devices["dummy_n"], devices["dummy_p"] = gate_pair(preset / 2)
+    return replace(design, devices=devices)
 
 
 # ---------------------------------------------------------------------------
@@ -722,6 +1029,11 @@ def size(spec, tables, crossing_tables=()):
             break
         cf += CF_STEP
 
+    try:
+        design = balance(design, reference, spec)
+    except LookupRangeError as error:
+        raise Infeasible("headroom", None, f"no bias point at the sizing corner ({error})")
+
     # common-mode compensation from the worse clock phase; the margin rises
     # with Ccm, so the least passing number of steps is found by bisection
     def cmfb_margin(steps):
@@ -748,8 +1060,9 @@ def size(spec, tables, crossing_tables=()):
 
     predictions = evaluate(design)
     taus = {name: 1.0 / (2 * math.pi * values["loop_ugf_hz"]) for name, values in predictions.items()}
-    switch = switch_width(list(tables.values()) + list(crossing_tables), spec, design.cs, taus,
-                          taus[sizing_corner(spec).name])
+    every_table = list(tables.values()) + list(crossing_tables)
+    switch = switch_width(every_table, spec, design.cs, taus, taus[sizing_corner(spec).name])
+    design = add_switches(design, every_table, spec, switch, MISMATCH_SHARE * design.branch)
     return Result(design=design, targets=targets, predictions=predictions,
                   tail_halved=evaluate(tail_halved(design)),
                   without_ccm=evaluate(design, 0.0),
@@ -854,7 +1167,7 @@ def _bias_problem(predictions, spec):
                               f"with {min(saturation['mt'], saturation['m1']) * 1e3:.0f} mV "
                               f"above saturation at corner {name}")
         room = min(saturation["m5"], saturation["m7"]) - swing
-        others = min(saturation["m3"], saturation["m9"])
+        others = min(saturation[name] for name in ("m3", "m9", "mct", "mr", "mbt"))
         if room < SATURATION_MARGIN or others < SATURATION_MARGIN:
             return Infeasible("headroom", values["voltages"]["vdd"],
                               f"a swing of {swing:g} V a side leaves "

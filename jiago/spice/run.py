@@ -1,0 +1,121 @@
+# ===========================================================================
+# run.py
+# Batch ngspice runs, each in its own folder
+# ===========================================================================
+import os
+import re
+import subprocess
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+NUMBER        = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+FIGURE_LINE   = re.compile(rf"^\s*[a-z_][a-z0-9_]*\s*=\s*{NUMBER}\s*$")
+BENCH         = "bench"
+TAIL_LINES    = 15
+CONTEXT_LINES = 2
+
+# The last two are warnings only: ngspice drops the line or the command
+# and carries on, so the run would describe another circuit.
+FAILURE_MARKS = (
+    "timestep too small",
+    "singular matrix",
+    "gmin stepping failed",
+    "source stepping failed",
+    "doanalyses: iteration limit",
+    "could not find a valid modelname",
+    "unknown subckt",
+    "no such vector",
+    "instance line, ignored",
+    "no such command",
+    "transient op started",
+)
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+# ---------------------------------------------------------------------------
+# Output screening
+# ---------------------------------------------------------------------------
+def failure_indices(lines):
+    """Indices of output lines that mark a failed or untrusted run."""
+    found = []
+    for index, line in enumerate(lines):
+        if FIGURE_LINE.match(line):
+            continue
+        lowered = line.lower()
+        if "error" in lowered or any(mark in lowered for mark in FAILURE_MARKS):
+            found.append(index)
+    return found
+
+
+def quoted(lines, failures):
+    """The failure lines and the lines after each, or else the end of the output."""
+    kept = sorted({shown for index in failures
+                   for shown in range(index, min(index + 1 + CONTEXT_LINES, len(lines)))})
+    chosen = [lines[index] for index in kept] if kept else lines
+    return "\n".join("    " + line.rstrip() for line in chosen[-TAIL_LINES:])
+
+
+# ---------------------------------------------------------------------------
+# Running
+# ---------------------------------------------------------------------------
+def run(deck_text, folder, name=BENCH, timeout_s=600):
+    """Run one deck with `ngspice -b` in folder and return its output."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    deck_path = folder / f"{name}.sp"
+    deck_path.write_text(deck_text)
+    (folder / ".spiceinit").write_text("set num_threads=1\n")
+
+    environment = dict(os.environ, OMP_NUM_THREADS="1")
+    out_path = folder / f"{name}.out"
+    with out_path.open("w") as out:
+        try:
+            process = subprocess.Popen(["ngspice", "-b", deck_path.name], cwd=folder,
+                                       stdout=out, stderr=subprocess.STDOUT,
+                                       stdin=subprocess.DEVNULL, text=True, env=environment)
+        except FileNotFoundError:
+            raise SimulationError(f"{deck_path}: ngspice is not on PATH") from None
+        try:
+            status = process.wait(timeout=timeout_s)
+        except subprocess.TimeoutExpired:
+            process.kill()
+            process.wait()
+            status = None
+    text = out_path.read_text(errors="replace")
+    lines = text.splitlines()
+    failures = failure_indices(lines)
+
+    if status is None:
+        raise SimulationError(f"{deck_path}: ngspice stopped at the {timeout_s:g} s time-out:\n"
+                              f"{quoted(lines, failures)}")
+    if status != 0 or failures:
+        raise SimulationError(f"{deck_path}: ngspice failed (exit {status}):\n"
+                              f"{quoted(lines, failures)}")
+    return text
+
+
+def run_many(decks, folder, workers=None):
+    """Run named decks in parallel, each in folder/NAME; output by name."""
+    folder = Path(folder)
+    if not decks:
+        return {}
+    if workers is None:
+        workers = min(len(decks), os.cpu_count() or 1)
+
+    with ThreadPoolExecutor(max_workers=max(1, workers)) as pool:
+        futures = {name: pool.submit(run, text, folder / name) for name, text in decks.items()}
+    outputs, failures = {}, {}
+    for name, future in futures.items():
+        try:
+            outputs[name] = future.result()
+        except SimulationError as error:
+            failures[name] = error
+
+    if failures:
+        listing = "\n".join(f"{name}: {error}" for name, error in failures.items())
+        raise SimulationError(f"{len(failures)} of {len(decks)} runs failed "
+                              f"({', '.join(failures)}):\n{listing}")
+    return outputs

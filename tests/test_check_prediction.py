@@ -1,0 +1,97 @@
+# ===========================================================================
+# test_check_prediction.py
+# Prediction bench on the rendered cds_amp_probe
+# ===========================================================================
+import math
+
+import pytest
+
+from jiago import bench, netlist, sizing, spec
+from jiago.checks import prediction
+from jiago.spice import run
+
+CORNER = "tt"
+
+
+@pytest.fixture(scope="module")
+def design_spec(repository):
+    return spec.load(repository / "specs" / "cds_amp.toml")
+
+
+@pytest.fixture(scope="module")
+def corner(design_spec):
+    return next(item for item in design_spec.corners if item.name == CORNER)
+
+
+@pytest.fixture(scope="module")
+def rendered(default_sizing_path, tmp_path_factory):
+    folder = tmp_path_factory.mktemp("prediction_netlist")
+    netlist.write_all(default_sizing_path, folder)
+    return folder
+
+
+@pytest.fixture(scope="module")
+def deck(corner, design_spec, default_sizing_path, rendered):
+    return bench.render_prediction(corner, design_spec, default_sizing_path, rendered)
+
+
+@pytest.fixture(scope="module")
+def simulated(deck, tmp_path_factory):
+    text = run.run(deck, tmp_path_factory.mktemp("prediction_run"))
+    return prediction.parse_figures(text, prediction.COMPARED + prediction.BIAS_FIGURES)
+
+
+def output_capacitance(table, design_spec):
+    """Load, Cf in series with Cs, and Cc, from the sizing; the transistor
+    junctions on the outputs are left out, so this is a low estimate."""
+    units = sizing.capacitors(table)
+    cs, cf, cc = (units[name].farads for name in ("cs", "cf", "cc"))
+    return design_spec.load_per_side_pf * 1e-12 + cf * cs / (cf + cs) + cc
+
+
+# ---------------------------------------------------------------------------
+# Hand calculation at one point
+# ---------------------------------------------------------------------------
+def test_slew_rate_against_hand_calculation(simulated, default_sizing_path, design_spec):
+    """A full slew moves half the tail current into each side's load."""
+    c_out = output_capacitance(sizing.load(default_sizing_path), design_spec)
+    hand = simulated["tail_ua"] * 1e-6 / (2 * c_out) * 1e-6
+    assert simulated["slew_v_per_us"] / hand == pytest.approx(1.0, abs=0.2)
+
+
+def test_gbw_against_hand_calculation(simulated, default_sizing_path, design_spec):
+    c_out = output_capacitance(sizing.load(default_sizing_path), design_spec)
+    hand = simulated["gm_m1_us"] * 1e-6 / (2 * math.pi * c_out) * 1e-6
+    assert simulated["ugf_mhz"] / hand == pytest.approx(1.0, abs=0.2)
+
+
+def test_bias_is_inside_its_bound(simulated):
+    assert abs(simulated["out_cm_v"] - simulated["vocm_v"]) * 1e3 <= prediction.BOUND_MV
+    assert abs(simulated["out_diff_mv"]) <= prediction.BOUND_MV
+
+
+# ---------------------------------------------------------------------------
+# DC path at a fixed level
+# ---------------------------------------------------------------------------
+def test_fixed_level_at_cmc_fails_the_bound(deck, repository, tmp_path):
+    """cmc held at vbcm instead of the charge-balance law leaves the common
+    mode loop open at DC, and the output common mode runs away."""
+    lines = deck.splitlines()
+    law = [index for index, line in enumerate(lines) if line.startswith("bcmlaw ")]
+    assert len(law) == 1
+    lines[law[0]] = "bcmlaw cmlaw 0 v = v(xdut.vbcm)"
+    fixed = "\n".join(lines) + "\n"
+
+    predictions = repository / "designs" / "cds_amp" / "predictions.toml"
+    text, misses, _ = prediction.check(lambda corner: fixed, [CORNER], predictions, tmp_path)
+    bias = [miss for miss in misses if miss.figure == "out_cm_v"]
+    assert len(bias) == 1
+    assert abs(bias[0].offset_mv) > prediction.BOUND_MV
+    assert "MISS out_cm_v at tt" in text
+
+
+def test_law_at_cmc_passes_the_bound(deck, repository, tmp_path):
+    predictions = repository / "designs" / "cds_amp" / "predictions.toml"
+    _, misses, failed = prediction.check(lambda corner: deck, [CORNER], predictions, tmp_path)
+    assert not failed
+    assert not [miss for miss in misses if miss.figure in ("out_cm_v", "out_diff_mv")]
