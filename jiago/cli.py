@@ -83,7 +83,9 @@ def main(argv=None):
 def _size(arguments):
     from jiago import report, topologies
     from jiago.lookup import Tables
-    from jiago.topologies.folded_cascode import CornerMismatch, Infeasible
+    from jiago.topologies.folded_cascode import SATURATION_MARGIN, CornerMismatch, Infeasible
+
+    SATURATION_MARGIN_MV = round(SATURATION_MARGIN * 1e3)
 
     try:
         topology = topologies.get(arguments.topology)
@@ -113,10 +115,20 @@ def _size(arguments):
     worst = min(values["cmfb_pm_deg"] for values in result.without_ccm.values())
     print(f"Without Ccm the common-mode margin falls to {worst:.1f} deg "
           f"(limit {design_spec.row('cmfb_pm')[0]} deg).")
+    room = min(values["bigstep_room_v"] for values in result.predictions.values())
+    swing = design_spec.step_v * design_spec.closed_loop_gain / 2
+    print(f"At {swing:g} V a side (bigstep) the output cascodes keep {room * 1e3:.0f} mV of VDS "
+          f"above VDSAT at the worst corner, where the sizing holds {SATURATION_MARGIN_MV} mV "
+          f"at the pixel swing.")
+    error = max(result.predictions.values(), key=lambda values: abs(values["cm_error_v"]))
+    print(f"Output common-mode offset of the bias network: {error['cm_error_v'] * 1e3:+.1f} mV "
+          f"at worst ({error['corner']}).")
     design = result.design
-    print(f"Tail {design.tail * 1e6:.1f} uA, PMOS sources {design.branch * 1e6:.1f} uA each, "
-          f"Cs = Cf = {design.cf * 1e15:.0f} fF, Ccm = {design.ccm * 1e15:.0f} fF, "
-          f"switches {result.switch_width:.2f} um (nfet_01v8_lvt).")
+    at_sizing = result.predictions[result.sizing_corner]
+    print(f"Tail {at_sizing['tail_a'] * 1e6:.1f} uA, PMOS sources {at_sizing['branch_a'] * 1e6:.1f} "
+          f"uA each at {result.sizing_corner}, Cs = Cf = {design.cf * 1e15:.0f} fF, "
+          f"Ccm = {design.ccm * 1e15:.0f} fF, switches {result.switch_width:.2f} um "
+          f"(nfet_01v8_lvt).")
     command = f"jiago size {arguments.spec} --topology {arguments.topology}"
     for path in report.write(result, arguments.out, command):
         print(f"wrote {path}")

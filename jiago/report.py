@@ -117,9 +117,14 @@ def sizing_text(result, command):
         "cs_ff": round(design.cs * 1e15, 1), "cf_ff": round(design.cf * 1e15, 1),
         "cc_ff": round(design.cc * 1e15, 1), "cr_ff": round(design.cr * 1e15, 1),
         "ccm_ff": round(design.ccm * 1e15, 1)}))
+    # currents solved from the bias network at the sizing corner
+    solved = result.predictions[result.sizing_corner]
     blocks.append(_table("currents", {
-        "tail_ua": round(design.tail * 1e6, 3), "branch_ua": round(design.branch * 1e6, 3),
-        "supply_ua": round(design.supply_current() * 1e6, 3)}))
+        "corner": result.sizing_corner,
+        "tail_ua": round(solved["tail_a"] * 1e6, 3),
+        "branch_ua": round(solved["branch_a"] * 1e6, 3),
+        "sink_ua": round(solved["sink_a"] * 1e6, 3),
+        "supply_ua": round(solved["idd_a"] * 1e6, 3)}))
     return "\n\n".join(blocks) + "\n"
 
 

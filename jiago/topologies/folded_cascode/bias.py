@@ -1,0 +1,194 @@
+# ===========================================================================
+# bias.py
+# Operating point solved from the bias network
+# ===========================================================================
+from dataclasses import dataclass, field, replace
+
+from jiago.lookup import LookupRangeError
+from jiago.topologies.folded_cascode.design import (BIAS_BRANCH, IBIAS, SOLVE_TOLERANCE, _clip,
+                                                     corner_of)
+
+
+# ---------------------------------------------------------------------------
+# Operating point at one corner
+# ---------------------------------------------------------------------------
+@dataclass
+class Bias:
+    """Operating points of the devices at one corner, by device name."""
+    corner: dict
+    points: dict
+    voltages: dict
+    saturation: dict
+    currents: dict = field(default_factory=dict)
+
+
+def _diode_point(table, device, current, vsb=0.0):
+    """Point of a diode-connected device, by fixed-point iteration on VDS."""
+    vds = 0.7
+    for _ in range(8):
+        vds = _clip(vds, table.vds[0], table.vds[-1])
+        vgs = table.gate(device.model, device.length, vds, vsb, current / device.width)
+        if abs(vgs - vds) < 1e-4:
+            break
+        vds = vgs
+    return table.point(device.model, device.length, _clip(vds, table.vds[0], table.vds[-1]),
+                       vsb, id_per_um=current / device.width)
+
+
+class BalanceError(LookupRangeError):
+    """The common-mode pair cannot balance the source and sink currents."""
+
+
+def operating_point(design, table, spec):
+    """Node voltages, branch currents and device operating points at one
+    corner, solved from the bias network: every mirror takes the gate
+    voltage of its diode and its own VDS and VSB."""
+    corner = corner_of(table, spec)
+    vdd = corner["vdd"]
+    vocm = spec.input_range.vocm_v(vdd)
+    vcmi = spec.input_range.vcmi_v
+    device = design.devices
+    low, high = table.vds[0], table.vds[-1]
+    vsb_high = table.vsb[-1]
+
+    def at(name, current, vds, vsb=0.0):
+        part = device[name]
+        return table.point(part.model, part.length, _clip(vds, low, high),
+                           _clip(vsb, 0.0, vsb_high), id_per_um=current / part.width)
+
+    def driven(name, vgs, vds, vsb=0.0):
+        """Current of a device at a given gate voltage."""
+        part = device[name]
+        return part.width * table.density(part.model, part.length, _clip(vds, low, high),
+                                          _clip(vsb, 0.0, vsb_high), vgs)
+
+    def gate(name, current, vds, vsb=0.0):
+        """Gate voltage of a device at a given current."""
+        part = device[name]
+        return table.gate(part.model, part.length, _clip(vds, low, high),
+                          _clip(vsb, 0.0, vsb_high), current / part.width)
+
+    def diode_vgs(name, current):
+        vgs = 0.7
+        for _ in range(8):
+            last, vgs = vgs, gate(name, current, vgs)
+            if abs(vgs - last) < 1e-4:
+                break
+        return vgs
+
+    def diode_fed(mirror, diode, gate_voltage):
+        """A diode fed by a mirror whose own VDS is the supply less the diode."""
+        current = BIAS_BRANCH
+        for _ in range(8):
+            fed = driven(mirror, gate_voltage, vdd - diode_vgs(diode, current))
+            if abs(fed - current) < 1e-4 * current:
+                break
+            current = fed
+        return current, _diode_point(table, device[diode], current)
+
+    # reference and the diodes it feeds
+    b0 = _diode_point(table, device["mb0"], IBIAS)
+    bn = b0.vgs
+    i_pref, pref = diode_fed("mbn1", "mpb0", bn)
+    i_bpc, bpc = diode_fed("mbn2", "mbpc", bn)
+    i_bnc, bnc = diode_fed("mpb1", "mbnc", pref.vgs)
+    i_vbcm, vbcm_point = diode_fed("mpb2", "mbcm", pref.vgs)
+    vbcm = vbcm_point.vgs
+
+    # tail replica: mr holds the drain of mbt at the tail's VDS
+    i_replica, rt, bt = BIAS_BRANCH, 0.25, 0.6
+    for _ in range(10):
+        rt = vcmi - gate("mr", i_replica, bt - rt, rt)
+        last, bt = bt, gate("mbt", i_replica, rt)
+        i_replica = driven("mpb3", pref.vgs, vdd - bt)
+        if abs(bt - last) < SOLVE_TOLERANCE:
+            break
+
+    # sinks under the NMOS cascodes
+    vds9 = 0.2
+    for _ in range(10):
+        i_sink = driven("m9", bn, vds9)
+        last, vds9 = vds9, _clip(bnc.vgs - gate("m7", i_sink, vocm - vds9, vds9), low, high)
+        if abs(vds9 - last) < SOLVE_TOLERANCE:
+            break
+    i_sink = driven("m9", bn, vds9)
+    p7 = at("m7", i_sink, vocm - vds9, vds9)
+
+    # tail and pair; the common-mode loop sets the sources to tail/2 + sink
+    vsd3, vtail = 0.3, 0.3
+    for _ in range(10):
+        i_tail = driven("mt", bt, vtail)
+        vsd3 = _clip(bpc.vgs - gate("m5", i_sink, (vdd - vsd3) - vocm, vsd3), low, high)
+        fold = vdd - vsd3
+        last, vtail = vtail, _clip(vcmi - gate("m1", i_tail / 2, fold - vtail, vtail), low, high)
+        if abs(vtail - last) < SOLVE_TOLERANCE:
+            break
+    i_tail = driven("mt", bt, vtail)
+    p5 = at("m5", i_sink, (vdd - vsd3) - vocm, vsd3)
+    p1 = at("m1", i_tail / 2, vdd - vsd3 - vtail, vtail)
+    i_branch = i_tail / 2 + i_sink
+    p3 = at("m3", i_branch, vsd3)
+    bp = vdd - p3.vgs
+
+    # common-mode pair: md runs at the voltage that M3 needs, and MCa takes
+    # what MCb does not; the level of cmc that this needs is the error
+    cms = 0.3
+    i_md = driven("md", p3.vgs, p3.vgs)
+    for _ in range(10):
+        last, cms = cms, _clip(vbcm - gate("mcb", i_md, bp - cms, cms), low, high)
+        if abs(cms - last) < SOLVE_TOLERANCE:
+            break
+    i_pair = driven("mct", bn, cms)
+    i_mca = i_pair - i_md
+    if i_mca <= 0:
+        raise BalanceError(f"the common-mode pair ({i_pair * 1e6:.2f} uA) cannot carry md's "
+                           f"{i_md * 1e6:.2f} uA at corner {corner['name']}")
+    dx = _diode_point(table, device["mdx"], i_mca)
+    pca = at("mca", i_mca, (vdd - dx.vgs) - cms, cms)
+    cmc = cms + pca.vgs
+
+    points = {
+        "m1": p1,
+        "mt": at("mt", i_tail, vtail),
+        "m3": p3,
+        "m5": p5,
+        "m7": p7,
+        "m9": at("m9", i_sink, vds9),
+        "mbnc": bnc, "mbpc": bpc, "md": at("md", i_md, p3.vgs),
+        "mca": pca,
+    }
+    voltages = {"vdd": vdd, "vocm": vocm, "vcmi": vcmi, "tail": vtail, "fold": vdd - vsd3,
+                "bn": bn, "bnc": bnc.vgs, "bpc": vdd - bpc.vgs, "bp": bp, "bpr": vdd - pref.vgs,
+                "bt": bt, "rt": rt, "vbcm": vbcm, "cmc": cmc, "cms": cms,
+                "vds9": vds9, "vsd3": vsd3}
+    vds = {"m1": vdd - vsd3 - vtail, "mt": vtail, "m3": vsd3, "m5": vdd - vsd3 - vocm,
+           "m7": vocm - vds9, "m9": vds9, "mct": cms, "mr": bt - rt, "mbt": rt}
+    vdsat = {name: points[name].vdsat for name in ("m1", "mt", "m3", "m5", "m7", "m9")}
+    vdsat["mct"] = at("mct", i_pair, cms).vdsat
+    vdsat["mr"] = at("mr", i_replica, bt - rt, rt).vdsat
+    vdsat["mbt"] = at("mbt", i_replica, rt).vdsat
+    saturation = {name: vds[name] - vdsat[name] for name in vds}
+    currents = {"tail": i_tail, "branch": i_branch, "sink": i_sink, "pair": i_pair,
+                "md": i_md, "replica": i_replica, "reference": IBIAS,
+                "bias": i_pref + i_bpc + i_bnc + i_vbcm + i_replica,
+                "cm_error": cmc - vbcm}
+    currents["supply"] = 2 * i_branch + i_pair + currents["bias"] + IBIAS
+    return Bias(corner=corner, points=points, voltages=voltages, saturation=saturation,
+                currents=currents)
+
+
+def balance(design, table, spec, rounds=4):
+    """Trim the common-mode pair's tail so that, with cmc at vbcm, each half
+    carries exactly what md needs at the sizing corner; the output common
+    mode then sits at vocm there, and the other corners track it."""
+    for _ in range(rounds):
+        currents = operating_point(design, table, spec).currents
+        part = design.devices["mct"]
+        width = part.width * 2 * currents["md"] / currents["pair"]
+        width = max(0.42, round(width / 0.005) * 0.005)
+        if abs(width - part.width) < 0.005:
+            break
+        devices = dict(design.devices)
+        devices["mct"] = replace(part, width=width, fingers=1)
+        design = replace(design, devices=devices)
+    return design

@@ -8,15 +8,17 @@ column and the ADC of a power-gated implantable fluorescence imager. The
 amplifier is enabled only for the few hundred nanoseconds of each readout
 slot, so bandwidth per unit of supply current is the design goal.
 
-The first drawn cell is `input_pair`, the common-centroid NMOS input pair of
-the folded-cascode OTA with its tail device, dummies and guard ring. Its sizes
+Every cell of `cds_amp` has a sized schematic netlist, and the first drawn
+cell is `input_pair`, the common-centroid NMOS input pair of the
+folded-cascode OTA with its tail device, dummies and guard ring. All sizes
 come from `designs/cds_amp/sizing.toml`.
 
 ## 1 Set-up
 
 Two commands set up a fresh machine. The first installs the package, sweeps
-the gm/ID tables and builds every netlist and layout of the default design into
-`build/`, and the second runs the tests.
+the gm/ID tables of the three corners and of the `ss_cold` crossing, and
+builds every netlist and layout of the default design into `build/`. The
+second runs the tests.
 
     make
     make test
@@ -34,8 +36,8 @@ ngspice run for each corner of the spec file. Each run loads the kit library
 once, places nfet_01v8, pfet_01v8, nfet_01v8_lvt and pfet_01v8_lvt at every
 length of the grid with a 5 um finger, and sweeps VGS, VDS and VSB in one
 pass. The result is `build/tables/CORNER.npz`. The crossings of the
-specification's ranges (for example `ss_cold`) are swept with
-`jiago tables --corner NAME`, and `jiago plot-gmid` draws the design charts
+specification's ranges are swept with `jiago tables --corner NAME`
+(`make crossings` sweeps `ss_cold`, which the switch sizing needs), and `jiago plot-gmid` draws the design charts
 into `build/plots/`.
 
 The sweep grid is given below.
@@ -59,8 +61,11 @@ of about 9 s.
 The spec file includes the locked limits, so the corners and the current
 budget come from there, and it adds the load, the closed-loop gain, the step
 and the input levels. The folded-cascode module sizes every device from the
-gm/ID tables at the lowest-supply corner, then predicts each binding row at
-every corner with the sizes fixed and the currents set by the bias mirrors.
+gm/ID tables at the lowest-supply corner, then solves the operating point
+from the bias network at every corner: each mirror takes the gate voltage
+of its diode and its own VDS and VSB, so no branch current is assumed. It
+predicts each binding row from that operating point and refuses a design
+whose sources, sinks, tail or bias replicas sit within 50 mV of saturation.
 It holds every binding row with a 20% margin (a gain in dB by the linear
 ratio), sizes the common-mode compensation capacitor from the worse clock
 phase, and writes the committed, generated files
@@ -83,7 +88,7 @@ infeasibility, exit code 3 and no file written. The names are listed below.
 
 Cs and Cf are the least that keep the noise of one CDS sample (the charge
 sampled at the end of reset plus the amplify-phase noise) within its row, so
-`make size` chose 400 fF each for the default spec. The predictions rest on
+`make size` chose 450 fF each for the default spec. The predictions rest on
 the tables and on two estimates that the tables do not hold: 0.25 fF/um of
 gate overlap and 0.5 fF/um of junction capacitance on every source and drain.
 
@@ -97,7 +102,31 @@ another limit binds first.
 | `size_headroom_inside` | headroom | phase_margin: only the gm/ID 14 cascode bias keeps its 50 mV margin at that swing |
 | `size_settle_inside` | settling | cmfb_margin: the tail current that settles in time leaves the common-mode loop short at the largest Ccm |
 
-## 4 Sign-off
+## 4 Netlists and the prediction check
+
+`make netlist` renders one SPICE file for each cell from
+`templates/netlist/` and the sizing. Every device is a kit subcircuit with W,
+L and m as the layout draws them, and no cell holds an ideal element. The
+cells are listed below.
+
+| Cell | Contents |
+|---|---|
+| `input_pair` | M1, M2 and the tail MT |
+| `fc_ota` | sources, cascodes, sinks, the bias network from `ibias`, the tail's own diode with its replica, the common-mode pair with `md`, the wake assists of `bp` and `vbcm`, power-down switches |
+| `sc_cmfb` | Cc, Cr and Ccm as `cap_mim_m3_1` units, the Cr switches, the `cmc` preset with its half-size dummy |
+| `cds_sw` | Cs and Cf units, the lvt transmission gates, the output short and presets, the phase inverters and the preset latch |
+| `cds_amp` | the block with the ports of the architecture, section 1.2 |
+| `cds_amp_probe` | `cds_amp` with the loops cut at pins (`xinp`/`ginp`, `xinn`/`ginn`, `xcmc`/`gcmc`) and the preset latch cut (`xpreset`/`preset`) |
+
+`make check-prediction` holds `cds_amp_probe` in phi2 with the preset open
+and runs ngspice at the three corners, one run folder and one thread each.
+It compares gm and ro of m1, mt, m3, m5, m7, m9 and mca, the tail, source and
+sink currents, the unity-gain frequency with the gain-2 loading and the slew
+rate with `predictions.toml`, and fails when any lies more than 25% off or
+when the output common mode is more than 10 mV from `vocm`. The results are
+in `doc/sizing.rst`.
+
+## 5 Sign-off
 
 Sign-off uses `signoff`, a tool that the project needs and does not contain.
 It is configured in `signoff/cds_amp.toml`, which includes the locked
@@ -112,7 +141,7 @@ means that everything that failed is listed in `signoff/pending`, which also
 holds every row, cell, fault and part of the specification not built yet.
 `make pending` prints that list.
 
-## 5 Layout
+## 6 Layout
 
 The layer map and the drawing rules are in `jiago/layout/layers.py`, taken
 from the kit's KLayout deck and layer map. Generated GDS, extraction output and
@@ -122,9 +151,11 @@ source and runs `signoff run` on them.
 | Target | Result |
 |---|---|
 | `make tables` | `build/tables/CORNER.npz` for every corner of the spec file |
+| `make crossings` | `build/tables/ss_cold.npz` |
 | `make size` | `designs/cds_amp/sizing.toml` and `predictions.toml` |
 | `make netlist` | `build/netlist/CELL.spice` from `templates/netlist/` |
 | `make layout` | `build/gds/CELL.gds` from the gdstk generators |
+| `make check-prediction` | predicted figures against ngspice on `cds_amp_probe` |
 | `make test` | the pytest suite |
 | `make signoff` | `signoff run signoff/cds_amp.toml` |
 | `make pending` | the open items |
