@@ -120,6 +120,9 @@ def _size(arguments):
     print(f"At {swing:g} V a side (bigstep) the output cascodes keep {room * 1e3:.0f} mV of VDS "
           f"above VDSAT at the worst corner, where the sizing holds {SATURATION_MARGIN_MV} mV "
           f"at the pixel swing.")
+    slowest = max(result.predictions.values(), key=lambda values: values["wake_s"])
+    print(f"Wake of bp, vbcm and cmc with the assists: {slowest['wake_s'] * 1e9:.0f} ns, and "
+          f"{slowest['t_wake_s'] * 1e9:.0f} ns to the first settled phi2 ({slowest['corner']}).")
     error = max(result.predictions.values(), key=lambda values: abs(values["cm_error_v"]))
     print(f"Output common-mode offset of the bias network: {error['cm_error_v'] * 1e3:+.1f} mV "
           f"at worst ({error['corner']}).")

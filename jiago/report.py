@@ -153,6 +153,8 @@ def _figures(values):
         keep[f"{name}_ua"] = round(values[f"{name}_a"] * 1e6, 3)
     keep["cm_error_mv"] = round(values["cm_error_v"] * 1e3, 3)
     keep["bigstep_room_mv"] = round(values["bigstep_room_v"] * 1e3, 1)
+    keep["wake_ns"] = round(values["wake_s"] * 1e9, 2)
+    keep["t_wake_ns"] = round(values["t_wake_s"] * 1e9, 2)
     return keep
 
 

@@ -154,7 +154,7 @@ def operating_point(design, table, spec):
         "m5": p5,
         "m7": p7,
         "m9": at("m9", i_sink, vds9),
-        "mbnc": bnc, "mbpc": bpc, "md": at("md", i_md, p3.vgs),
+        "mbnc": bnc, "mbpc": bpc, "mbcm": vbcm_point, "md": at("md", i_md, p3.vgs),
         "mca": pca,
     }
     voltages = {"vdd": vdd, "vocm": vocm, "vcmi": vcmi, "tail": vtail, "fold": vdd - vsd3,
@@ -169,7 +169,7 @@ def operating_point(design, table, spec):
     vdsat["mbt"] = at("mbt", i_replica, rt).vdsat
     saturation = {name: vds[name] - vdsat[name] for name in vds}
     currents = {"tail": i_tail, "branch": i_branch, "sink": i_sink, "pair": i_pair,
-                "md": i_md, "replica": i_replica, "reference": IBIAS,
+                "md": i_md, "replica": i_replica, "reference": IBIAS, "vbcm": i_vbcm,
                 "bias": i_pref + i_bpc + i_bnc + i_vbcm + i_replica,
                 "cm_error": cmc - vbcm}
     currents["supply"] = 2 * i_branch + i_pair + currents["bias"] + IBIAS

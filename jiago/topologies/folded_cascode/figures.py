@@ -8,8 +8,9 @@ from dataclasses import replace
 
 from jiago.topologies.folded_cascode.bias import operating_point
 from jiago.topologies.folded_cascode.design import (BOLTZMANN, EPSILON, GAMMA, JUNCTION_F_PER_UM,
-                                                     N, OVERLAP_F_PER_UM, P, SATURATION_MARGIN,
-                                                     corner_of)
+                                                     N, NON_OVERLAP_S, OVERLAP_F_PER_UM, P,
+                                                     PHI1_S, SATURATION_MARGIN, WAKE_RATIO,
+                                                     WAKE_SETTLE, corner_of)
 
 
 # ---------------------------------------------------------------------------
@@ -132,6 +133,10 @@ def figures(design, table, spec, ccm=None):
                               "dc_gain_db": 20 * math.log10(abs(cm_loop(1.0)))}
     worst = worst_phase(common_mode)
 
+    # wake from the rise of en, with the assists on
+    wake = wake_time(design, bias, per, c_bp, c_gate, ccm)
+    slot = wake + PHI1_S + NON_OVERLAP_S + settle
+
     # noise of one CDS sample, differential
     kt = BOLTZMANN * temp_k
     sampled = 2 * kt * (design.cs + design.cf + cin) / design.cf ** 2
@@ -153,6 +158,7 @@ def figures(design, table, spec, ccm=None):
         "noise_v": math.sqrt(sampled + amplified),
         "settle_s": settle,
         "settle_input_step_s": settle_input_step,
+        "wake_s": wake, "t_wake_s": slot,
         "idd_a": bias.currents["supply"],
         "tail_a": tail, "branch_a": bias.currents["branch"], "sink_a": bias.currents["sink"],
         "cm_error_v": bias.currents["cm_error"],
@@ -163,6 +169,31 @@ def figures(design, table, spec, ccm=None):
         "fold_pole_hz": fold_pole, "cascode_pole_hz": cascode_pole, "bp_pole_hz": bp_pole,
         "saturation": bias.saturation, "voltages": bias.voltages,
     }
+
+
+def wake_time(design, bias, per, c_bp, c_gate, ccm):
+    """Time from the rise of en until bp and the preset pair vbcm and cmc
+    sit within WAKE_SETTLE of their levels.
+
+    bp starts at vdd and vbcm at vss. Each is slewed by its diode current and
+    that of its assist, WAKE_RATIO times larger, then settles with the time
+    constant of both diodes. The cmc preset joins cmc to vbcm, so the whole
+    cmc node is charged with vbcm."""
+    ratio = 1 + WAKE_RATIO
+    voltages, currents = bias.voltages, bias.currents
+
+    c_bp_node = c_bp + WAKE_RATIO * per("md", "cgg_per_um")
+    gm_bp = ratio * per("md", "gm_per_um")
+    bp_time = (c_bp_node * (voltages["vdd"] - voltages["bp"]) / (ratio * currents["md"])
+               + c_bp_node / gm_bp * math.log(1 / WAKE_SETTLE))
+
+    diode_gate = per("mbcm", "cgg_per_um")
+    c_vbcm_node = (ccm + 2 * design.cc + 2 * design.cr + c_gate + per("mca", "cgg_per_um")
+                   + ratio * diode_gate)
+    gm_vbcm = ratio * per("mbcm", "gm_per_um")
+    vbcm_time = (c_vbcm_node * voltages["vbcm"] / (ratio * currents["vbcm"])
+                 + c_vbcm_node / gm_vbcm * math.log(1 / WAKE_SETTLE))
+    return max(bp_time, vbcm_time)
 
 
 def tail_halved(design):
