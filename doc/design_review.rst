@@ -271,8 +271,8 @@ numbered on from the first round.
        samples (the architecture, sections 2.2 and 3.2). In ``cds_sw`` these
        switches are lvt transmission gates sized by ``jiago size`` so that
        2% of the PMOS source current gives at most 5 mV at vocm at every
-       corner and at the ss_cold crossing. The committed sizing gives about
-       3 x 3.9 um of nfet_01v8_lvt, with the PMOS twice as wide.
+       corner and at the ss_cold crossing. The committed sizing gives
+       3 x 3.72 um of nfet_01v8_lvt, with the PMOS twice as wide.
      - Switch sizing against the 5 mV bound at every corner and the
        ss_cold crossing (written, run by ``make size``). Row vocm_first on
        the step bench with 20 mismatch samples (not yet written).
@@ -314,8 +314,9 @@ numbered on from the first round.
        fails beyond 25%. On the sizing before the repair it failed, with a
        tail current of 84.5 uA against 135.5 uA and a unity-gain frequency
        of 94.5 MHz against 139.8 MHz at tt. On the committed sizing it
-       passes at all three corners, and the largest error is 22.4% (ro of
-       m9).
+       passes at all three corners, and the largest error is 23.8% (ro of
+       m9, mostly the narrow-width effect of its 2.5 um fingers against
+       the 5 um fingers of the tables).
    * - 15
      - A wake assist that adds current into md moves ``bp``. M3 and M4
        copy md about 34 times, so they ask for far more current than the
@@ -382,10 +383,11 @@ numbered on from the first round.
        bench. The output stacks are sized for 0.5 V a side at ss, or the
        row is declared out of reach after three attempts (the architecture,
        sections 3.1 and 3.2). The sizing now reports, per corner, the
-       saturation room of the output cascodes at 0.5 V a side. At ss_hot
-       the committed sizing leaves a room of -67 mV against the 50 mV
-       margin, so the stacks are not yet sized for the bigstep swing and
-       this finding stays open.
+       VDS over VDSAT of the output cascodes at 0.5 V a side. At ss_hot
+       the committed sizing leaves -67 mV against the 50 mV margin, so the
+       stacks are not sized for the bigstep swing. Three attempts to hold
+       it are recorded in *cds_amp first sizing*, section 3, and this finding
+       stays open until the bigstep bench measures the clipping.
      - Saturation room at 0.5 V a side reported by ``jiago size`` (written,
        run by ``make size``). Final error printed by the bigstep bench (not
        yet written). Clipped-output case for the settling measure that must

@@ -124,7 +124,7 @@ It compares gm and ro of m1, mt, m3, m5, m7, m9 and mca, the tail, source and
 sink currents, the unity-gain frequency with the gain-2 loading and the slew
 rate with `predictions.toml`, and fails when any lies more than 25% off or
 when the output common mode is more than 10 mV from `vocm`. The results are
-in `doc/sizing.rst`.
+in the sizing notes (*cds_amp first sizing*, section 2).
 
 ## 5 Sign-off
 
