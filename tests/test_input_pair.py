@@ -4,11 +4,12 @@
 # ===========================================================================
 from dataclasses import replace
 
+import gdstk
 import pytest
 
 from jiago.layout.input_pair import (CHANNEL_SPACE, COLUMN_PITCH, RING_CLEARANCE, RING_WIDTH,
                                      TRACK_WIDTH, centroid, input_pair, swapped, unit_pattern)
-from jiago.layout.layers import GRID, rule, snap_up
+from jiago.layout.layers import GRID, layer, rule, snap_up
 from jiago.layout.primitives import LayoutError
 
 PAIR_ROWS = ("lower", "upper")
@@ -95,6 +96,17 @@ def test_default_pair_shares_one_centroid(arrays):
 def test_centroid_offset_is_symmetric(arrays):
     labels, rows = arrays
     assert centroid_offset(labels, rows, "A", "B") == centroid_offset(labels, rows, "B", "A")
+
+
+def test_every_mcon_lies_in_li1_and_met1(default_pair):
+    cell, _ = input_pair(default_pair)
+    on = {name: [polygon for polygon in cell.polygons
+                 if (polygon.layer, polygon.datatype) == layer(name).pair]
+          for name in ("mcon", "li1", "met1")}
+    grown = gdstk.offset(on["mcon"], rule("met1_over_mcon"), join="miter", use_union=False)
+
+    assert gdstk.boolean(on["mcon"], on["li1"], "not") == []
+    assert gdstk.boolean(grown, on["met1"], "not") == []
 
 
 # ---------------------------------------------------------------------------

@@ -30,6 +30,23 @@ def area(polygons):
     return sum(polygon.area() for polygon in polygons)
 
 
+def uncovered(cell, cut, metal, enclosure=0.0):
+    """Parts of the cuts, grown by `enclosure`, that the metal leaves bare."""
+    cuts = shapes(cell, cut)
+    if enclosure:
+        cuts = gdstk.offset(cuts, enclosure, join="miter", use_union=False)
+    return gdstk.boolean(cuts, shapes(cell, metal), "not")
+
+
+def least_space(boxes):
+    gaps = []
+    for first, second in itertools.combinations(boxes, 2):
+        gap_x = max(second[0] - first[2], first[0] - second[2])
+        gap_y = max(second[1] - first[3], first[1] - second[3])
+        gaps.append(max(gap_x, gap_y))
+    return min(gaps)
+
+
 # ---------------------------------------------------------------------------
 # Drawing helper
 # ---------------------------------------------------------------------------
@@ -139,6 +156,14 @@ def test_gate_strap_is_one_contact_high(four_fingers):
     assert bars[0][3] - bars[0][1] == pytest.approx(expected)
 
 
+@pytest.mark.parametrize("width", [1.8, 3.31, 3.555, 3.99])
+def test_mosfet_mcon_lies_in_li1_and_met1(width):
+    # At 3.555 um the mcon column is taller than the licon column's li1 strip.
+    cell, _ = mosfet("m", width=width, length=0.3, fingers=2)
+    assert uncovered(cell, "mcon", "li1") == []
+    assert uncovered(cell, "mcon", "met1", rule("met1_over_mcon")) == []
+
+
 def test_pmos_gets_nwell():
     cell, _ = mosfet("m", width=1.0, length=0.5, fingers=2, implant="psdm")
     well = box(shapes(cell, "nwell")[0])
@@ -151,9 +176,9 @@ def test_pmos_gets_nwell():
 INNER = (0.0, 0.0, 3.0, 2.0)
 
 
-def ring_cell(width=0.41, pitch=0.5):
+def ring_cell(width=0.41, pitch=0.5, inner=INNER):
     cell = gdstk.Cell("ring")
-    ring = guard_ring(Drawing(cell), INNER, width=width, pitch=pitch)
+    ring = guard_ring(Drawing(cell), inner, width=width, pitch=pitch)
     return cell, ring
 
 
@@ -195,10 +220,28 @@ def test_ring_contacts_lie_in_tap():
 def test_ring_contacts_keep_their_space():
     cell, _ = ring_cell(pitch=0.2)
     cuts = [box(cut) for cut in shapes(cell, "licon1")]
-    for first, second in itertools.combinations(cuts, 2):
-        gap_x = max(second[0] - first[2], first[0] - second[2])
-        gap_y = max(second[1] - first[3], first[1] - second[3])
-        assert max(gap_x, gap_y) >= rule("licon_space") - 1e-9
+    assert least_space(cuts) >= rule("licon_space") - 1e-9
+
+
+# Inner boxes whose sides leave the contact rows little slack at the corners
+CORNER_INNERS = [INNER, (0.0, 0.0, 3.0, 2.29)]
+CORNER_IDS = ["3x2", "3x2.29"]
+
+
+@pytest.mark.parametrize("inner", CORNER_INNERS, ids=CORNER_IDS)
+@pytest.mark.parametrize("width", [0.41, 0.8])
+def test_ring_cuts_lie_in_their_metal(inner, width):
+    cell, _ = ring_cell(width=width, inner=inner)
+    assert uncovered(cell, "licon1", "li1") == []
+    assert uncovered(cell, "mcon", "li1") == []
+    assert uncovered(cell, "mcon", "met1", rule("met1_over_mcon")) == []
+
+
+@pytest.mark.parametrize("inner", CORNER_INNERS, ids=CORNER_IDS)
+def test_ring_mcons_keep_their_space(inner):
+    cell, _ = ring_cell(inner=inner)
+    cuts = [box(cut) for cut in shapes(cell, "mcon")]
+    assert least_space(cuts) >= rule("mcon_space") - 1e-9
 
 
 def test_ring_under_minimum_width_raises():

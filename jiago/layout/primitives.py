@@ -175,9 +175,13 @@ def finger_row(drawing, x0, y0, width, length, gates, straps, region_metal1=True
     licon_y = cut_positions(row.y0 + enclosure, y1 - enclosure, licon, rule("licon_space"))
     li_y0 = licon_y[0] - rule("li_over_licon_one_way")
     li_y1 = licon_y[-1] + licon + rule("li_over_licon_one_way")
+    # The li1 strip follows the licon column, whose pitch is not the mcon
+    # pitch, so at some widths it is shorter than the met1 strip; the mcon
+    # column keeps inside both.
     mcon = rule("mcon_size")
-    mcon_y = cut_positions(row.y0 + rule("met1_over_mcon_one_way"),
-                           y1 - rule("met1_over_mcon_one_way"), mcon, rule("mcon_space"))
+    mcon_y = cut_positions(max(li_y0, row.y0 + rule("met1_over_mcon_one_way")),
+                           min(li_y1, y1 - rule("met1_over_mcon_one_way")),
+                           mcon, rule("mcon_space"))
     half_strip = strip_width() / 2
     for index in range(len(row.regions)):
         if index == 0:
@@ -329,15 +333,23 @@ def mosfet(name, width, length, fingers, implant="nsdm"):
 # ---------------------------------------------------------------------------
 # Taps and guard rings
 # ---------------------------------------------------------------------------
-def _tap_bar(drawing, x0, y0, x1, y1, along, pitch):
-    """Contacted tap bar, with li1 and met1 over its contacts."""
+def _tap_bar(drawing, x0, y0, x1, y1, along, pitch, licon_end=None, mcon_end=None):
+    """Contacted tap bar, with li1 and met1 over its contacts.
+
+    `licon_end` and `mcon_end` keep the cuts that far from both ends of the
+    bar; they default to the one-way enclosures of a bar whose li1 and met1
+    run its whole length."""
     licon = rule("licon_size")
     mcon = rule("mcon_size")
+    if licon_end is None:
+        licon_end = rule("tap_over_licon_one_way")
+    if mcon_end is None:
+        mcon_end = rule("met1_over_mcon_one_way")
     if along == "x":
         centre = snap((y0 + y1) / 2)
-        licon_at = _pitched(x0 + rule("tap_over_licon_one_way"), x1 - rule("tap_over_licon_one_way"),
+        licon_at = _pitched(x0 + licon_end, x1 - licon_end,
                             licon, max(pitch, licon + rule("licon_space")))
-        mcon_at = _pitched(x0 + rule("met1_over_mcon_one_way"), x1 - rule("met1_over_mcon_one_way"),
+        mcon_at = _pitched(x0 + mcon_end, x1 - mcon_end,
                            mcon, max(pitch, mcon + rule("mcon_space")))
         for x in licon_at:
             drawing.rect("licon1", x, centre - licon / 2, x + licon, centre + licon / 2)
@@ -345,9 +357,9 @@ def _tap_bar(drawing, x0, y0, x1, y1, along, pitch):
             drawing.rect("mcon", x, centre - mcon / 2, x + mcon, centre + mcon / 2)
     else:
         centre = snap((x0 + x1) / 2)
-        licon_at = _pitched(y0 + rule("tap_over_licon_one_way"), y1 - rule("tap_over_licon_one_way"),
+        licon_at = _pitched(y0 + licon_end, y1 - licon_end,
                             licon, max(pitch, licon + rule("licon_space")))
-        mcon_at = _pitched(y0 + rule("met1_over_mcon_one_way"), y1 - rule("met1_over_mcon_one_way"),
+        mcon_at = _pitched(y0 + mcon_end, y1 - mcon_end,
                            mcon, max(pitch, mcon + rule("mcon_space")))
         for y in licon_at:
             drawing.rect("licon1", centre - licon / 2, y, centre + licon / 2, y + licon)
@@ -406,15 +418,33 @@ def guard_ring(drawing, inner, width=0.41, pitch=0.5, kind="p"):
     x0, y0, x1, y1 = (snap(value) for value in inner)
     width = snap(width)
     outer = (x0 - width, y0 - width, x1 + width, y1 + width)
-    for sx0, sy0, sx1, sy1, along in _frame_sides(outer, width):
-        _tap_bar(drawing, sx0, sy0, sx1, sy1, along, pitch)
+    li_band = rule("licon_size") + 2 * rule("li_over_licon_one_way")
+    met1_band = rule("mcon_size") + 2 * rule("met1_over_mcon_one_way")
 
+    # contacts
+    # The li1 and met1 frames are narrower than the tap, so the bottom and top
+    # bars end their cuts short of where those frames turn the corner. The
+    # sides then start their cuts a cut space past the corner cuts.
+    corner_cuts = {
+        "x": (max(rule("tap_over_licon_one_way"),
+                  snap_up((width - li_band) / 2) + rule("li_over_licon_one_way")),
+              snap_up((width - met1_band) / 2) + rule("met1_over_mcon_one_way")),
+        "y": (max(rule("tap_over_licon_one_way"),
+                  snap_up((rule("licon_size") - width) / 2) + rule("licon_space")),
+              max(rule("met1_over_mcon_one_way"),
+                  snap_up((rule("mcon_size") - width) / 2) + rule("mcon_space"))),
+    }
+    for sx0, sy0, sx1, sy1, along in _frame_sides(outer, width):
+        licon_end, mcon_end = corner_cuts[along]
+        _tap_bar(drawing, sx0, sy0, sx1, sy1, along, pitch, licon_end, mcon_end)
+
+    # tap, implant and metal frames
     implant = width + 2 * rule("implant_over_diff")
     bands = [
         ("tap", width),
         ("psdm" if kind == "p" else "nsdm", implant),
-        ("li1", rule("licon_size") + 2 * rule("li_over_licon_one_way")),
-        ("met1", rule("mcon_size") + 2 * rule("met1_over_mcon_one_way")),
+        ("li1", li_band),
+        ("met1", met1_band),
     ]
     if kind == "n":
         bands.append(("nwell", width + 2 * rule("nwell_over_ntap")))
