@@ -406,3 +406,63 @@ numbered on from the first round.
        states it in its title and comments (written, run by
        ``make check-prediction``). The other static benches (not yet
        written).
+
+
+4 Findings of the first transient trial
+=======================================
+
+Once every cell had a netlist, one transient of the whole ``cds_amp``
+schematic was run at tt, ss_hot and ff_cold with a deck kept outside the
+project. The bench held en low for 2 us, gave 300 ns of wake, one 50 ns
+phi1 and a 250 ns phi2 with vres - vsig = 0.25 V, with 1 pF on each output.
+The differential output settled at 0.4997 V (tt) and 0.4993 V (ss_hot and
+ff_cold) against the ideal 0.5 V, and the preset released at the end of the
+first phi1. The two faults below were found, and the second is still open.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 8 30 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 20
+     - The wake assist of ``vbcm`` had its switch in the drain of mpva,
+       which carries nine times the 20 uA of the ``vbcm`` diode. The switch
+       dropped about 0.5 V, so the assisted ``vbcm`` sat 8.4 mV below its
+       unassisted level and the preset stored that error on ``cmc``. The
+       output common mode at the end of the first phi2 was 77 mV off at
+       tt. A first repair ended the assists with phi1 itself, which pulsed
+       them on between the fall of phi1 and that of the preset and pulled
+       ``vbcm`` down to 0.34 V.
+     - high
+     - Every assist device is switched at its gate, so no switch carries
+       its current. The assists run while the preset is closed and stop at
+       the latched start of the first phi1, so ``bp`` and ``vbcm`` settle
+       unassisted for the whole phi1 before the preset opens. The trial
+       then gave ``cmc`` equal to ``vbcm`` within 0.1 mV at the release
+       and the output common mode within 1.5 mV of ``vocm`` at the end of
+       the first phi1 (tt).
+     - Wake bench printing ``cmc`` - ``vbcm`` and the output common mode
+       at preset release (not yet written).
+   * - 21
+     - After the preset opens, ``cmc`` floats, and the common-mode loop
+       moves it to the level that balances the sources and sinks. The
+       output common mode moves by that offset times
+       (2 Cc + 2 Cr + Ccm + Cg) / (2 Cc + 2 Cr), about 15 with the
+       committed Cc and Ccm. The bias network leaves ``cmc`` 3.7 mV below
+       ``vbcm`` at tt and 7.4 mV below at ff_cold, as ``jiago size``
+       predicts, so the output common mode at the end of the first phi2
+       was 51 mV low at tt and 102 mV low at ff_cold (14 mV high at
+       ss_hot), against the 20 mV of the row vocm_first. Mismatch of the
+       common-mode pair is multiplied the same way.
+     - high
+     - Still open. A ``vbcm`` made by a replica of the balanced
+       common-mode loop, a smaller ratio of Ccm to Cc, or a larger
+       common-mode pair that needs no Ccm would each reduce it. Each
+       changes the architecture, section 2.2, and will be reviewed before
+       it is built.
+     - Row vocm_first on the step bench with 20 mismatch samples (not yet
+       written), listed in ``signoff/pending``.

@@ -11,10 +11,10 @@ from jiago.sizing import SizingError
 
 PORTS = {
     "input_pair":    "inp inn d1 d2 bn vss",
-    "fc_ota":        "inp inn outp outn cmc vbcm ibias vcmi en preset presetb vdd vss",
+    "fc_ota":        "inp inn outp outn cmc vbcm ibias vcmi en assist assistb vdd vss",
     "sc_cmfb":       "outp outn cmc vocm vbcm phi1 phi1b phi2 phi2b preset presetb vdd vss",
     "cds_sw":        "vres vsig xinp xinn outp outn vcmi vocm phi1 phi1e phi2 en xpreset preset "
-                     "phi1b phi2b presetb vdd vss",
+                     "phi1b phi2b presetb assist assistb vdd vss",
     "cds_amp":       "vres vsig outp outn vocm vcmi ibias phi1 phi1e phi2 en vdd vss",
     "cds_amp_probe": "vres vsig outp outn vocm vcmi ibias phi1 phi1e phi2 en xinp xinn ginp ginn "
                      "xcmc gcmc xpreset preset vdd vss",
@@ -120,6 +120,23 @@ def test_common_mode_pair_sense(decks):
     assert card(ota, "XMCA")[1:3] == ["bpx", "cmc"]
     assert card(ota, "XMCB")[1:3] == ["bp", "vbcm"]
     assert card(ota, "XMD")[1:3] == ["bp", "bp"]
+
+
+def test_assists_switch_at_their_gates(decks):
+    """No switch sits in the current of an assist device, so its current
+    density is exactly that of the diode it stands beside."""
+    ota = decks["fc_ota"]
+    assert card(ota, "XMDA")[1:4] == ["bp", "dag", "vdd"]
+    assert card(ota, "XMWA")[1:4] == ["bp", "wag", "vss"]
+    assert card(ota, "XMVA")[1:4] == ["vbcm", "vag", "vss"]
+    assert card(ota, "XMPVA")[1:4] == ["vbcm", "ppg", "vdd"]
+
+
+def test_assists_stop_at_the_latched_phi1(decks):
+    switch = decks["cds_sw"]
+    inputs = {card(switch, "XLWNA")[2], card(switch, "XLWNB")[2]}
+    assert inputs == {"presetb", "seen"}
+    assert card(switch, "XLWNA")[1] == "assist"
 
 
 def test_tail_has_its_own_diode(decks):

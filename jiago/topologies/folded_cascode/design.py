@@ -342,6 +342,8 @@ def draft(tail, lengths, cascode_gm_id, cf, ccm, sizing_table, spec):
     devices["mpva"] = replace(devices["mpb2"], width=devices["mpb2"].width * WAKE_RATIO)
     devices["assist_n"] = Device(NL, ASSIST_WIDTH, 0.15)
     devices["assist_p"] = Device(PL, 2 * ASSIST_WIDTH, 0.35)
+    devices["pull_n"] = Device(N, POWER_DOWN_WIDTH, POWER_DOWN_LENGTH)
+    devices["pull_p"] = Device(P, POWER_DOWN_WIDTH, POWER_DOWN_LENGTH)
 
     # power-down: NMOS bias gates and the ibias pin to vss, PMOS bias gates
     # to vdd, and the inverter that makes the complement of en
