@@ -3,8 +3,8 @@
 # Common-mode margin just within reach
 # ===========================================================================
 
-# Common-mode margin row raised from 45 deg to 50.5 deg. The largest Ccm
-# gives 61.14 deg, so the threshold is a row of 50.954 deg.
+# Common-mode margin row raised from 45 deg to 46.8 deg. The largest Ccm
+# gives 56.50 deg, so the threshold is a row of 47.082 deg.
 
 load_per_side_pf  = 1.0
 closed_loop_gain  = 2.0
@@ -55,7 +55,7 @@ unit   = "deg"
 [[spec]]
 name   = "cmfb_pm"
 figure = "cmloop.pm_deg"
-min    = 50.5
+min    = 46.8
 unit   = "deg"
 
 [[spec]]

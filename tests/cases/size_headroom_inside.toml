@@ -3,10 +3,12 @@
 # Output swing just within the cascode headroom
 # ===========================================================================
 
-# Differential pixel step widened from 0.35 V to 0.405 V, so the output
-# swings 0.405 V a side. Headroom is raised for swings above 0.41025 V.
-# Above 0.37456 V only the gm/ID 14 cascode bias keeps its 50 mV margin,
-# and it misses the loop phase margin, so phase_margin is raised instead.
+# Differential pixel step widened from 0.35 V to 0.4045 V, so the output
+# swings 0.4045 V a side. Headroom is raised for swings above 0.40474 V.
+# Swings up to 0.38343 V size. Above them cmfb_margin is raised, from
+# 0.40407 V phase_margin, and from 0.40428 V current_budget: the cascode
+# biases of the 0.5 um load that keep their 50 mV margin fall short of the
+# UGF target within the budget.
 
 load_per_side_pf  = 1.0
 closed_loop_gain  = 2.0
@@ -16,7 +18,7 @@ current_budget_ua = 700
 [input_range]
 pixel_min_v            = 0.5
 pixel_max_v            = 1.3
-pixel_difference_max_v = 0.405
+pixel_difference_max_v = 0.4045
 vcmi_v                 = 1.0
 vocm_fraction          = 0.5
 

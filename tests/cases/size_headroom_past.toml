@@ -3,8 +3,8 @@
 # Output swing just too wide for the cascodes
 # ===========================================================================
 
-# Differential pixel step widened from 0.35 V to 0.415 V, so the output
-# swings 0.415 V a side. Headroom is raised for swings above 0.41025 V.
+# Differential pixel step widened from 0.35 V to 0.41 V, so the output
+# swings 0.41 V a side. Headroom is raised for swings above 0.40474 V.
 
 load_per_side_pf  = 1.0
 closed_loop_gain  = 2.0
@@ -14,7 +14,7 @@ current_budget_ua = 700
 [input_range]
 pixel_min_v            = 0.5
 pixel_max_v            = 1.3
-pixel_difference_max_v = 0.415
+pixel_difference_max_v = 0.41
 vcmi_v                 = 1.0
 vocm_fraction          = 0.5
 

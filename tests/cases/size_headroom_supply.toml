@@ -4,7 +4,7 @@
 # ===========================================================================
 
 # Supply of ss_hot lowered from 1.62 V to 1.45 V. The ss_hot table covers
-# the lower supply, and headroom is raised below 1.4993 V.
+# the lower supply, and headroom is raised below 1.4979 V.
 
 load_per_side_pf  = 1.0
 closed_loop_gain  = 2.0

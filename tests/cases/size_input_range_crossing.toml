@@ -5,7 +5,11 @@
 
 # Only ff_cold is given, so an input common mode of 1.65 V is accepted,
 # although it is above the 1.62 V supply of the ss_cold crossing that the
-# switches are held to.
+# switches are held to. Above 1.5727 V the tail replica mr keeps less than
+# its 50 mV saturation margin at ff_cold, and less as the input rises, so
+# input_range is raised for the replica before the switches are sized. No
+# input common mode above the crossing supply reaches the switch check, so
+# the case stays as a listed miss.
 
 load_per_side_pf  = 1.0
 closed_loop_gain  = 2.0

@@ -3,8 +3,10 @@
 # Input common mode just high enough for the tail
 # ===========================================================================
 
-# Input common mode lowered from 1.0 V to 0.950 V. Below 0.94764 V the
-# tail keeps less than its 50 mV saturation margin.
+# Input common mode lowered from 1.0 V to 0.965 V, just above the 0.96395 V
+# where the tail's own diode keeps its 50 mV saturation margin at ss_hot.
+# The limit is not monotonic: the tail changes from eight fingers to six at
+# 0.94604 V, so inputs from 0.94477 V to 0.94604 V also size.
 
 load_per_side_pf  = 1.0
 closed_loop_gain  = 2.0
@@ -15,7 +17,7 @@ current_budget_ua = 700
 pixel_min_v            = 0.5
 pixel_max_v            = 1.3
 pixel_difference_max_v = 0.35
-vcmi_v                 = 0.95
+vcmi_v                 = 0.965
 vocm_fraction          = 0.5
 
 # ---------------------------------------------------------------------------

@@ -3,8 +3,9 @@
 # Input common mode just too low for the tail
 # ===========================================================================
 
-# Input common mode lowered from 1.0 V to 0.945 V. Below 0.94764 V the
-# tail keeps less than its 50 mV saturation margin.
+# Input common mode lowered from 1.0 V to 0.963 V. Below 0.96395 V the
+# tail's own diode, which sits about 7 mV below the tail, keeps less than
+# its 50 mV saturation margin at ss_hot, so input_range is raised.
 
 load_per_side_pf  = 1.0
 closed_loop_gain  = 2.0
@@ -15,7 +16,7 @@ current_budget_ua = 700
 pixel_min_v            = 0.5
 pixel_max_v            = 1.3
 pixel_difference_max_v = 0.35
-vcmi_v                 = 0.945
+vcmi_v                 = 0.963
 vocm_fraction          = 0.5
 
 # ---------------------------------------------------------------------------

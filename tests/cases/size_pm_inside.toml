@@ -3,8 +3,10 @@
 # Phase margin row just within reach
 # ===========================================================================
 
-# Phase margin row raised from 60 deg to 61.8 deg. The threshold is a row
-# of 62.089 deg.
+# Phase margin row raised from 60 deg to 61.5 deg. The threshold is a row
+# of 61.551 deg. The noise row takes Cf to 0.45 pF, where rows above
+# 61.411 deg need a 164.6 uA tail; it leaves 53.1 deg of common-mode
+# margin at the largest Ccm, so cmfb_margin is raised instead.
 
 load_per_side_pf  = 1.0
 closed_loop_gain  = 2.0
@@ -49,7 +51,7 @@ unit   = "MHz"
 [[spec]]
 name   = "pm"
 figure = "loop.pm_deg"
-min    = 61.8
+min    = 61.5
 unit   = "deg"
 
 [[spec]]

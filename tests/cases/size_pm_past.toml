@@ -3,8 +3,8 @@
 # Phase margin row just above reach
 # ===========================================================================
 
-# Phase margin row raised from 60 deg to 62.4 deg. The threshold is a row
-# of 62.089 deg.
+# Phase margin row raised from 60 deg to 61.8 deg. The threshold is a row
+# of 61.551 deg.
 
 load_per_side_pf  = 1.0
 closed_loop_gain  = 2.0
@@ -49,7 +49,7 @@ unit   = "MHz"
 [[spec]]
 name   = "pm"
 figure = "loop.pm_deg"
-min    = 62.4
+min    = 61.8
 unit   = "deg"
 
 [[spec]]

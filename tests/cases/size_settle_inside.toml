@@ -3,10 +3,10 @@
 # Settling row just within the budget
 # ===========================================================================
 
-# Settling row cut from 50 ns to 16.6 ns, with the 700 uA budget kept. The
-# threshold is a row of 16.415 ns. The 200.1 uA tail that settles in time
-# leaves 46.5 deg of common-mode margin at the largest Ccm, so cmfb_margin
-# is raised for rows up to 20.038 ns.
+# Settling row cut from 50 ns to 18.7 ns, with the 700 uA budget kept. The
+# threshold is a row of 18.515 ns. The 200.1 uA tail that settles in time
+# leaves 45.7 deg of common-mode margin at the largest Ccm, so cmfb_margin
+# is raised for rows up to 22.810 ns.
 
 load_per_side_pf  = 1.0
 closed_loop_gain  = 2.0
@@ -63,7 +63,7 @@ unit   = "deg"
 [[spec]]
 name   = "settle"
 figure = "step.settle_ns"
-max    = 16.6
+max    = 18.7
 unit   = "ns"
 
 [[spec]]

@@ -286,13 +286,15 @@ def _bias_problem(predictions, spec):
     swing = max(spec.step_v, spec.closed_loop_gain * spec.input_range.pixel_difference_max_v) / 2
     for name, values in predictions.items():
         saturation = values["saturation"]
-        if min(saturation["mt"], saturation["m1"]) < SATURATION_MARGIN:
+        # the tail's diode and replica follow vcmi as the tail and pair do
+        entry = min(saturation[device] for device in ("mt", "m1", "mbt", "mr"))
+        if entry < SATURATION_MARGIN:
             return Infeasible("input_range", spec.input_range.vcmi_v,
-                              f"vcmi = {spec.input_range.vcmi_v:g} V leaves the tail or the pair "
-                              f"with {min(saturation['mt'], saturation['m1']) * 1e3:.0f} mV "
-                              f"above saturation at corner {name}")
+                              f"vcmi = {spec.input_range.vcmi_v:g} V leaves the tail, the pair "
+                              f"or the tail's replica with {entry * 1e3:.0f} mV above saturation "
+                              f"at corner {name}")
         room = min(saturation["m5"], saturation["m7"]) - swing
-        others = min(saturation[name] for name in ("m3", "m9", "mct", "mr", "mbt"))
+        others = min(saturation[device] for device in ("m3", "m9", "mct"))
         if room < SATURATION_MARGIN or others < SATURATION_MARGIN:
             return Infeasible("headroom", values["voltages"]["vdd"],
                               f"a swing of {swing:g} V a side leaves "

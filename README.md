@@ -92,15 +92,22 @@ sampled at the end of reset plus the amplify-phase noise) within its row, so
 the tables and on two estimates that the tables do not hold: 0.25 fF/um of
 gate overlap and 0.5 fF/um of junction capacitance on every source and drain.
 
-Three test cases are listed misses, reported by pytest as xfailed. Each is
-a spec just inside one infeasibility limit that still does not size, because
-another limit binds first.
+Seven test cases are listed misses, reported by pytest as xfailed. Five are
+specs just inside one infeasibility limit that still do not size, because
+another limit binds first. They are listed below.
 
 | Case | Limit bracketed | What is raised instead |
 |---|---|---|
-| `size_gain_inside` | dc_gain | phase_margin: the 2 um loads that reach the gain pull the folding and bp poles down |
-| `size_headroom_inside` | headroom | phase_margin: only the gm/ID 14 cascode bias keeps its 50 mV margin at that swing |
+| `size_gain_inside` | dc_gain | phase_margin: only the 2 um load reaches the gain, and no cascode bias keeps its loop phase margin |
+| `size_headroom_inside` | headroom | current_budget: the cascode biases that keep their 50 mV margin at that swing fall short of the UGF target |
+| `size_budget_inside` | current_budget | cmfb_margin: the 0.75 um load that fits the budget leaves the common-mode loop short at the largest Ccm |
+| `size_pm_inside` | phase_margin | cmfb_margin: the tail that keeps the phase margin leaves the common-mode loop short at the largest Ccm |
 | `size_settle_inside` | settling | cmfb_margin: the tail current that settles in time leaves the common-mode loop short at the largest Ccm |
+
+The other two are `size_input_range_crossing`, an input common mode above
+the 1.62 V supply of the `ss_cold` crossing that never reaches the switch
+check because the tail replica loses its margin first, and the command-line
+run of `size_budget_inside`, which exits with 3 for the reason above.
 
 ## 4 Netlists and the prediction check
 
