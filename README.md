@@ -78,7 +78,7 @@ infeasibility, exit code 3 and no file written. The names are listed below.
 
 | Name | Raised when |
 |---|---|
-| input_range | vcmi leaves the tail or the input pair within 50 mV of saturation at some corner |
+| input_range | vcmi leaves the tail, the input pair or the tail's diode and replica within 50 mV of saturation at some corner |
 | headroom | the output swing of the pixel range leaves a stacked device within 50 mV of saturation |
 | dc_gain | the longest allowed load length cannot reach the gain target |
 | current_budget | the UGF target is not reached within the current budget |
