@@ -175,7 +175,28 @@ tt, and through 1 TOhm that put the output common mode 452 mV low in a
 trial. With the 1.6 pF on ``cmc`` the 10 MOhm path has its pole near 10 kHz.
 
 
-3 Output swing of the input step
+3 Wake
+======
+
+The sizing predicts the wake from the rise of en until ``bp``, ``vbcm`` and
+``cmc`` sit within 0.1% of their levels, with the assists on. The reference
+first charges the gates on ``ibias``, the ``bpr`` mirror then charges the
+PMOS gates on ``bpr``, and ``bp`` and ``vbcm`` follow. The predicted wake is
+67 ns at tt and 68 ns at ss_hot, and ``jiago size`` adds phi1, the
+non-overlap and the settling of the first phi2 to it (136 ns at tt).
+
+A transient of the ``cds_amp`` schematic from en low, with every phase held
+low, settled the three nodes within 1 mV in 67.0 ns at tt against the
+predicted 67.4 ns (``tests/test_wake.py``, which holds the ratio between
+0.67 and 1.5).
+
+The output common-mode offset that the bias network leaves is checked the
+same way. With the charge-balance law at ``cmc``, the prediction bench put
+the output common mode 3.8 mV below ``vocm`` at tt against the predicted
+3.9 mV.
+
+
+4 Output swing of the input step
 ================================
 
 The bigstep row moves each output 0.5 V from ``vocm``. At ss_hot that takes

@@ -3,6 +3,7 @@
 # Prediction bench on the rendered cds_amp_probe
 # ===========================================================================
 import math
+import tomllib
 
 import pytest
 
@@ -95,3 +96,15 @@ def test_law_at_cmc_passes_the_bound(deck, repository, tmp_path):
     _, misses, failed = prediction.check(lambda corner: deck, [CORNER], predictions, tmp_path)
     assert not failed
     assert not [miss for miss in misses if miss.figure in ("out_cm_v", "out_diff_mv")]
+
+
+# ---------------------------------------------------------------------------
+# Common-mode offset of the bias network
+# ---------------------------------------------------------------------------
+def test_common_mode_offset_against_simulation(simulated, repository):
+    """With the charge-balance law at cmc, the output common mode sits off
+    vocm by exactly the cmc - vbcm that the bias network needs."""
+    with (repository / "designs" / "cds_amp" / "predictions.toml").open("rb") as handle:
+        predicted_mv = tomllib.load(handle)["nominal"][CORNER]["cm_error_mv"]
+    offset_mv = (simulated["out_cm_v"] - simulated["vocm_v"]) * 1e3
+    assert offset_mv == pytest.approx(predicted_mv, abs=1.0)

@@ -154,7 +154,8 @@ def operating_point(design, table, spec):
         "m5": p5,
         "m7": p7,
         "m9": at("m9", i_sink, vds9),
-        "mbnc": bnc, "mbpc": bpc, "mbcm": vbcm_point, "md": at("md", i_md, p3.vgs),
+        "mb0": b0, "mpb0": pref, "mbnc": bnc, "mbpc": bpc, "mbcm": vbcm_point,
+        "md": at("md", i_md, p3.vgs),
         "mca": pca,
     }
     voltages = {"vdd": vdd, "vocm": vocm, "vcmi": vcmi, "tail": vtail, "fold": vdd - vsd3,
@@ -170,6 +171,7 @@ def operating_point(design, table, spec):
     saturation = {name: vds[name] - vdsat[name] for name in vds}
     currents = {"tail": i_tail, "branch": i_branch, "sink": i_sink, "pair": i_pair,
                 "md": i_md, "replica": i_replica, "reference": IBIAS, "vbcm": i_vbcm,
+                "pref": i_pref,
                 "bias": i_pref + i_bpc + i_bnc + i_vbcm + i_replica,
                 "cm_error": cmc - vbcm}
     currents["supply"] = 2 * i_branch + i_pair + currents["bias"] + IBIAS

@@ -175,25 +175,51 @@ def wake_time(design, bias, per, c_bp, c_gate, ccm):
     """Time from the rise of en until bp and the preset pair vbcm and cmc
     sit within WAKE_SETTLE of their levels.
 
-    bp starts at vdd and vbcm at vss. Each is slewed by its diode current and
-    that of its assist, WAKE_RATIO times larger, then settles with the time
-    constant of both diodes. The cmc preset joins cmc to vbcm, so the whole
-    cmc node is charged with vbcm."""
+    The reference charges the gates on ibias, the bpr mirror then charges
+    the PMOS gates on bpr, the vbcm assist's among them, and bp and vbcm
+    follow. bp starts at vdd and vbcm at vss, each slewed by its diode
+    current and that of its assist, WAKE_RATIO times larger. The cmc preset
+    joins cmc to vbcm, so the whole cmc node is charged with vbcm. Slews of
+    a chain add up, and the slowest settling of the chain is added once.
+    A gate swung up from off holds about GATE_SLEW_SHARE of the charge that
+    its strong-inversion cgg would give, which the slews take into account."""
     ratio = 1 + WAKE_RATIO
     voltages, currents = bias.voltages, bias.currents
+    settle = math.log(1 / WAKE_SETTLE)
+    width = {name: part.width for name, part in design.devices.items()}
+
+    def node(reference, gates, swing, current):
+        point = bias.points[reference]
+        capacitance = sum(width[name] for name in gates) * (point.cgg_per_um + OVERLAP_F_PER_UM)
+        gm = point.gm_per_um * width[reference]
+        return GATE_SLEW_SHARE * capacitance * swing / current, capacitance / gm * settle
+
+    bn_slew, bn_settle = node("mb0", BN_GATES, voltages["bn"], currents["reference"])
+    bpr_slew, bpr_settle = node("mpb0", BPR_GATES, voltages["vdd"] - voltages["bpr"],
+                                currents["pref"])
 
     c_bp_node = c_bp + WAKE_RATIO * per("md", "cgg_per_um")
     gm_bp = ratio * per("md", "gm_per_um")
-    bp_time = (c_bp_node * (voltages["vdd"] - voltages["bp"]) / (ratio * currents["md"])
-               + c_bp_node / gm_bp * math.log(1 / WAKE_SETTLE))
+    bp_slew = (GATE_SLEW_SHARE * c_bp_node * (voltages["vdd"] - voltages["bp"])
+               / (ratio * currents["md"]))
+    bp_settle = c_bp_node / gm_bp * settle
 
     diode_gate = per("mbcm", "cgg_per_um")
     c_vbcm_node = (ccm + 2 * design.cc + 2 * design.cr + c_gate + per("mca", "cgg_per_um")
                    + ratio * diode_gate)
     gm_vbcm = ratio * per("mbcm", "gm_per_um")
-    vbcm_time = (c_vbcm_node * voltages["vbcm"] / (ratio * currents["vbcm"])
-                 + c_vbcm_node / gm_vbcm * math.log(1 / WAKE_SETTLE))
-    return max(bp_time, vbcm_time)
+    vbcm_slew = c_vbcm_node * voltages["vbcm"] / (ratio * currents["vbcm"])
+    vbcm_settle = c_vbcm_node / gm_vbcm * settle
+
+    bp_chain = bn_slew + bp_slew + max(bn_settle, bp_settle)
+    vbcm_chain = bn_slew + bpr_slew + vbcm_slew + max(bn_settle, bpr_settle, vbcm_settle)
+    return max(bp_chain, vbcm_chain)
+
+
+# Gates on the two reference nodes while the assists run
+BN_GATES = ("mb0", "m9", "m10", "mbn1", "mbn2", "mct", "mwa")
+BPR_GATES = ("mpb0", "mpb1", "mpb2", "mpb3", "mpva")
+GATE_SLEW_SHARE = 0.5
 
 
 def tail_halved(design):
