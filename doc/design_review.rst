@@ -330,8 +330,11 @@ numbered on from the first round.
        is asserted. A switched sink mwa, nine times the md current, is fed
        from the ibias mirror. ``vbcm`` has the same assist (mva beside
        mbcm, fed from mpva).
-     - Wake bench printing ``bp`` and the output common mode at preset
-       release (not yet written).
+     - Wake of ``bp``, ``vbcm`` and ``cmc`` predicted by ``jiago size``
+       and compared with a transient of ``cds_amp`` at tt, 67.4 ns
+       predicted against 67.0 ns (written, run by ``make test``). Wake
+       bench printing ``bp`` and the output common mode at preset release
+       (not yet written).
    * - 16
      - ``cmc`` could not reach ``vbcm`` before the preset opened. Its
        1.6 pF through a 43 kOhm switch gives 69 ns, and ``vbcm`` starts at
