@@ -223,10 +223,10 @@ The reviewers recomputed the following budgets and found them sound.
 ==============
 
 After the first sizing was committed, the architecture was examined again in
-three ways: a set of cases filed from a second reading of the plan, a
+three ways: a set of cases filed from a second reading of the architecture, a
 schematic run of the committed sizing with ideal references at three corners,
 and an independent reading of the changed sections. Every finding was
-confirmed by hand or in simulation, and the architecture now carries each
+confirmed by calculation or in simulation, and the architecture now carries each
 fix. Cases 1 to 3 of the second reading are the same faults as findings 11,
 12 and 13.
 
@@ -465,7 +465,7 @@ first phi1. The two faults below were found, and the second is still open.
      - Still open. A ``vbcm`` made by a replica of the balanced
        common-mode loop, a smaller ratio of Ccm to Cc, or a larger
        common-mode pair that needs no Ccm would each reduce it. Each
-       changes the architecture, section 2.2, and will be reviewed before
-       it is built.
+       changes the architecture, section 2.2, so it is put to a design
+       review before it is built.
      - Row vocm_first on the step bench with 20 mismatch samples (not yet
        written), listed in ``signoff/pending``.
