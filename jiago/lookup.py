@@ -86,6 +86,7 @@ class Tables:
         self.vds = np.asarray(self.meta["vds"], dtype=float)
         self.vsb = np.asarray(self.meta["vsb"], dtype=float)
         self.width = float(self.meta["finger_width"])
+        self._current_cache = {}
 
     @classmethod
     def load(cls, path):
@@ -152,10 +153,9 @@ class Tables:
     # -----------------------------------------------------------------------
     def _currents(self, device):
         """The drain current array of a device, as float64, kept once."""
-        cache = self.__dict__.setdefault("_current_cache", {})
-        if device not in cache:
-            cache[device] = self.arrays[f"{device}/id"].astype(float)
-        return cache[device]
+        if device not in self._current_cache:
+            self._current_cache[device] = self.arrays[f"{device}/id"].astype(float)
+        return self._current_cache[device]
 
     def _slices(self, device, length, vds, vsb):
         entry = self._device(device)

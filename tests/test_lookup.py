@@ -318,3 +318,47 @@ def test_interpolated_current_lies_between_neighbours(corner_tables, device, axi
     ends = [ask(table, device, **{axis: value}).id_per_um for value in neighbours]
 
     assert min(ends) <= middle <= max(ends)
+
+
+# ---------------------------------------------------------------------------
+# Current-only lookups
+# ---------------------------------------------------------------------------
+ON_GRID  = (0.5, 0.9, 0.0)
+OFF_GRID = (0.4, 0.33, 0.2)
+ROUND_TRIP_MISS = pytest.mark.xfail(
+    strict=True, raises=AssertionError,
+    reason="between grid points `gate` interpolates the gate voltage of each slice while "
+           "`density` interpolates the current, so the two differ by up to 4 mV in weak "
+           "inversion (0.5540 V back for 0.55 V at L 0.4 um, VDS 0.33 V, VSB 0.2 V, tt)")
+
+
+@pytest.mark.parametrize("device", ["nfet_01v8", "pfet_01v8"])
+@pytest.mark.parametrize("length, vds, vsb", [ON_GRID, OFF_GRID])
+def test_density_and_gate_agree_with_point(corner_tables, device, length, vds, vsb):
+    """On the grid and between grid points, the current-only lookups give
+    what the full operating point gives."""
+    table = corner_tables("tt")
+    for vgs in (0.55, 0.77, 1.1):
+        density = table.density(device, length, vds, vsb, vgs)
+        assert density == pytest.approx(table.point(device, length, vds, vsb,
+                                                    vgs=vgs).id_per_um, rel=1e-12)
+        assert table.gate(device, length, vds, vsb, density) == pytest.approx(
+            table.point(device, length, vds, vsb, id_per_um=density).vgs, abs=1e-12)
+
+
+@pytest.mark.parametrize("device", ["nfet_01v8", "pfet_01v8"])
+@pytest.mark.parametrize("length, vds, vsb", [
+    ON_GRID, pytest.param(*OFF_GRID, marks=ROUND_TRIP_MISS)])
+def test_gate_inverts_density(corner_tables, device, length, vds, vsb):
+    table = corner_tables("tt")
+    for vgs in (0.55, 0.77, 1.1):
+        density = table.density(device, length, vds, vsb, vgs)
+        assert table.gate(device, length, vds, vsb, density) == pytest.approx(vgs, abs=1e-3)
+
+
+def test_current_only_lookups_refuse_the_outside(corner_tables):
+    table = corner_tables("tt")
+    with pytest.raises(LookupRangeError, match="VDS"):
+        table.density("nfet_01v8", 0.5, 3.0, 0.0, 0.8)
+    with pytest.raises(LookupRangeError, match="ID/W"):
+        table.gate("nfet_01v8", 0.5, 0.9, 0.0, 1.0)

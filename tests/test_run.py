@@ -67,7 +67,8 @@ def test_ngspice_missing(cases, tmp_path, monkeypatch):
 # ---------------------------------------------------------------------------
 def test_many(cases, tmp_path):
     decks = {"tt": deck(cases, "divider"), "ss_hot": deck(cases, "divider")}
-    outputs = run.run_many(decks, tmp_path)
+    outputs, failures = run.run_each(decks, tmp_path)
+    assert failures == {}
     assert sorted(outputs) == ["ss_hot", "tt"]
     for name in decks:
         assert parse_figures(outputs[name], ("vout_v",))["vout_v"] == 0.9
@@ -78,11 +79,10 @@ def test_many_names_every_failure(cases, tmp_path):
     decks = {"tt":      deck(cases, "divider"),
              "ss_hot":  deck(cases, "unknown_subckt"),
              "ff_cold": deck(cases, "syntax_error")}
-    with pytest.raises(SimulationError) as raised:
-        run.run_many(decks, tmp_path, workers=2)
-    message = str(raised.value)
-    assert "2 of 3 runs failed" in message
-    assert "ss_hot" in message and "ff_cold" in message
-    assert str(tmp_path / "tt") not in message
+    outputs, failures = run.run_each(decks, tmp_path, workers=2)
+    assert sorted(failures) == ["ff_cold", "ss_hot"]
+    assert all(isinstance(error, SimulationError) for error in failures.values())
+    assert "unknown subckt" in str(failures["ss_hot"])
+    assert sorted(outputs) == ["tt"]
     for name in decks:
         assert (tmp_path / name / "bench.out").is_file()

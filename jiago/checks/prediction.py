@@ -3,10 +3,8 @@
 # Predicted figures against batch ngspice
 # ===========================================================================
 import math
-import os
 import re
 import tomllib
-from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -255,23 +253,17 @@ def check(render, corners, predictions_path, folder, workers=None):
 
     folder = Path(folder)
     decks = {corner: render(corner) for corner in corners}
-    workers = workers or min(len(decks), os.cpu_count() or 1)
-    with ThreadPoolExecutor(max_workers=max(1, workers)) as pool:
-        futures = {corner: pool.submit(run.run, text, folder / corner)
-                   for corner, text in decks.items()}
+    outputs, failed = run.run_each(decks, folder, workers)
 
-    simulated, failed = {}, {}
+    simulated = {}
     for corner in corners:
         out_path = folder / corner / f"{run.BENCH}.out"
-        try:
-            text = futures[corner].result()
-        except SimulationError as failure:
-            failed[corner] = failure
+        if corner in failed:
             printed = out_path.read_text() if out_path.is_file() else ""
             simulated[corner] = _printed_numbers(printed)
             continue
         try:
-            simulated[corner] = parse_figures(text, COMPARED + BIAS_FIGURES)
+            simulated[corner] = parse_figures(outputs[corner], COMPARED + BIAS_FIGURES)
         except PredictionError as failure:
             raise PredictionError(f"{out_path}: {failure}") from None
 
@@ -286,15 +278,11 @@ def _printed_numbers(text):
     """Every figure a failed run printed as a number, first value kept."""
     found = {}
     for line in text.splitlines():
-        match = re.match(r"^\s*([a-z][a-z0-9_]*)\s*=\s*(\S+)\s*$", line)
-        if not match or match.group(1) in found:
-            continue
-        try:
+        match = ASSIGNMENT.match(line)
+        if match and match.group(1) not in found and NUMBER.match(match.group(2)):
             value = float(match.group(2))
-        except ValueError:
-            continue
-        if math.isfinite(value):
-            found[match.group(1)] = value
+            if math.isfinite(value):
+                found[match.group(1)] = value
     return found
 
 

@@ -14,8 +14,11 @@ BENCH         = "bench"
 TAIL_LINES    = 15
 CONTEXT_LINES = 2
 
-# The last two are warnings only: ngspice drops the line or the command
-# and carries on, so the run would describe another circuit.
+# "instance line, ignored" and "no such command" are warnings only: ngspice
+# drops the line or the command and carries on, so the run would describe
+# another circuit. "transient op started" means that Newton iteration found
+# no operating point and ngspice fell back on a transient, which can leave a
+# node with no DC level at any voltage.
 FAILURE_MARKS = (
     "timestep too small",
     "singular matrix",
@@ -97,11 +100,12 @@ def run(deck_text, folder, name=BENCH, timeout_s=600):
     return text
 
 
-def run_many(decks, folder, workers=None):
-    """Run named decks in parallel, each in folder/NAME; output by name."""
+def run_each(decks, folder, workers=None):
+    """Run named decks in parallel, each in folder/NAME. Returns the outputs
+    of the runs that passed and the SimulationError of each that failed."""
     folder = Path(folder)
     if not decks:
-        return {}
+        return {}, {}
     if workers is None:
         workers = min(len(decks), os.cpu_count() or 1)
 
@@ -113,9 +117,4 @@ def run_many(decks, folder, workers=None):
             outputs[name] = future.result()
         except SimulationError as error:
             failures[name] = error
-
-    if failures:
-        listing = "\n".join(f"{name}: {error}" for name, error in failures.items())
-        raise SimulationError(f"{len(failures)} of {len(decks)} runs failed "
-                              f"({', '.join(failures)}):\n{listing}")
-    return outputs
+    return outputs, failures

@@ -155,10 +155,6 @@ class Design:
     ccm: float
     choices: dict = field(default_factory=dict)
 
-    @property
-    def output_branch(self):
-        return self.branch - self.tail / 2
-
     def supply_current(self):
         return 2 * self.branch + CMFB_PAIR + BIAS_BRANCHES * BIAS_BRANCH + IBIAS
 
