@@ -85,7 +85,7 @@ def _size(arguments):
     from jiago.lookup import Tables
     from jiago.topologies.folded_cascode import SATURATION_MARGIN, CornerMismatch, Infeasible
 
-    SATURATION_MARGIN_MV = round(SATURATION_MARGIN * 1e3)
+    margin_mv = round(SATURATION_MARGIN * 1e3)
 
     try:
         topology = topologies.get(arguments.topology)
@@ -118,7 +118,7 @@ def _size(arguments):
     room = min(values["bigstep_room_v"] for values in result.predictions.values())
     swing = design_spec.step_v * design_spec.closed_loop_gain / 2
     print(f"At {swing:g} V a side (bigstep) the output cascodes keep {room * 1e3:.0f} mV of VDS "
-          f"above VDSAT at the worst corner, where the sizing holds {SATURATION_MARGIN_MV} mV "
+          f"above VDSAT at the worst corner, where the sizing holds {margin_mv} mV "
           f"at the pixel swing.")
     slowest = max(result.predictions.values(), key=lambda values: values["wake_s"])
     print(f"Wake of bp, vbcm and cmc with the assists: {slowest['wake_s'] * 1e9:.0f} ns, and "
@@ -152,7 +152,11 @@ def _check_prediction(arguments):
     corners = {corner.name: corner for corner in design_spec.corners}
 
     def render(name):
-        return bench.render_prediction(corners[name], design_spec, arguments.sizing, netlist_dir)
+        try:
+            return bench.render_prediction(corners[name], design_spec, arguments.sizing,
+                                           netlist_dir)
+        except (ModelError, kit.KitError, sizing.SizingError) as error:
+            raise prediction.PredictionError(f"bench of corner {name}: {error}") from None
 
     predictions = arguments.predictions or Path(arguments.sizing).with_name("predictions.toml")
     return prediction.main(render, list(corners), predictions, Path(arguments.out) / "runs")

@@ -3,6 +3,9 @@
 # Prediction bench on the rendered cds_amp_probe
 # ===========================================================================
 import math
+import os
+import subprocess
+import sys
 import tomllib
 
 import pytest
@@ -108,3 +111,14 @@ def test_common_mode_offset_against_simulation(simulated, repository):
         predicted_mv = tomllib.load(handle)["nominal"][CORNER]["cm_error_mv"]
     offset_mv = (simulated["out_cm_v"] - simulated["vocm_v"]) * 1e3
     assert offset_mv == pytest.approx(predicted_mv, abs=1.0)
+
+
+def test_cli_fails_on_a_kit_that_is_not_there(repository, tmp_path):
+    """A bench that cannot load its models is a failure, not a crash."""
+    environment = dict(os.environ, PDK_ROOT=str(tmp_path / "nokit"))
+    run_cli = subprocess.run([sys.executable, "-m", "jiago.cli", "check-prediction",
+                              "--out", str(tmp_path / "out")],
+                             cwd=repository, capture_output=True, text=True, env=environment)
+    assert run_cli.returncode == 1
+    assert "check-prediction: FAIL:" in run_cli.stdout + run_cli.stderr
+    assert "Traceback" not in run_cli.stderr
