@@ -9,9 +9,9 @@ SPEC   ?= specs/cds_amp.toml
 
 TOPOLOGY ?= folded_cascode
 
-.PHONY: all install tables crossings size netlist layout check-prediction test signoff pending clean
+.PHONY: all install tables crossings size netlist benches layout check-prediction test signoff pending clean
 
-all: install tables crossings netlist layout
+all: install tables crossings netlist benches layout
 
 # ---------------------------------------------------------------------------
 # Set-up
@@ -46,6 +46,9 @@ size: tables crossings
 netlist:
 	$(PYTHON) -m jiago.cli netlist --sizing $(SIZING) --out build/netlist
 
+benches:
+	$(PYTHON) -m jiago.cli benches --spec $(SPEC) --out build/benches
+
 layout:
 	$(PYTHON) -m jiago.cli layout --sizing $(SIZING) --out build/gds
 
@@ -58,7 +61,7 @@ check-prediction: install
 test: install tables crossings
 	$(PYTHON) -m pytest -q
 
-signoff: netlist layout
+signoff: netlist benches layout
 	signoff run signoff/cds_amp.toml
 
 pending:

@@ -15,17 +15,35 @@ cases through it at the worst corner, with real loads and parasitics, some of
 them in small ngspice decks on the SKY130 models, and they recomputed its
 budgets. Ten faults were found, each with a failing case, and the architecture
 was changed for every one of them. A second round after the first sizing found
-nine more, which are listed in section 3 below. Sections of the architecture
-are cited as the architecture now stands.
+nine more (section 3), a first transient trial of the whole schematic found
+two more (section 4), and the signoff benches found another two (section 5).
+Sections of the architecture are cited as the architecture now stands.
 
 Schematic netlists of every cell (``input_pair``, ``fc_ota``, ``sc_cmfb``,
 ``cds_sw``, ``cds_amp`` and ``cds_amp_probe``) are rendered from Jinja2
 templates by ``make netlist``. ``cds_amp_probe`` is ``cds_amp`` with the
 differential loop cut at the OTA gates (xinp to ginp, xinn to ginn), the
 common-mode loop cut at the MCa gate (xcmc to gcmc) and the preset latch cut at
-its output (xpreset to preset). Only ``input_pair`` has a layout, so no run
-uses an extracted netlist yet. A few of the tests and runs that cover the
-findings exist. The others are named as they are planned.
+its output (xpreset to preset).
+
+The signoff benches (op, ac, loop, cmloop, step, bigstep and wake) are
+ngspice decks rendered from Jinja2 templates by ``make benches`` and run by
+``signoff run signoff/cds_amp.toml`` in CI. The transient benches (op, step,
+bigstep and wake) instantiate ``cds_amp`` and the static benches (ac, loop
+and cmloop) instantiate ``cds_amp_probe`` with the preset open. A transient
+bench holds en low for 10 us, with the reference gated by en, and then gives
+a 200 ns bias wait, a 50 ns phi1 (phi1e falls 2 ns earlier), 2 ns of
+non-overlap and a 250 ns phi2. Figures that need the project's own
+measurement (the double-injection loop gain, settling against the end of a
+phase, final error and slew) are computed by ``python3 -m jiago.post`` after
+each run.
+
+Only ``input_pair`` has a layout, so every bench runs on the schematic
+netlists and every row is judged on the schematic. No run uses an extracted
+netlist yet. Figures in the tables are from the first signoff run on the
+schematic (2026-12-21) unless a row names another run, and three figures are
+given for tt, ss_hot and ff_cold in that order. Tests and runs that do not
+exist yet are marked as not yet written.
 
 
 1 Findings
@@ -55,9 +73,13 @@ reported by more than one reviewer are merged into one row.
      - ``cmc`` and ``vbcm`` drive an NMOS pair (MCa, MCb) with the PMOS
        diode in the drain of MCb, which makes the loop negative (the
        architecture, section 2.2).
-     - Loop-gain probe test with a positive-feedback loop that must be
-       reported as unstable (not yet written). Step and wake benches that
-       must reach balance (not yet written).
+     - Loop-gain probe tests in ``tests/test_measure.py`` (written, run by
+       ``make test``). An ideal two-pole loop in ngspice measures 61.23 deg
+       against 61.24 deg computed by hand, and the same loop with positive
+       feedback raises Unstable. Step and wake benches (written, run in CI).
+       In the first signoff run on the schematic both reached balance at
+       every corner, and the step's gain error was 0.074%, 0.169% and
+       0.137%.
    * - 2
      - ``cmc`` touches only Cc, Cr, Ccm and a gate, and in phi2 the OTA
        inputs touch only capacitors and gates. ngspice stopped with
@@ -75,8 +97,12 @@ reported by more than one reviewer are merged into one row.
        source stepping, or the start of ngspice's transient operating point,
        so a node with no DC level is an error and never a silent bias point.
        Its tests run decks that must fail (written, run by ``make test``).
-       The screen applies to every bench, of which only the prediction bench
-       is written so far.
+       The screen applies to the prediction bench. The signoff benches are
+       run by signoff, and ``jiago.post`` refuses a run whose log shows the
+       transient-op fallback. A test in ``tests/test_benches.py`` runs a
+       deck with a floating gate through ngspice, whose log shows the
+       fallback, and the post refuses it (written, run by ``make test``).
+       The op bench's post does only this screen.
    * - 3
      - While en is low the bias is off and ``vbcm`` sits at vss, so the
        preset stored vocm minus 0 V on Cc. After en rises the output common
@@ -88,8 +114,10 @@ reported by more than one reviewer are merged into one row.
        the first phi1. Benches of the whole ``cds_amp`` start from the
        en-low preset (10 us off in step and wake), and the wake figure
        includes the bias start-up (the architecture, sections 2.2 and 3.2).
-     - Wake bench from 10 us with en low (not yet written). Step bench
-       from en low (not yet written).
+     - Wake and step benches from 10 us with en low (written, run in CI).
+       In the first signoff run on the schematic the first amplify phase of
+       the wake bench settled 271.0 ns, 274.5 ns and 268.6 ns after the rise
+       of en, with the 200 ns bias wait and the 50 ns phi1 included.
    * - 4
      - The block sinks 10 uA from ``ibias`` and the idd_off row counts
        that pin. Diverting the current inside the block left idd_off near
@@ -99,8 +127,12 @@ reported by more than one reviewer are merged into one row.
        as a port requirement. The block clamps the pin to vss, and the op
        bench gates its source and counts the pin current (the architecture,
        sections 1.2 and 2.3).
-     - Op bench with the gated reference and the idd_off row (not yet
-       written).
+     - Op bench with the gated reference and the idd_off row (written,
+       run in CI). It averages the supply current over the last off
+       microsecond for idd_off and from the rise of en to the end of phi2,
+       with 50 ns phases, for idd. The first signoff run on the schematic
+       gave an idd_off of 1.3 nA, 2.6 nA and 1.5 nA and an idd of
+       525.0 uA, 527.5 uA and 525.6 uA.
    * - 5
      - Both outputs drive ``cmc``, so the divider is
        (2 Cc + Cr_on) / (2 Cc + Cr_on + Ccm + Cg). Moving the common-mode
@@ -119,10 +151,13 @@ reported by more than one reviewer are merged into one row.
        58 deg to 64 deg with no Ccm. Ccm is therefore about two to four
        times Cc and carries the margin only while the CMFB branch current
        stays small, which the least-energy objective ensures.
-     - cmloop bench in both phases (not yet written). Margin without Ccm
+     - cmloop bench in both phases (written, run in CI). In the first
+       signoff run on the schematic the worst of the phases was 59.8 deg,
+       61.1 deg and 59.1 deg, phi1 at every corner. Margin without Ccm
        predicted by ``jiago size`` for both phases (written, run by
-       ``make size``). Ccm-removed planted fault, with an escape listed as
-       a miss (not yet written).
+       ``make size``). Ccm-removed planted fault (written, run in CI). In
+       the same run it was caught by spec:cmfb_pm/schematic with 8.6 deg to
+       10.0 deg against the 11.9 deg predicted.
    * - 6
      - The tail and output branches both flow through M3/M4, so the supply
        current is 2 I_B plus bias, about 410 uA and not the 610 uA counted.
@@ -140,8 +175,14 @@ reported by more than one reviewer are merged into one row.
        miss rather than cured by a weaker design (the architecture, sections
        2.1, 4.4 and 6.4).
      - Figures with the tail width halved, predicted by ``jiago size``
-       (written, run by ``make size``). Tail-halved planted fault (not yet
-       written).
+       (written, run by ``make size``). Tail-halved planted fault, with MT
+       at 6 fingers of 2.1 um in place of 14 of 1.8 um (written, run in
+       CI). In the first signoff run on the schematic it was caught by
+       spec:ugf/schematic through the ac bench's static check, which gave
+       no ugf because the output common mode was 15 mV to 26 mV off. The
+       unity-gain frequency computed from the waveforms of the same faulted
+       runs was 82.1 MHz, 69.4 MHz and 95.2 MHz against 80.5 MHz, 69.8 MHz
+       and 91.6 MHz predicted, all under the 100 MHz row.
    * - 7
      - Settling was judged against the end of a 50 ns phase. With
        tau = 8.7 ns the output reaches 0.1% at 60 ns, but v(50 ns) is itself
@@ -150,9 +191,12 @@ reported by more than one reviewer are merged into one row.
      - medium
      - phi2 lasts at least 250 ns in step and bigstep, and the reference is
        the value at its end (the architecture, section 3.2).
-     - Settling-measure test with a phase that ends before the signal
-       settles, which must fail (not yet written). Step and bigstep benches
-       with a 250 ns phi2 (not yet written).
+     - Settling-measure tests in ``tests/test_measure.py`` (written, run
+       by ``make test``). A phase that ends before the signal settles raises
+       NotSettled, and a late ring sets the last exit from the 0.1% band.
+       Step and bigstep benches with a 250 ns phi2 (written, run in CI).
+       The first signoff run on the schematic gave a step settling time of
+       18.4 ns, 21.9 ns and 16.0 ns.
    * - 8
      - At ss/-20 C/1.62 V a minimum-length 01v8 transmission gate of 1 um
        measured 3 kOhm at 0.5 V, 182 kOhm at vocm, 442 kOhm at 0.9 V and
@@ -164,7 +208,8 @@ reported by more than one reviewer are merged into one row.
        18 kOhm um worst case), sized so that their RC stays under a tenth of
        the settling time constant. The corner-crossing study runs the step
        bench (the architecture, sections 2.4 and 3.3).
-     - Corner-crossing study with the step bench (not yet run).
+     - Corner-crossing study with the step bench (not yet written). The
+       step bench itself runs in CI at tt, ss_hot and ff_cold.
    * - 9
      - Loading sky130.lib.spice costs about 8 s to 9 s per ngspice start,
        while a 6,700-point sweep adds 1.5 s. Ten refinement evaluations of
@@ -179,7 +224,8 @@ reported by more than one reviewer are merged into one row.
        except the gm/ID tables now loads the models that way, and CI is
        estimated at 39 minutes (the architecture, sections 4.2, 4.4
        and 6.5).
-     - Recorded times of the first full CI run (not yet run).
+     - Recorded times of a full CI run with the signoff benches (not yet
+       recorded).
    * - 10
      - The charge frozen when phi1e opens gives about 250 uV to 270 uV
        differential, and the amplify phase about 210 uV to 230 uV, near
@@ -255,9 +301,13 @@ numbered on from the first round.
        same layout with the loops cut at pins (the architecture, sections
        3.2, 5.1 and 6.1).
      - Netlists of ``cds_amp`` and ``cds_amp_probe`` (written, rendered by
-       ``make netlist``). Benches of the binding rows on the extracted
-       whole block (not yet written). Layout of the whole block for DRC,
-       LVS and extraction (not yet written).
+       ``make netlist``). Benches of the binding rows on the whole block
+       (written, run in CI). They run on the schematic netlists until the
+       block is drawn, so no figure carries the switch and routing
+       capacitance yet. The first signoff run on the schematic gave a ugf
+       of 140.9 MHz, 118.9 MHz and 164.6 MHz and a loop margin of 85.3 deg,
+       86.3 deg and 84.7 deg. Layout of the whole block for DRC, LVS and
+       extraction (not yet written).
    * - 12
      - The common-mode loop is open during the first phi1. The mismatch
        between source and sink currents (about 4 uA) flows through a
@@ -275,7 +325,11 @@ numbered on from the first round.
        3 x 3.72 um of nfet_01v8_lvt, with the PMOS twice as wide.
      - Switch sizing against the 5 mV bound at every corner and the
        ss_cold crossing (written, run by ``make size``). Row vocm_first on
-       the step bench with 20 mismatch samples (not yet written).
+       the step bench with 20 fixed-seed mismatch samples at tt, and row
+       vocm_first_corners at the three corners with nominal devices
+       (written, run in CI). In the first signoff run on the schematic
+       both failed, with 22.0 mV to 338.7 mV over the samples and 52.2 mV,
+       12.6 mV and 104.8 mV at the corners. The cause is finding 21.
    * - 13
      - Once the wake time is counted, a 10 uA CMFB pair needs about 98 ns
        to pull ``bp`` down. A 60 uA pair, which reaches 58 deg to 64 deg
@@ -291,8 +345,11 @@ numbered on from the first round.
      - Common-mode margin without Ccm printed by ``jiago size`` from the
        gm/ID equations and not simulated (written, run by ``make size``).
        It gives 11.9 deg at the committed sizing against 45 deg. cmloop
-       bench with and without Ccm (not yet written). Ccm-removed planted
-       fault (not yet written).
+       bench and Ccm-removed planted fault (written, run in CI). In the
+       first signoff run on the schematic the worst of the phases was
+       59.8 deg, 61.1 deg and 59.1 deg with Ccm, and the planted fault was
+       caught by spec:cmfb_pm/schematic with 8.6 deg to 10.0 deg without
+       it.
    * - 14
      - The tail mirror carried 62% of its design current. MT is sized at a
        gm/ID of 10 but shared its gate with the sinks' diode at a gm/ID of
@@ -333,8 +390,11 @@ numbered on from the first round.
      - Wake of ``bp``, ``vbcm`` and ``cmc`` predicted by ``jiago size``
        and compared with a transient of ``cds_amp`` at tt, 67.4 ns
        predicted against 67.0 ns (written, run by ``make test``). Wake
-       bench printing ``bp`` and the output common mode at preset release
-       (not yet written).
+       bench printing the output common mode at preset release (written,
+       run in CI), which does not print ``bp``. In the first signoff run on
+       the schematic the preset released 250.6 ns, 250.7 ns and 250.5 ns
+       after the rise of en, with the output common mode 4.1 mV, 6.4 mV and
+       3.4 mV from ``vocm``.
    * - 16
      - ``cmc`` could not reach ``vbcm`` before the preset opened. Its
        1.6 pF through a 43 kOhm switch gives 69 ns, and ``vbcm`` starts at
@@ -349,8 +409,12 @@ numbered on from the first round.
        section 2.2). In ``sc_cmfb`` the preset transmission gate is sized
        for that time constant on the whole ``cmc`` node at the ss_cold
        crossing, with a half-size dummy driven in antiphase.
-     - Wake bench printing ``cmc`` minus ``vbcm`` at preset release (not
-       yet written). Row vocm_first (not yet written).
+     - Wake bench printing ``cmc`` minus ``vbcm`` at preset release
+       (written, run in CI). In the first signoff run on the schematic the
+       difference was 0.51 mV, 1.90 mV and 1.92 mV, and at tt ``cmc``
+       stayed within 0.02 mV of ``vbcm`` through phi1. Rows vocm_first and
+       vocm_first_corners (written, run in CI), which fail on the schematic
+       because of finding 21.
    * - 17
      - With 1 TOhm from ``cmc`` to a fixed level, the common-mode loop was
        open at DC. The gain from ``cmc`` to the output common mode is about
@@ -374,8 +438,12 @@ numbered on from the first round.
        the prediction bench (written, run by ``make check-prediction``).
        A test in ``tests/test_check_prediction.py`` replaces the ``cmc``
        law with a fixed level at ``vbcm`` and shows that the check then
-       fails the 10 mV bound (written, run by ``make test``). The same bound
-       in the other static benches (not yet written).
+       fails the 10 mV bound (written, run by ``make test``). The same
+       ``cmc`` path and bound in the ac, loop and cmloop benches, whose post
+       gives no figure when either is more than 10 mV off (written, run in
+       CI). In the first signoff run on the schematic the ac bench's output
+       common mode was -3.8 mV, +0.16 mV and -7.7 mV from ``vocm``. The
+       bound caught the tail-halved fault of finding 6.
    * - 18
      - phi1 shorts the outputs, so a 0.5 V input at gain 2 moves each
        output by 0.5 V (to 1.31 V and 0.31 V at ss/1.62 V). That is past
@@ -389,12 +457,15 @@ numbered on from the first round.
        VDS over VDSAT of the output cascodes at 0.5 V a side. At ss_hot
        the committed sizing leaves -67 mV against the 50 mV margin, so the
        stacks are not sized for the bigstep swing. Three attempts to hold
-       it are recorded in *cds_amp first sizing*, section 3, and this finding
-       stays open until the bigstep bench measures the clipping.
+       it are recorded in *cds_amp first sizing*, section 4. The bigstep
+       bench has since measured the shortfall, which is finding 22.
      - Saturation room at 0.5 V a side reported by ``jiago size`` (written,
-       run by ``make size``). Final error printed by the bigstep bench (not
-       yet written). Clipped-output case for the settling measure that must
-       not report settled (not yet written).
+       run by ``make size``). Bigstep bench, judged against twice the
+       step's settled value (written, run in CI). In the first signoff run
+       on the schematic it gave no settling time at tt and ss_hot
+       (finding 22).
+       Clipped-output test of the settling measure, which raises NotSettled
+       (written, run by ``make test``).
    * - 19
      - The preset is held by a latch, so a static phi1 state has two DC
        solutions. The preset can be closed, with a loop gain far below 1 and
@@ -407,8 +478,10 @@ numbered on from the first round.
        (preset) in the ``cds_amp_probe`` netlist (written, rendered by
        ``make netlist``). The prediction bench drives preset low (open) and
        states it in its title and comments (written, run by
-       ``make check-prediction``). The other static benches (not yet
-       written).
+       ``make check-prediction``). The ac, loop and cmloop benches drive
+       the preset pin low (open) and print it (written, run in CI), and
+       ``tests/test_benches.py`` checks both in each deck (written, run by
+       ``make test``).
 
 
 4 Findings of the first transient trial
@@ -449,7 +522,8 @@ first phi1. The two faults below were found, and the second is still open.
        and the output common mode within 1.5 mV of ``vocm`` at the end of
        the first phi1 (tt).
      - Wake bench printing ``cmc`` - ``vbcm`` and the output common mode
-       at preset release (not yet written).
+       at preset release (written, run in CI). The figures of the first
+       signoff run on the schematic are given under findings 15 and 16.
    * - 21
      - After the preset opens, ``cmc`` floats, and the common-mode loop
        moves it to the level that balances the sources and sinks. The
@@ -461,11 +535,106 @@ first phi1. The two faults below were found, and the second is still open.
        was 51 mV low at tt and 102 mV low at ff_cold (14 mV high at
        ss_hot), against the 20 mV of the row vocm_first. Mismatch of the
        common-mode pair is multiplied the same way.
+
+       The first signoff run on the schematic confirmed it. The step bench
+       left the output common mode 52.2 mV, 12.6 mV and 104.8 mV from
+       ``vocm`` at the end of the first phi2, and the 20 mismatch samples
+       of vocm_first at tt gave 22.0 mV to 338.7 mV, all over 20 mV. In
+       the wake bench of that run at tt, ``cmc`` stays within 0.02 mV of
+       ``vbcm`` through phi1. After the release the output common mode
+       falls to -52 mV while ``cmc`` - ``vbcm`` settles at -3.6 mV, which
+       is the bias network's ``cmc`` offset multiplied by about 15.
      - high
      - Still open. A ``vbcm`` made by a replica of the balanced
        common-mode loop, a smaller ratio of Ccm to Cc, or a larger
        common-mode pair that needs no Ccm would each reduce it. Each
        changes the architecture, section 2.2, so it is put to a design
        review before it is built.
-     - Row vocm_first on the step bench with 20 mismatch samples (not yet
-       written), listed in ``signoff/pending``.
+
+       The error at the end of the first phi2 is the ``cmc`` offset that
+       the common-mode loop needs, divided by the divider of finding 5. A
+       larger pair lowers the divider loss. The first recorded attempts
+       were two sizings with the CMFB pair at 30 uA (Ccm = 555 fF,
+       21.7 deg predicted without Ccm) and at 60 uA (Ccm = 240 fF,
+       32.8 deg predicted without Ccm) in place of 10 uA. Trial runs of the
+       step, cmloop and op benches on the schematic at the three corners
+       gave the figures below.
+
+       - Output common mode at the end of the first phi2: 94.6 mV, 121.1 mV
+         and 75.9 mV (30 uA), and 64.0 mV, 84.6 mV and 49.5 mV (60 uA).
+       - Static output common mode of the cmloop bench: 11.7 mV to 21.1 mV
+         off at every corner in both trials, so the bench gave no margin.
+       - idd: 585 uA to 591 uA (30 uA) and 659 uA to 670 uA (60 uA).
+
+       The bias network's ``cmc`` offset in the sizing grew in both trials.
+       Both were worse than the committed 10 uA sizing at tt and ss_hot,
+       drew more current and gave no common-mode margin, and neither is
+       committed.
+
+       The error at the end of the first phi2 is about the current that the
+       loop must correct, divided by the common-mode crossover times the
+       output capacitance, so only a faster common-mode loop lowers it
+       within this architecture. The ``bp`` pole limits that loop. A
+       candidate for review is to let the CMFB steer only a small part of
+       the source current through devices of their own, so that ``bp``
+       carries a fraction of the M3/M4 gate capacitance and its pole rises.
+       It changes the architecture, section 2.2, and has not been tried.
+     - Rows vocm_first and vocm_first_corners on the step bench (written,
+       run in CI), which fail on the schematic and are listed in
+       ``signoff/pending``.
+
+
+5 Findings of the signoff benches
+=================================
+
+The first signoff run on the schematic and a trial of the static benches
+before it found the two faults below. Finding 22 is still open.
+
+Each static bench gives its DC paths as follows. ``cmc`` is tied through
+10 MOhm to a source at ``vbcm`` plus the output common-mode error, as in the
+prediction bench (finding 17). In the loop and cmloop benches each OTA input
+is tied through a 1e12 H inductor to a servo level at ``vcmi``, plus or minus
+a filtered high-gain servo on the differential output.
+
+The findings are listed below in the form of section 1.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 8 30 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 22
+     - The bigstep bench steps vres - vsig by 0.25 V and then by 0.5 V,
+       and judges the second against twice the first's settled value. At
+       0.5 V a side the output stacks lose gain. In the first signoff run on
+       the schematic the 1.0 V output ended 0.11% short at tt and 0.59%
+       short at ss_hot, outside the 0.1% band, and no settling time was
+       given. At tt the output common mode, 52 mV low by finding 21, takes
+       ``outn`` 52 mV nearer vss. ff_cold settled in 20.3 ns with a final
+       error of 0.021% and a slew rate of 100.4 V/us.
+     - medium
+     - Still open. The three attempts to size the output stacks for 0.5 V
+       a side are recorded in *cds_amp first sizing*, section 4. The
+       committed densities leave -67 mV of room at ss_hot, and the other
+       two fall short of the 20% margin on the loop phase margin.
+     - Bigstep bench, row settle_input_step (written, run in CI), which
+       fails on the schematic and is listed in ``signoff/pending``.
+   * - 23
+     - The architecture, section 3.2, gives the OTA inputs a 1 TOhm DC
+       path. In a trial of the static benches on the schematic with that
+       path, the leakage of the off switches lifted the OTA inputs to
+       1.276 V at ff_cold, 276 mV above ``vcmi``, and left the output
+       common mode 10.2 mV off.
+     - low
+     - The OTA inputs are tied to the servo level through the inductors
+       described above, which carry the leakage with no DC drop. ``cmc``
+       keeps its 10 MOhm path, since an inductor there let Newton iteration
+       settle with both outputs at vss, 900 mV below ``vocm``.
+     - Static checks of the loop and cmloop benches, which give no figure
+       when the output common mode or the differential output is more than
+       10 mV off (written, run in CI). In the first signoff run on the
+       schematic both benches gave margins at every corner.

@@ -25,6 +25,17 @@ def main(argv=None):
     schematic.add_argument("--sizing", default=str(sizing.DEFAULT_SIZING))
     schematic.add_argument("--out", default="build/netlist")
 
+    benches = commands.add_parser("benches", help="render the signoff bench decks")
+    benches.add_argument("--spec", default=str(spec.DEFAULT_SPEC))
+    benches.add_argument("--out", default="build/benches")
+
+    figures = commands.add_parser("figures-table",
+                                  help="schematic figures of a signoff run against the predictions")
+    figures.add_argument("--values", default="build/signoff/cds_amp/spec/values.csv")
+    figures.add_argument("--predictions", default="designs/cds_amp/predictions.toml")
+    figures.add_argument("--run", required=True, help="the run that made the values, in words")
+    figures.add_argument("--out", default="doc/figures_table.rst")
+
     sweep = commands.add_parser("tables", help="sweep the gm/ID tables, one ngspice run a corner")
     sweep.add_argument("--spec", default=str(spec.DEFAULT_SPEC))
     sweep.add_argument("--corner", action="append", default=[],
@@ -66,6 +77,17 @@ def main(argv=None):
             written = build.write_all(arguments.sizing, arguments.out, arguments.kit)
         elif arguments.command == "netlist":
             written = netlist.write_all(arguments.sizing, arguments.out)
+        elif arguments.command == "figures-table":
+            from jiago import figures_table
+            try:
+                written = [figures_table.write(arguments.values, arguments.predictions,
+                                               arguments.run, arguments.out)]
+            except figures_table.TableError as error:
+                print(f"jiago: {error}", file=sys.stderr)
+                return 1
+        elif arguments.command == "benches":
+            from jiago import bench
+            written = bench.write_signoff_benches(spec.load(arguments.spec), arguments.out)
         elif arguments.command == "plot-gmid":
             written = plots.plot_gmid(arguments.tables, arguments.out, arguments.corner,
                                       arguments.vds, arguments.vsb)

@@ -1,0 +1,351 @@
+# ===========================================================================
+# measure.py
+# Figures from ngspice vectors for bench post-scripts
+# ===========================================================================
+from pathlib import Path
+
+import numpy as np
+
+INJECTION_TOLERANCE = 1e-6
+SETTLED_FRACTION    = 0.2
+
+
+class MeasureError(ValueError):
+    pass
+
+
+class Unstable(MeasureError):
+    pass
+
+
+class NotSettled(MeasureError):
+    pass
+
+
+# ---------------------------------------------------------------------------
+# Reading
+# ---------------------------------------------------------------------------
+def read_wrdata(path, count, complex_values=False):
+    """Scale and vectors of a file written by `wrdata FILE vec1 ... vecN`.
+
+    Only ngspice's default layout is read, with wr_singlescale and
+    wr_vecnames unset: no header line, one line per point, and on each line
+    every vector as its own scale column followed by the value (real) or by
+    the real and imaginary parts (complex), so 2*count or 3*count columns.
+    With wr_singlescale the scale is written once per line and with
+    wr_vecnames a line of names comes first; neither is read. ngspice writes
+    a real vector of an AC plot (mag(), db()) with two columns, so real and
+    complex vectors are not mixed in one file.
+    """
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: file not found")
+    if count < 1:
+        raise MeasureError(f"{path}: vector count {count} is not positive")
+    lines = path.read_text(errors="replace").splitlines()
+    if not lines:
+        raise MeasureError(f"{path}: file is empty")
+
+    group = 3 if complex_values else 2
+    columns = group * count
+    rows = []
+    for number, line in enumerate(lines, start=1):
+        fields = line.split()
+        if len(fields) != columns:
+            raise MeasureError(f"{path}, line {number}: {len(fields)} columns where "
+                               f"{count} {'complex' if complex_values else 'real'} "
+                               f"vectors give {columns}")
+        try:
+            row = [float(field) for field in fields]
+        except ValueError:
+            hint = " (wr_vecnames headers are not read)" if number == 1 else ""
+            raise MeasureError(f"{path}, line {number}: non-numeric field in "
+                               f"{line.strip()!r}{hint}") from None
+        if not all(np.isfinite(row)):
+            raise MeasureError(f"{path}, line {number}: non-finite value in {line.strip()!r}")
+        if any(row[index] != row[0] for index in range(group, columns, group)):
+            raise MeasureError(f"{path}, line {number}: scale columns disagree between vectors")
+        rows.append(row)
+
+    table = np.array(rows)
+    scale = table[:, 0]
+    if complex_values:
+        vectors = [table[:, index + 1] + 1j * table[:, index + 2]
+                   for index in range(0, columns, group)]
+    else:
+        vectors = [table[:, index + 1] for index in range(0, columns, group)]
+    return scale, vectors
+
+
+# ---------------------------------------------------------------------------
+# Loop gain
+# ---------------------------------------------------------------------------
+def return_ratio(voltage_run, current_run):
+    """Loop gain T from a double-injection probe, positive for negative feedback.
+
+    The bench cuts the loop between fwd (driven by the loop) and ret (driving
+    the loop) with `vinj ret fwd` and `iinj 0 fwd`. The voltage run has vinj
+    at ac 1 and iinj at ac 0; the current run has vinj at ac 0 and iinj at
+    ac 1. Each run holds complex v(fwd), v(ret) and i = i(vinj).
+
+    Voltage run (f, r): Tv = -f/r.
+    Current run (i): iinj sends -i into the ret side and 1 + i into the fwd
+    side, and Ti = -(1 + i)/i.
+    Middlebrook: T = (Tv*Ti - 1)/(Tv + Ti + 2), here multiplied through by
+    -i*r so that an unloaded ret side (i = 0) gives T = Tv:
+
+        T = (i*r - f*(1 + i)) / (r - i*(r - f))
+
+    For a unilateral loop whose fwd side is a source -A*v(ret) behind Zo and
+    whose ret side is a load Zi, Tv = A + Zo/Zi and Ti = (1 + A)*Zi/Zo, and
+    the formula gives A*Zi/(Zi + Zo), the gain around the closed loop.
+
+    For a balanced differential probe, drive vinj_p and vinj_n at ac +0.5 and
+    -0.5 and iinj_p and iinj_n at ac +0.5 and -0.5, and pass
+    fwd = v(fwd_p) - v(fwd_n), ret = v(ret_p) - v(ret_n) and
+    i = i(vinj_p) - i(vinj_n).
+    """
+    arrays = {}
+    for run_name, run in (("voltage run", voltage_run), ("current run", current_run)):
+        for key in ("fwd", "ret", "i"):
+            if key not in run:
+                raise MeasureError(f"{run_name} lacks {key!r}")
+            array = np.asarray(run[key], dtype=complex)
+            if array.ndim != 1 or array.size == 0:
+                raise MeasureError(f"{run_name} {key!r} is not a non-empty 1-D array")
+            if not np.all(np.isfinite(array)):
+                raise MeasureError(f"{run_name} {key!r} holds non-finite values")
+            arrays[run_name, key] = array
+    if len({array.size for array in arrays.values()}) != 1:
+        raise MeasureError("runs hold arrays of different lengths")
+
+    f = arrays["voltage run", "fwd"]
+    r = arrays["voltage run", "ret"]
+    i = arrays["current run", "i"]
+
+    # A swapped pair of runs or a wrong ac level gives a plausible but wrong
+    # T, so the vinj drop seen in each run is compared with 1 and 0.
+    voltage_drop = r - f
+    current_drop = arrays["current run", "ret"] - arrays["current run", "fwd"]
+    voltage_scale = 1 + np.abs(r) + np.abs(f)
+    current_scale = np.abs(arrays["current run", "ret"]) + np.abs(arrays["current run", "fwd"])
+    if np.any(np.abs(voltage_drop - 1) > INJECTION_TOLERANCE * voltage_scale):
+        raise MeasureError("voltage run: ret - fwd is not 1 (vinj should be at ac 1)")
+    if np.any(np.abs(current_drop) > INJECTION_TOLERANCE * current_scale):
+        raise MeasureError("current run: ret - fwd is not 0 (vinj should be at ac 0)")
+
+    denominator = r - i * (r - f)
+    if np.any(denominator == 0):
+        raise MeasureError("return ratio is singular (r - i*(r - f) = 0)")
+    return (i * r - f * (1 + i)) / denominator
+
+
+def phase_margin(frequency, loop_gain):
+    """Phase margin in degrees and crossover in Hz of loop gain T.
+
+    The crossover is where |T| falls through 1, interpolated linearly in
+    log frequency against |T| in dB, and the phase is unwrapped from the
+    lowest frequency and interpolated at the same point. When |T| falls
+    through 1 more than once, the last downward crossing is used. The sweep
+    must start below the first pole of the loop, where a negative-feedback
+    loop has a positive real part.
+    """
+    frequency = np.asarray(frequency, dtype=float)
+    loop_gain = np.asarray(loop_gain, dtype=complex)
+    if frequency.ndim != 1 or frequency.shape != loop_gain.shape:
+        raise MeasureError("frequency and loop gain are not 1-D arrays of one length")
+    if frequency.size < 2:
+        raise MeasureError("fewer than 2 frequency points")
+    if not (np.all(np.isfinite(frequency)) and np.all(np.isfinite(loop_gain))):
+        raise MeasureError("frequency or loop gain holds non-finite values")
+    if frequency[0] <= 0 or np.any(np.diff(frequency) <= 0):
+        raise MeasureError("frequency is not positive and strictly increasing")
+    magnitude = np.abs(loop_gain)
+    if np.any(magnitude == 0):
+        raise MeasureError(f"loop gain is zero at {frequency[magnitude == 0][0]:.4g} Hz")
+
+    # Sign and start
+    if loop_gain[0].real < 0:
+        raise Unstable(f"positive feedback at {frequency[0]:.4g} Hz "
+                       f"(real part of T is {loop_gain[0].real:.4g})")
+    if magnitude[0] < 1:
+        raise MeasureError(f"sweep starts below unity loop gain "
+                           f"(|T| = {magnitude[0]:.4g} at {frequency[0]:.4g} Hz)")
+
+    # Last downward crossing
+    above = magnitude >= 1
+    falls = np.flatnonzero(above[:-1] & ~above[1:])
+    if falls.size == 0:
+        raise MeasureError(f"|T| never falls through 1 between {frequency[0]:.4g} "
+                           f"and {frequency[-1]:.4g} Hz")
+    k = falls[-1]
+
+    decibels = 20 * np.log10(magnitude)
+    log_frequency = np.log10(frequency)
+    phase = np.degrees(np.unwrap(np.angle(loop_gain)))
+    fraction = decibels[k] / (decibels[k] - decibels[k + 1])
+    crossover_hz = 10 ** (log_frequency[k] + fraction * (log_frequency[k + 1] - log_frequency[k]))
+    margin_deg = 180 + phase[k] + fraction * (phase[k + 1] - phase[k])
+
+    if margin_deg <= 0:
+        raise Unstable(f"phase margin {margin_deg:.3g} deg at {crossover_hz:.4g} Hz")
+    return float(margin_deg), float(crossover_hz)
+
+
+def worst_of_phases(margins):
+    """Phase name and margin of the least margin."""
+    if not margins:
+        raise MeasureError("no phases given")
+    for phase, margin in margins.items():
+        if not np.isfinite(margin):
+            raise MeasureError(f"phase {phase}: margin {margin} is not finite")
+    return min(margins.items(), key=lambda item: item[1])
+
+
+# ---------------------------------------------------------------------------
+# Transient
+# ---------------------------------------------------------------------------
+def waveform(time, value):
+    """Checked float arrays of one transient vector and its time scale."""
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    if time.ndim != 1 or time.shape != value.shape:
+        raise MeasureError("time and value are not 1-D arrays of one length")
+    if time.size < 2:
+        raise MeasureError("fewer than 2 samples")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(value))):
+        raise MeasureError("time or value holds non-finite values")
+    if np.any(np.diff(time) < 0):
+        raise MeasureError("time is not increasing")
+    return time, value
+
+
+def window(time, value, edge, end):
+    """Samples strictly inside (edge, end) with interpolated end points."""
+    time, value = waveform(time, value)
+    if not edge < end:
+        raise MeasureError(f"window edge {edge:.6g} s is not before end {end:.6g} s")
+    if time[0] > edge or time[-1] < end:
+        raise MeasureError(f"data cover {time[0]:.6g} to {time[-1]:.6g} s, "
+                           f"not the window {edge:.6g} to {end:.6g} s")
+    inside = (time > edge) & (time < end)
+    window_time = np.concatenate(([edge], time[inside], [end]))
+    window_value = np.concatenate(([np.interp(edge, time, value)], value[inside],
+                                   [np.interp(end, time, value)]))
+    return window_time, window_value
+
+
+def settled_value(time, value, start, end):
+    """Mean of the samples in [start, end]."""
+    time, value = waveform(time, value)
+    chosen = (time >= start) & (time <= end)
+    if np.count_nonzero(chosen) < 2:
+        raise MeasureError(f"fewer than 2 samples between {start:.6g} and {end:.6g} s")
+    return float(np.mean(value[chosen]))
+
+
+def settling_time(time, value, edge, end, final, step, band=1e-3):
+    """Time from edge to the last moment |value - final| leaves band*|step|.
+
+    The exit is interpolated linearly between samples. The signal must be
+    inside the band at end and over the whole last fifth of [edge, end];
+    otherwise the phase ends before the signal settles and NotSettled is
+    raised. A signal that stays inside the band gives 0.
+    """
+    if not (np.isfinite(final) and np.isfinite(step) and step != 0):
+        raise MeasureError(f"final {final} and step {step} must be finite, step nonzero")
+    if not (np.isfinite(band) and band > 0):
+        raise MeasureError(f"band {band} is not a positive fraction")
+    window_time, window_value = window(time, value, edge, end)
+    tolerance = band * abs(step)
+    error = np.abs(window_value - final)
+    outside = np.flatnonzero(error > tolerance)
+
+    if error[-1] > tolerance:
+        raise NotSettled(f"{error[-1]:.4g} from the final value {final:.6g} at {end:.6g} s, "
+                         f"band {tolerance:.4g}")
+    if outside.size == 0:
+        return 0.0
+
+    # The sample after the last one outside is inside, so the line between
+    # them meets the band edge on the outside sample's side exactly once.
+    k = outside[-1]
+    boundary = final + np.sign(window_value[k] - final) * tolerance
+    rise = window_value[k + 1] - window_value[k]
+    exit_time = window_time[k] + ((boundary - window_value[k]) / rise
+                                  * (window_time[k + 1] - window_time[k]))
+
+    last_fifth = end - SETTLED_FRACTION * (end - edge)
+    if exit_time > last_fifth:
+        raise NotSettled(f"signal leaves the band at {exit_time:.6g} s, "
+                         f"inside the last fifth of the window (from {last_fifth:.6g} s)")
+    return float(exit_time - edge)
+
+
+def final_error_pct(value, ideal):
+    """Error of value from ideal in percent of |ideal|."""
+    if not (np.isfinite(value) and np.isfinite(ideal)):
+        raise MeasureError(f"value {value} or ideal {ideal} is not finite")
+    if ideal == 0:
+        raise MeasureError("ideal value is 0, so no relative error")
+    return float(100 * abs(value - ideal) / abs(ideal))
+
+
+def slew_rate(time, value, edge, end, low=0.2, high=0.8):
+    """Average slope magnitude between the low and high crossings of the change
+    from the value at edge to the settled value at end, in units per second."""
+    if not 0 <= low < high <= 1:
+        raise MeasureError(f"crossing fractions {low} and {high} are not 0 <= low < high <= 1")
+    window_time, window_value = window(time, value, edge, end)
+    start, settled = window_value[0], window_value[-1]
+    change = settled - start
+    if change == 0:
+        raise MeasureError(f"no change between {edge:.6g} and {end:.6g} s, "
+                           f"so no {low:.0%} and {high:.0%} crossings")
+
+    # Crossings of progress, 0 at edge and exactly 1 at end
+    progress = (window_value - start) / change
+    low_time, low_index = crossing(window_time, progress, low, 0)
+    high_time, _ = crossing(window_time, progress, high, low_index)
+    if high_time <= low_time:
+        raise MeasureError(f"{low:.0%} and {high:.0%} crossings fall at one time "
+                           f"{low_time:.6g} s")
+    return float((high - low) * abs(change) / (high_time - low_time))
+
+
+def crossing(time, progress, level, first):
+    """Interpolated time and sample index where progress first reaches level,
+    searching from sample first on."""
+    j = first + int(np.argmax(progress[first:] >= level))
+    if j == 0:
+        return float(time[0]), 0
+    fraction = (level - progress[j - 1]) / (progress[j] - progress[j - 1])
+    return float(time[j - 1] + fraction * (time[j] - time[j - 1])), j
+
+
+# ---------------------------------------------------------------------------
+# Open-loop gain
+# ---------------------------------------------------------------------------
+def unity_gain_frequency(frequency, gain):
+    """Frequency in Hz where |gain| first falls through 1, interpolated in
+    log frequency against dB."""
+    frequency = np.asarray(frequency, dtype=float)
+    magnitude = np.abs(np.asarray(gain, dtype=complex))
+    if frequency.ndim != 1 or frequency.shape != magnitude.shape or frequency.size < 2:
+        raise MeasureError("frequency and gain are not 1-D arrays of one length, 2 or more")
+    if not (np.all(np.isfinite(frequency)) and np.all(np.isfinite(magnitude))):
+        raise MeasureError("frequency or gain holds non-finite values")
+    if frequency[0] <= 0 or np.any(np.diff(frequency) <= 0):
+        raise MeasureError("frequency is not positive and strictly increasing")
+    if np.any(magnitude == 0):
+        raise MeasureError(f"gain is zero at {frequency[magnitude == 0][0]:.4g} Hz")
+    above = magnitude >= 1
+    falls = np.flatnonzero(above[:-1] & ~above[1:])
+    if not above[0] or falls.size == 0:
+        raise MeasureError(f"|gain| does not fall through 1 between {frequency[0]:.4g} "
+                           f"and {frequency[-1]:.4g} Hz")
+    k = falls[0]
+    decibels = 20 * np.log10(magnitude)
+    log_frequency = np.log10(frequency)
+    fraction = decibels[k] / (decibels[k] - decibels[k + 1])
+    return float(10 ** (log_frequency[k] + fraction * (log_frequency[k + 1] - log_frequency[k])))

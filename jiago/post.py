@@ -1,0 +1,254 @@
+# ===========================================================================
+# post.py
+# Figures of the signoff benches from their run folders
+# ===========================================================================
+import argparse
+import math
+import os
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from jiago import measure
+from jiago.measure import MeasureError
+
+STATIC_LIMIT_MV = 10.0
+NANOSECOND      = 1e-9
+FALLBACK_MARK   = "transient op started"
+ECHOED          = re.compile(r"^\s*([a-z_][a-z0-9_]*)\s*=\s*(\S+)\s*$")
+
+
+# ---------------------------------------------------------------------------
+# Run folder
+# ---------------------------------------------------------------------------
+class StaticOff(MeasureError):
+    pass
+
+
+# The circuit did not do what the bench measures: its figure is left out, so
+# that the row fails on the circuit, and the run itself stands.
+CIRCUIT_FAULTS = (measure.NotSettled, measure.Unstable, StaticOff)
+
+
+class Missed:
+    def __init__(self, reason):
+        self.reason = reason
+
+
+def settling_ns(*arguments):
+    """Settling time in ns, or Missed where the signal does not settle."""
+    try:
+        return measure.settling_time(*arguments) / NANOSECOND
+    except CIRCUIT_FAULTS as fault:
+        return Missed(str(fault))
+
+
+class Run:
+    """The files that one run of a bench deck left in its folder."""
+
+    def __init__(self, folder):
+        self.folder = Path(folder)
+        log = self.folder / "run.log"
+        if not log.is_file():
+            raise MeasureError(f"{log}: file not found")
+        self.log = log.read_text(errors="replace")
+        if FALLBACK_MARK in self.log.lower():
+            raise MeasureError(f"{log}: an operating point converged only by ngspice's "
+                               "transient fallback, so a node has no DC level")
+        self.echoed = {}
+        for line in self.log.splitlines():
+            match = ECHOED.match(line)
+            if match:
+                self.echoed[match[1]] = match[2]
+
+    def value(self, name):
+        if name not in self.echoed:
+            raise MeasureError(f"{self.folder / 'run.log'}: no line '{name} = number'")
+        try:
+            number = float(self.echoed[name])
+        except ValueError:
+            number = math.nan
+        if not math.isfinite(number):
+            raise MeasureError(f"{self.folder / 'run.log'}: {name} = {self.echoed[name]} "
+                               "is not a number")
+        return number
+
+    def transient(self, stem, count):
+        return measure.read_wrdata(self.folder / f"{stem}.txt", count)
+
+    def ac(self, stem, count):
+        return measure.read_wrdata(self.folder / f"{stem}.txt", count, complex_values=True)
+
+
+def static_state(run, suffix=""):
+    """The static operating point must sit within 10 mV of its intended outputs
+    with the preset open."""
+    for name in (f"out_cm_err_mv{suffix}", f"out_diff_mv{suffix}"):
+        value = run.value(name)
+        if abs(value) > STATIC_LIMIT_MV:
+            raise StaticOff(f"{name} = {value:.4g}, more than {STATIC_LIMIT_MV:g} mV off")
+    if run.value(f"preset{suffix}") > 0.1:
+        raise MeasureError(f"preset{suffix} is not low, so the preset is not open")
+
+
+# ---------------------------------------------------------------------------
+# Small-signal benches
+# ---------------------------------------------------------------------------
+def probe_runs(run, stem, ends):
+    """Voltage and current runs of a probe; ends are the (p, n) column pairs
+    of fwd, ret and the probe current, or single columns."""
+    runs = []
+    for kind in ("voltage", "current"):
+        columns = sum(len(pair) for pair in ends)
+        frequency, vectors = run.ac(f"{stem}_{kind}", columns)
+        picked, index = {}, 0
+        for key, pair in zip(("fwd", "ret", "i"), ends):
+            if len(pair) == 2:
+                picked[key] = vectors[index] - vectors[index + 1]
+            else:
+                picked[key] = vectors[index]
+            index += len(pair)
+        runs.append((frequency, picked))
+    (frequency, voltage), (other, current) = runs
+    if frequency.shape != other.shape or np.any(frequency != other):
+        raise MeasureError(f"{stem}: the two runs have different frequencies")
+    return frequency, measure.return_ratio(voltage, current)
+
+
+def missed_all(names, fault):
+    return {name: Missed(str(fault)) for name in names}
+
+
+def ac_figures(run):
+    try:
+        static_state(run)
+    except StaticOff as fault:
+        return missed_all(("gain_db", "ugf_mhz"), fault)
+    frequency, (gain,) = run.ac("ac", 1)
+    return {"gain_db": 20 * math.log10(abs(gain[0])),
+            "ugf_mhz": measure.unity_gain_frequency(frequency, gain) / 1e6}
+
+
+def loop_figures(run):
+    try:
+        static_state(run)
+        frequency, loop_gain = probe_runs(run, "loop", (("p", "n"), ("p", "n"), ("p", "n")))
+        margin, crossover = measure.phase_margin(frequency, loop_gain)
+    except CIRCUIT_FAULTS as fault:
+        return missed_all(("pm_deg", "ugf_mhz"), fault)
+    return {"pm_deg": margin, "ugf_mhz": crossover / 1e6}
+
+
+def cmloop_figures(run):
+    figures, margins, faults = {}, {}, []
+    for phase in ("phi1", "phi2"):
+        try:
+            static_state(run, f"_{phase}")
+            frequency, loop_gain = probe_runs(run, f"cmloop_{phase}", (("c",), ("c",), ("c",)))
+            margin, crossover = measure.phase_margin(frequency, loop_gain)
+        except CIRCUIT_FAULTS as fault:
+            faults.append(f"{phase}: {fault}")
+            figures |= missed_all((f"pm_{phase}_deg", f"ugf_{phase}_mhz"), fault)
+            continue
+        margins[phase] = margin
+        figures[f"pm_{phase}_deg"] = margin
+        figures[f"ugf_{phase}_mhz"] = crossover / 1e6
+    if faults:
+        return figures | missed_all(("pm_deg", "ugf_mhz"), "; ".join(faults))
+    worst, margin = measure.worst_of_phases(margins)
+    figures["pm_deg"] = margin
+    figures["ugf_mhz"] = figures[f"ugf_{worst}_mhz"]
+    return figures
+
+
+# ---------------------------------------------------------------------------
+# Transient benches
+# ---------------------------------------------------------------------------
+def amplify_phase(run, stem, start="phase_start_ns", end="phase_end_ns"):
+    time, (outp, outn, vocm) = run.transient(stem, 3)
+    return time, outp - outn, 0.5 * (outp + outn) - vocm, (
+        run.value(start) * NANOSECOND, run.value(end) * NANOSECOND)
+
+
+def settled_window(edge, end):
+    return end - measure.SETTLED_FRACTION * (end - edge), end
+
+
+def step_figures(run):
+    time, difference, common, (edge, end) = amplify_phase(run, "step")
+    ideal = run.value("ideal_diff_v")
+    settled = measure.settled_value(time, difference, *settled_window(edge, end))
+    figures = {"gain_err_pct": measure.final_error_pct(settled, ideal),
+               "vocm_err_mv": abs(float(np.interp(end, time, common))) * 1e3}
+    figures["settle_ns"] = settling_ns(time, difference, edge, end, settled, settled)
+    return figures
+
+
+def bigstep_figures(run):
+    time, reference, _, (edge, end) = amplify_phase(run, "bigstep_reference")
+    ideal = run.value("input_ratio") * measure.settled_value(
+        time, reference, *settled_window(edge, end))
+    time, difference, _, _ = amplify_phase(run, "bigstep")
+    settled = measure.settled_value(time, difference, *settled_window(edge, end))
+    figures = {"final_err_pct": measure.final_error_pct(settled, ideal),
+               "slew_vus": measure.slew_rate(time, difference, edge, end) / 1e6}
+    figures["settle_ns"] = settling_ns(time, difference, edge, end, ideal, ideal)
+    return figures
+
+
+def wake_figures(run):
+    time, (outp, outn, vocm, cmc, vbcm, preset) = run.transient("wake", 6)
+    difference, common = outp - outn, 0.5 * (outp + outn) - vocm
+    edge, end = (run.value(name) * NANOSECOND for name in ("phase_start_ns", "phase_end_ns"))
+    reference = measure.settled_value(time, difference, *settled_window(
+        *(run.value(name) * NANOSECOND for name in ("reference_start_ns", "reference_end_ns"))))
+    settle = settling_ns(time, difference, edge, end, reference, run.value("ideal_diff_v"))
+    high = float(np.max(preset))
+    falls = np.flatnonzero((preset[:-1] >= 0.5 * high) & (preset[1:] < 0.5 * high))
+    if high <= 0 or falls.size == 0:
+        raise MeasureError("wake: the preset never falls, so there is no release")
+    k = falls[0]
+    release = time[k] + (0.5 * high - preset[k]) / (preset[k + 1] - preset[k]) * (
+        time[k + 1] - time[k])
+    en_rise = run.value("en_rise_ns")
+    return {"t_wake_ns": settle if isinstance(settle, Missed)
+            else edge / NANOSECOND + settle - en_rise,
+            "release_ns": release / NANOSECOND - en_rise,
+            "cmc_err_mv": abs(float(np.interp(release, time, cmc - vbcm))) * 1e3,
+            "vocm_err_mv": abs(float(np.interp(release, time, common))) * 1e3}
+
+
+def op_figures(run):
+    """The deck measures the currents itself; the run only has to be sound."""
+    return {}
+
+
+FIGURES = {"op": op_figures, "ac": ac_figures, "loop": loop_figures, "cmloop": cmloop_figures,
+           "step": step_figures, "bigstep": bigstep_figures, "wake": wake_figures}
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m jiago.post")
+    parser.add_argument("bench", choices=sorted(FIGURES))
+    parser.add_argument("folder", nargs="?", default=os.environ.get("SIGNOFF_DIR"))
+    arguments = parser.parse_args(argv)
+    if not arguments.folder:
+        print(f"post {arguments.bench}: no run folder (SIGNOFF_DIR is not set)", file=sys.stderr)
+        return 2
+    try:
+        figures = FIGURES[arguments.bench](Run(arguments.folder))
+    except MeasureError as error:
+        print(f"post {arguments.bench}: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        if isinstance(value, Missed):
+            print(f"post {arguments.bench}: {name} not given, {value.reason}")
+        else:
+            print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

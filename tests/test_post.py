@@ -1,0 +1,479 @@
+# ===========================================================================
+# test_post.py
+# Bench figures from synthetic run folders
+# ===========================================================================
+import math
+import re
+import shutil
+import subprocess
+import sys
+import tomllib
+
+import numpy as np
+import pytest
+
+from jiago import measure, post
+from jiago.measure import MeasureError
+
+NANOSECOND  = 1e-9
+VOCM        = 0.9
+QUIET       = {"out_cm_err_mv": 0.42, "out_diff_mv": -0.17, "preset": 0.0}
+FREQUENCY   = np.logspace(0, 10, 401)
+TAU         = 2e-9
+FIGURE_LINE = re.compile(r"^([a-z_][a-z0-9_]*) = (\S+)$")
+
+
+# ---------------------------------------------------------------------------
+# Run folders
+# ---------------------------------------------------------------------------
+def write_log(folder, **values):
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "run.log").write_text("".join(f"{name} = {value}\n"
+                                            for name, value in values.items()))
+    return folder
+
+
+def write_wrdata(path, scale, vectors, complex_values=False):
+    columns = []
+    for vector in vectors:
+        if complex_values:
+            vector = np.asarray(vector, dtype=complex)
+            columns += [scale, vector.real, vector.imag]
+        else:
+            columns += [scale, np.asarray(vector, dtype=float)]
+    np.savetxt(path, np.column_stack(columns), fmt="% .15e")
+
+
+def suffixed(values, suffix):
+    return {f"{name}{suffix}": value for name, value in values.items()}
+
+
+def figures_of(bench, folder):
+    return post.FIGURES[bench](post.Run(folder))
+
+
+def printed_figures(text):
+    return {match[1]: float(match[2]) for match in map(FIGURE_LINE.match, text.splitlines())
+            if match}
+
+
+def not_given(text, name):
+    return [line for line in text.splitlines() if f": {name} not given, " in line]
+
+
+# ---------------------------------------------------------------------------
+# Run
+# ---------------------------------------------------------------------------
+def test_missing_log(tmp_path):
+    with pytest.raises(MeasureError, match="run.log: file not found"):
+        post.Run(tmp_path)
+
+
+def test_transient_fallback_log(cases, tmp_path):
+    # ngspice-45 output of fallback_run.sp; its echoed figures would pass
+    shutil.copy(cases / "post" / "fallback_run.log", tmp_path / "run.log")
+    with pytest.raises(MeasureError, match="transient fallback"):
+        post.Run(tmp_path)
+
+
+def test_ngspice_log(cases, tmp_path):
+    shutil.copy(cases / "post" / "quiet_run.log", tmp_path / "run.log")
+    run = post.Run(tmp_path)
+    assert run.value("out_cm_err_mv") == pytest.approx(4.47761)
+    assert run.value("out_diff_mv") == pytest.approx(-0.0123)
+    assert run.value("preset") == 0
+    post.static_state(run)
+
+
+@pytest.mark.parametrize("log, status", [("quiet_run.log", 0), ("fallback_run.log", 1)])
+def test_operating_point_run(cases, tmp_path, capsys, log, status):
+    shutil.copy(cases / "post" / log, tmp_path / "run.log")
+    assert post.main(["op", str(tmp_path)]) == status
+    assert capsys.readouterr().out == ""
+
+
+def test_missing_value(tmp_path):
+    run = post.Run(write_log(tmp_path, out_cm_err_mv=0.42))
+    with pytest.raises(MeasureError, match="no line 'out_diff_mv = number'"):
+        run.value("out_diff_mv")
+
+
+@pytest.mark.parametrize("garbled", ["abc", "nan", "inf"])
+def test_garbled_value(tmp_path, garbled):
+    run = post.Run(write_log(tmp_path, out_cm_err_mv=garbled))
+    with pytest.raises(MeasureError, match=f"out_cm_err_mv = {garbled} is not a number"):
+        run.value("out_cm_err_mv")
+
+
+# ---------------------------------------------------------------------------
+# Static state
+# ---------------------------------------------------------------------------
+@pytest.mark.parametrize("name, value", [
+    ("out_cm_err_mv",  9.9),
+    ("out_cm_err_mv", -9.9),
+    ("out_diff_mv",    9.9),
+    ("preset",         0.05),
+])
+def test_static_state_passes(tmp_path, name, value):
+    post.static_state(post.Run(write_log(tmp_path, **{**QUIET, name: value})))
+
+
+@pytest.mark.parametrize("name, value, reason", [
+    ("out_cm_err_mv",  10.1, "out_cm_err_mv = 10.1, more than 10 mV off"),
+    ("out_cm_err_mv", -10.1, "out_cm_err_mv = -10.1, more than 10 mV off"),
+    ("out_diff_mv",    10.1, "out_diff_mv = 10.1, more than 10 mV off"),
+    ("preset",         1.8,  "preset is not low"),
+])
+def test_static_state_fails(tmp_path, name, value, reason):
+    run = post.Run(write_log(tmp_path, **{**QUIET, name: value}))
+    with pytest.raises(MeasureError, match=reason):
+        post.static_state(run)
+
+
+def test_static_state_without_preset(tmp_path):
+    values = dict(QUIET)
+    del values["preset"]
+    with pytest.raises(MeasureError, match="no line 'preset = number'"):
+        post.static_state(post.Run(write_log(tmp_path, **values)))
+
+
+def test_static_state_of_phase(tmp_path):
+    run = post.Run(write_log(tmp_path, **QUIET, **suffixed({**QUIET, "preset": 1.8}, "_phi2")))
+    post.static_state(run)
+    with pytest.raises(MeasureError, match="preset_phi2 is not low"):
+        post.static_state(run, "_phi2")
+
+
+# ---------------------------------------------------------------------------
+# Open-loop gain
+# ---------------------------------------------------------------------------
+def write_ac(folder, gain=1000, pole_hz=100e3):
+    write_log(folder, **QUIET)
+    write_wrdata(folder / "ac.txt", FREQUENCY, [gain / (1 + 1j * FREQUENCY / pole_hz)],
+                 complex_values=True)
+    return folder
+
+
+def test_single_pole_gain(tmp_path):
+    # |A| = 1 at fp*sqrt(A0^2 - 1) = 99.99995 MHz, so A0*fp = 100 MHz to 5 ppm
+    figures = figures_of("ac", write_ac(tmp_path))
+    assert figures["gain_db"] == pytest.approx(60, abs=0.01)
+    assert figures["ugf_mhz"] == pytest.approx(1000 * 100e3 / 1e6, rel=0.01)
+
+
+def test_gain_with_static_state_off(tmp_path, capsys):
+    write_ac(tmp_path)
+    write_log(tmp_path, **{**QUIET, "out_cm_err_mv": 10.1})
+    assert post.main(["ac", str(tmp_path)]) == 0
+    out = capsys.readouterr().out
+    assert printed_figures(out) == {}
+    assert "more than 10 mV off" in not_given(out, "gain_db")[0]
+    assert not_given(out, "ugf_mhz")
+
+
+def test_gain_with_preset_closed(tmp_path):
+    write_ac(tmp_path)
+    write_log(tmp_path, **{**QUIET, "preset": 1.8})
+    with pytest.raises(MeasureError, match="preset is not low"):
+        figures_of("ac", tmp_path)
+
+
+# ---------------------------------------------------------------------------
+# Loop gain
+# ---------------------------------------------------------------------------
+GAIN     = 1000
+POLE1_HZ = 1e3
+
+
+def two_pole_loop(pole2_hz, sign=1):
+    return sign * GAIN / ((1 + 1j * FREQUENCY / POLE1_HZ) * (1 + 1j * FREQUENCY / pole2_hz))
+
+
+def hand_margin(pole2_hz):
+    """Crossover in Hz and margin in degrees of two_pole_loop.
+
+    |T| = 1 where (1 + x/f1^2)(1 + x/f2^2) = A0^2 with x = f^2, and the
+    margin is 180 - atan(fc/f1) - atan(fc/f2). With A0 = 1000 and f1 = 1 kHz:
+    f2 = 1 MHz gives 786.15 kHz and 51.90 deg, f2 = 2 MHz 910.18 kHz and
+    65.59 deg, f2 = 4 MHz 971.74 kHz and 76.40 deg.
+    """
+    a = 1 / (POLE1_HZ * pole2_hz) ** 2
+    b = 1 / POLE1_HZ ** 2 + 1 / pole2_hz ** 2
+    c = 1 - GAIN ** 2
+    crossover = math.sqrt((-b + math.sqrt(b * b - 4 * a * c)) / (2 * a))
+    margin = 180 - math.degrees(math.atan(crossover / POLE1_HZ) + math.atan(crossover / pole2_hz))
+    return crossover, margin
+
+
+def unilateral_runs(loop_gain, source_ohm=1e3, load_ohm=1e3):
+    """Probe vectors of a loop whose fwd side is -A*v(ret) behind Zo and
+    whose ret side is Zi to ground, with A chosen so that the closed-loop
+    gain A*Zi/(Zi + Zo) is loop_gain.
+
+    With D = Zi*(1 + A) + Zo, the voltage run has ret = Zi/D, fwd = ret - 1
+    and Zi drawing -i, and the current run has i = -Zo/D and
+    fwd = ret = -i*Zi. Loading the ret side keeps i nonzero in both runs.
+    """
+    drive = loop_gain * (load_ohm + source_ohm) / load_ohm
+    denominator = load_ohm * (1 + drive) + source_ohm
+    ret = load_ohm / denominator
+    voltage = {"fwd": ret - 1, "ret": ret, "i": -ret / load_ohm}
+    current = -source_ohm / denominator
+    return voltage, {"fwd": -current * load_ohm, "ret": -current * load_ohm, "i": current}
+
+
+def write_probe(folder, stem, loop_gain, differential):
+    for kind, run in zip(("voltage", "current"), unilateral_runs(loop_gain)):
+        vectors = [run[key] for key in ("fwd", "ret", "i")]
+        if differential:
+            vectors = [half for vector in vectors for half in (vector / 2, -vector / 2)]
+        write_wrdata(folder / f"{stem}_{kind}.txt", FREQUENCY, vectors, complex_values=True)
+
+
+def test_probe_vectors_give_loop_gain():
+    loop_gain = two_pole_loop(2e6)
+    voltage, current = unilateral_runs(loop_gain)
+    assert np.all(np.abs(current["i"]) > 0)
+    assert measure.return_ratio(voltage, current) == pytest.approx(loop_gain, rel=1e-9)
+
+
+def test_differential_loop_margin(tmp_path):
+    write_log(tmp_path, **QUIET)
+    write_probe(tmp_path, "loop", two_pole_loop(2e6), differential=True)
+    crossover, margin = hand_margin(2e6)
+    figures = figures_of("loop", tmp_path)
+    assert figures["pm_deg"] == pytest.approx(margin, abs=0.5)
+    assert figures["ugf_mhz"] == pytest.approx(crossover / 1e6, rel=0.01)
+
+
+def test_positive_feedback_loop(tmp_path, capsys):
+    write_log(tmp_path, **QUIET)
+    write_probe(tmp_path, "loop", two_pole_loop(2e6, sign=-1), differential=True)
+    assert post.main(["loop", str(tmp_path)]) == 0
+    out = capsys.readouterr().out
+    assert "pm_deg" not in printed_figures(out)
+    assert "positive feedback" in not_given(out, "pm_deg")[0]
+
+
+def test_loop_runs_at_different_frequencies(tmp_path):
+    write_log(tmp_path, **QUIET)
+    write_probe(tmp_path, "loop", two_pole_loop(2e6), differential=True)
+    path = tmp_path / "loop_voltage.txt"
+    frequency, vectors = measure.read_wrdata(path, 6, complex_values=True)
+    write_wrdata(path, 1.01 * frequency, vectors, complex_values=True)
+    with pytest.raises(MeasureError, match="different frequencies"):
+        figures_of("loop", tmp_path)
+
+
+@pytest.mark.parametrize("poles_hz, worst", [
+    ({"phi1": 1e6, "phi2": 4e6}, "phi1"),
+    ({"phi1": 4e6, "phi2": 1e6}, "phi2"),
+])
+def test_common_mode_loop_worst_phase(tmp_path, poles_hz, worst):
+    write_log(tmp_path, **suffixed(QUIET, "_phi1"), **suffixed(QUIET, "_phi2"))
+    for phase, pole_hz in poles_hz.items():
+        write_probe(tmp_path, f"cmloop_{phase}", two_pole_loop(pole_hz), differential=False)
+    figures = figures_of("cmloop", tmp_path)
+
+    for phase, pole_hz in poles_hz.items():
+        crossover, margin = hand_margin(pole_hz)
+        assert figures[f"pm_{phase}_deg"] == pytest.approx(margin, abs=0.5)
+        assert figures[f"ugf_{phase}_mhz"] == pytest.approx(crossover / 1e6, rel=0.01)
+
+    crossover, margin = hand_margin(poles_hz[worst])
+    assert figures["pm_deg"] == pytest.approx(margin, abs=0.5)
+    assert figures["ugf_mhz"] == figures[f"ugf_{worst}_mhz"]
+    assert figures["ugf_mhz"] == pytest.approx(crossover / 1e6, rel=0.01)
+
+
+def test_common_mode_loop_with_positive_feedback(tmp_path, capsys):
+    write_log(tmp_path, **suffixed(QUIET, "_phi1"), **suffixed(QUIET, "_phi2"))
+    write_probe(tmp_path, "cmloop_phi1", two_pole_loop(4e6), differential=False)
+    write_probe(tmp_path, "cmloop_phi2", two_pole_loop(4e6, sign=-1), differential=False)
+    assert post.main(["cmloop", str(tmp_path)]) == 0
+    out = capsys.readouterr().out
+    figures = printed_figures(out)
+    assert figures["pm_phi1_deg"] == pytest.approx(hand_margin(4e6)[1], abs=0.5)
+    assert "pm_phi2_deg" not in figures and "pm_deg" not in figures
+    assert "phi2: positive feedback" in not_given(out, "pm_deg")[0]
+
+
+# ---------------------------------------------------------------------------
+# Transient benches
+# ---------------------------------------------------------------------------
+EDGE_NS = 50
+END_NS  = 300
+STOP_NS = 301
+
+
+def first_order(time, edge, final, tau=TAU):
+    return final * (1 - np.exp(-np.clip(time - edge, 0, None) / tau))
+
+
+def write_outputs(path, time, difference, common=0.0, extra=()):
+    common = np.broadcast_to(common, time.shape)
+    outputs = [VOCM + common + difference / 2, VOCM + common - difference / 2,
+               np.full_like(time, VOCM)]
+    write_wrdata(path, time, outputs + list(extra))
+
+
+def transient_time(stop_ns=STOP_NS):
+    return np.linspace(0, stop_ns * NANOSECOND, 20 * stop_ns + 1)
+
+
+def write_step(folder, final=0.5, common=0.0):
+    write_log(folder, ideal_diff_v=0.5, phase_start_ns=EDGE_NS, phase_end_ns=END_NS)
+    time = transient_time()
+    write_outputs(folder / "step.txt", time, first_order(time, EDGE_NS * NANOSECOND, final),
+                  common)
+    return folder
+
+
+def test_step_settling(tmp_path):
+    figures = figures_of("step", write_step(tmp_path))
+    assert figures["settle_ns"] == pytest.approx(TAU * math.log(1000) / NANOSECOND, rel=0.02)
+    assert figures["gain_err_pct"] == pytest.approx(0, abs=1e-6)
+    assert figures["vocm_err_mv"] == pytest.approx(0, abs=1e-6)
+
+
+def test_step_gain_error(tmp_path):
+    # 100*(0.5 - 0.499)/0.5
+    figures = figures_of("step", write_step(tmp_path, final=0.499))
+    assert figures["gain_err_pct"] == pytest.approx(0.2, abs=1e-6)
+
+
+def test_step_common_mode_below_vocm(tmp_path):
+    figures = figures_of("step", write_step(tmp_path, common=-15e-3))
+    assert figures["vocm_err_mv"] == pytest.approx(15, abs=1e-6)
+
+
+def test_step_not_settled_at_phase_end(tmp_path, capsys):
+    write_step(tmp_path)
+    write_log(tmp_path, ideal_diff_v=0.5, phase_start_ns=EDGE_NS, phase_end_ns=EDGE_NS + 10)
+    assert post.main(["step", str(tmp_path)]) == 0
+    out = capsys.readouterr().out
+    assert "settle_ns" not in printed_figures(out)
+    assert "from the final value" in not_given(out, "settle_ns")[0]
+
+
+REFERENCE_V = 0.4996
+
+
+def write_bigstep(folder, shortfall=0.0):
+    write_log(folder, input_ratio=2, phase_start_ns=EDGE_NS, phase_end_ns=END_NS)
+    time = transient_time()
+    edge = EDGE_NS * NANOSECOND
+    write_outputs(folder / "bigstep_reference.txt", time, first_order(time, edge, REFERENCE_V))
+    big = first_order(time, edge, 2 * REFERENCE_V)
+    write_outputs(folder / "bigstep.txt", time, np.minimum(big, 2 * REFERENCE_V * (1 - shortfall)))
+    return folder
+
+
+def test_big_step_settles_to_twice_reference(tmp_path):
+    figures = figures_of("bigstep", write_bigstep(tmp_path))
+    assert figures["settle_ns"] == pytest.approx(TAU * math.log(1000) / NANOSECOND, rel=0.02)
+    assert figures["final_err_pct"] == pytest.approx(0, abs=1e-6)
+
+
+def test_clipped_big_step(tmp_path, capsys):
+    assert post.main(["bigstep", str(write_bigstep(tmp_path, shortfall=2e-3))]) == 0
+    out = capsys.readouterr().out
+    figures = printed_figures(out)
+    assert "settle_ns" not in figures
+    assert "from the final value" in not_given(out, "settle_ns")[0]
+    assert figures["final_err_pct"] == pytest.approx(0.2, rel=1e-4)
+
+
+# ---------------------------------------------------------------------------
+# Wake
+# ---------------------------------------------------------------------------
+WAKE = {"ideal_diff_v": 0.5, "en_rise_ns": 10, "phase_start_ns": 40, "phase_end_ns": 140,
+        "reference_start_ns": 160, "reference_end_ns": 260}
+VBCM = 0.6
+
+
+def write_wake(folder):
+    """en rises at 10 ns and the preset falls through 0.9 V at 30 ns. From
+    en, cmc - vbcm decays from -12 mV with 10 ns and the common mode from
+    +8 mV with 5 ns. The first phase steps to 0.4996 V from 40 ns, which is
+    also the level of the reference phase."""
+    write_log(folder, **WAKE)
+    time = transient_time(261)
+    since_en = np.clip(time - 10 * NANOSECOND, 0, None)
+    preset = np.interp(time, [0, 29 * NANOSECOND, 31 * NANOSECOND, time[-1]], [1.8, 1.8, 0, 0])
+    cmc = VBCM - 12e-3 * np.exp(-since_en / (10 * NANOSECOND))
+    common = 8e-3 * np.exp(-since_en / (5 * NANOSECOND))
+    difference = first_order(time, 40 * NANOSECOND, REFERENCE_V)
+    write_outputs(folder / "wake.txt", time, difference, common,
+                  extra=(cmc, np.full_like(time, VBCM), preset))
+    return folder
+
+
+def test_wake_figures(tmp_path):
+    figures = figures_of("wake", write_wake(tmp_path))
+
+    # release 30 - 10 ns; errors 20 ns after en
+    assert figures["release_ns"] == pytest.approx(20, abs=1e-6)
+    assert figures["cmc_err_mv"] == pytest.approx(12 * math.exp(-2), rel=1e-4)
+    assert figures["vocm_err_mv"] == pytest.approx(8 * math.exp(-4), rel=1e-4)
+
+    # 0.4996*exp(-t/tau) reaches the band 1e-3*0.5 at tau*ln(999.2)
+    settle_ns = TAU * math.log(999.2) / NANOSECOND
+    assert figures["t_wake_ns"] == pytest.approx(40 + settle_ns - 10, abs=0.01)
+
+
+def test_wake_without_release(tmp_path, capsys):
+    write_wake(tmp_path)
+    time, vectors = measure.read_wrdata(tmp_path / "wake.txt", 6)
+    vectors[5] = np.full_like(time, 1.8)
+    write_wrdata(tmp_path / "wake.txt", time, vectors)
+    assert post.main(["wake", str(tmp_path)]) == 1
+    assert "never falls" in capsys.readouterr().err
+
+
+# ---------------------------------------------------------------------------
+# Command line
+# ---------------------------------------------------------------------------
+def test_no_folder(monkeypatch, capsys):
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    assert post.main(["ac"]) == 2
+    assert "SIGNOFF_DIR is not set" in capsys.readouterr().err
+
+
+def test_folder_from_environment(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(write_ac(tmp_path)))
+    assert post.main(["ac"]) == 0
+    assert "gain_db = 60" in capsys.readouterr().out
+
+
+def test_unknown_bench(tmp_path, capsys):
+    with pytest.raises(SystemExit) as raised:
+        post.main(["noise", str(write_ac(tmp_path))])
+    assert raised.value.code != 0
+    assert "invalid choice" in capsys.readouterr().err
+
+
+def test_figures_printed(cases, tmp_path, capsys):
+    write_ac(tmp_path)
+    shutil.copy(cases / "post" / "quiet_run.log", tmp_path / "run.log")
+    assert post.main(["ac", str(tmp_path)]) == 0
+    lines = capsys.readouterr().out.splitlines()
+    assert all(FIGURE_LINE.match(line) for line in lines)
+    assert printed_figures("\n".join(lines)) == pytest.approx(figures_of("ac", tmp_path),
+                                                               rel=1e-5)
+
+
+def test_module_exit(repository, tmp_path):
+    completed = subprocess.run([sys.executable, "-m", "jiago.post", "step", str(tmp_path)],
+                               cwd=repository, capture_output=True, text=True, timeout=60)
+    assert completed.returncode == 1
+    assert completed.stdout == ""
+    assert "run.log: file not found" in completed.stderr
+
+
+def test_every_signoff_post_is_known(repository):
+    configuration = tomllib.loads((repository / "signoff" / "cds_amp.toml").read_text())
+    for bench in configuration["bench"]:
+        command = bench["post"].split()
+        assert command[:3] == ["python3", "-m", "jiago.post"]
+        assert command[3] in post.FIGURES, bench["name"]

@@ -133,7 +133,36 @@ rate with `predictions.toml`, and fails when any lies more than 25% off or
 when the output common mode is more than 10 mV from `vocm`. The results are
 in the sizing notes (*cds_amp first sizing*, section 2).
 
-## 5 Sign-off
+## 5 Benches
+
+`make benches` renders the signoff benches from `templates/bench/` into
+`build/benches/`. Each is a plain ngspice deck with a title line, the block
+instantiated by name and the supply from `{vdd}`; signoff adds the models,
+the corner and the cells, runs it, and then runs `python3 -m jiago.post
+BENCH` in the run's folder for the figures that need the project's own
+measurement code (`jiago/measure.py`). The benches are listed below.
+
+| Bench | Block | Figures |
+|---|---|---|
+| `op` | `cds_amp`, 10 us gated, one slot of 50 ns phases | `idd_ua` (from the rise of en to the end of phi2), `idd_off_ua`, `idd_peak_ua` |
+| `ac` | `cds_amp_probe`, phi2, preset open | `gain_db`, `ugf_mhz` |
+| `loop` | `cds_amp_probe`, phi2, double-injection probe at the OTA gates | `pm_deg`, `ugf_mhz` |
+| `cmloop` | `cds_amp_probe`, phi1 and phi2, probe at the MCa gate | `pm_deg` (worst phase), `pm_phi1_deg`, `pm_phi2_deg` |
+| `step` | `cds_amp`, 10 us gated, then phi1 and a 250 ns phi2, 0.25 V in | `settle_ns`, `gain_err_pct`, `vocm_err_mv` |
+| `bigstep` | `cds_amp`, the step and then 0.5 V in | `settle_ns` against twice the step's value, `final_err_pct`, `slew_vus` |
+| `wake` | `cds_amp`, two slots after enable | `t_wake_ns`, `cmc_err_mv` and `vocm_err_mv` at preset release |
+
+Every static bench prints its output common mode and differential output,
+and gives no figure when either is more than 10 mV off. A signal that does
+not settle within the phase and a loop with no positive margin give no
+figure either, so the row fails. While designing, one bench runs with
+
+    signoff sim signoff/cds_amp.toml step --schematic
+
+The figures of the last whole run against the predictions are in
+*cds_amp schematic figures*; the benches' methods are in the same document.
+
+## 6 Sign-off
 
 Sign-off uses `signoff`, a tool that the project needs and does not contain.
 It is configured in `signoff/cds_amp.toml`, which includes the locked
@@ -148,7 +177,7 @@ means that everything that failed is listed in `signoff/pending`, which also
 holds every row, cell, fault and part of the specification not built yet.
 `make pending` prints that list.
 
-## 6 Layout
+## 7 Layout
 
 The layer map and the drawing rules are in `jiago/layout/layers.py`, taken
 from the kit's KLayout deck and layer map. Generated GDS, extraction output and
@@ -161,6 +190,7 @@ source and runs `signoff run` on them.
 | `make crossings` | `build/tables/ss_cold.npz` |
 | `make size` | `designs/cds_amp/sizing.toml` and `predictions.toml` |
 | `make netlist` | `build/netlist/CELL.spice` from `templates/netlist/` |
+| `make benches` | `build/benches/BENCH.sp` from `templates/bench/` |
 | `make layout` | `build/gds/CELL.gds` from the gdstk generators |
 | `make check-prediction` | predicted figures against ngspice on `cds_amp_probe` |
 | `make test` | the pytest suite |
