@@ -115,8 +115,8 @@ The loop gain comes from a double-injection probe with two AC runs, a
 voltage source in the cut and a current source into its driven side,
 combined by Middlebrook's formula. The differential probe drives both cuts
 in antiphase and uses the differences. The probe's tests include an ideal
-two-pole loop of 61.24 deg by hand calculation, measured at 61.23 deg, and a
-positive-feedback loop that is reported as unstable.
+two-pole loop whose closed-form margin is 61.24 deg, measured at 61.23 deg,
+and a positive-feedback loop that is reported as unstable.
 
 One step run takes about 2.5 s of simulation, with the truncation tolerance
 tightened (trtol = 1) and the time step limited to 5 ns. The settling time

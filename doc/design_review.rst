@@ -75,8 +75,8 @@ reported by more than one reviewer are merged into one row.
        architecture, section 2.2).
      - Loop-gain probe tests in ``tests/test_measure.py`` (written, run by
        ``make test``). An ideal two-pole loop in ngspice measures 61.23 deg
-       against 61.24 deg computed by hand, and the same loop with positive
-       feedback raises Unstable. Step and wake benches (written, run in CI).
+       against 61.24 deg from its closed-form loop gain, and the same loop
+       with positive feedback raises Unstable. Step and wake benches (written, run in CI).
        In the first signoff run on the schematic both reached balance at
        every corner, and the step's gain error was 0.074%, 0.169% and
        0.137%.
@@ -578,7 +578,12 @@ first phi1. The two faults below were found, and the second is still open.
        candidate for review is to let the CMFB steer only a small part of
        the source current through devices of their own, so that ``bp``
        carries a fraction of the M3/M4 gate capacitance and its pole rises.
-       It changes the architecture, section 2.2, and has not been tried.
+       It changes the architecture, section 2.2, and has not been tried. The
+       spread over the mismatch samples points at the loop's smallest
+       matched devices as well: MCa and MCb are 2.725 um by 0.5 um each, and
+       md is one finger that M3 and M4 copy 41 times, so their offsets reach
+       the output common mode multiplied by the same factor. Which of them
+       dominates has not been simulated.
      - Rows vocm_first and vocm_first_corners on the step bench (written,
        run in CI), which fail on the schematic and are listed in
        ``signoff/pending``.

@@ -150,19 +150,8 @@ def phase_margin(frequency, loop_gain):
     must start below the first pole of the loop, where a negative-feedback
     loop has a positive real part.
     """
-    frequency = np.asarray(frequency, dtype=float)
-    loop_gain = np.asarray(loop_gain, dtype=complex)
-    if frequency.ndim != 1 or frequency.shape != loop_gain.shape:
-        raise MeasureError("frequency and loop gain are not 1-D arrays of one length")
-    if frequency.size < 2:
-        raise MeasureError("fewer than 2 frequency points")
-    if not (np.all(np.isfinite(frequency)) and np.all(np.isfinite(loop_gain))):
-        raise MeasureError("frequency or loop gain holds non-finite values")
-    if frequency[0] <= 0 or np.any(np.diff(frequency) <= 0):
-        raise MeasureError("frequency is not positive and strictly increasing")
+    frequency, loop_gain = sweep(frequency, loop_gain, "loop gain")
     magnitude = np.abs(loop_gain)
-    if np.any(magnitude == 0):
-        raise MeasureError(f"loop gain is zero at {frequency[magnitude == 0][0]:.4g} Hz")
 
     # Sign and start
     if loop_gain[0].real < 0:
@@ -180,11 +169,8 @@ def phase_margin(frequency, loop_gain):
                            f"and {frequency[-1]:.4g} Hz")
     k = falls[-1]
 
-    decibels = 20 * np.log10(magnitude)
-    log_frequency = np.log10(frequency)
+    crossover_hz, fraction = unity_crossing(frequency, magnitude, k)
     phase = np.degrees(np.unwrap(np.angle(loop_gain)))
-    fraction = decibels[k] / (decibels[k] - decibels[k + 1])
-    crossover_hz = 10 ** (log_frequency[k] + fraction * (log_frequency[k + 1] - log_frequency[k]))
     margin_deg = 180 + phase[k] + fraction * (phase[k + 1] - phase[k])
 
     if margin_deg <= 0:
@@ -329,23 +315,42 @@ def crossing(time, progress, level, first):
 def unity_gain_frequency(frequency, gain):
     """Frequency in Hz where |gain| first falls through 1, interpolated in
     log frequency against dB."""
-    frequency = np.asarray(frequency, dtype=float)
-    magnitude = np.abs(np.asarray(gain, dtype=complex))
-    if frequency.ndim != 1 or frequency.shape != magnitude.shape or frequency.size < 2:
-        raise MeasureError("frequency and gain are not 1-D arrays of one length, 2 or more")
-    if not (np.all(np.isfinite(frequency)) and np.all(np.isfinite(magnitude))):
-        raise MeasureError("frequency or gain holds non-finite values")
-    if frequency[0] <= 0 or np.any(np.diff(frequency) <= 0):
-        raise MeasureError("frequency is not positive and strictly increasing")
-    if np.any(magnitude == 0):
-        raise MeasureError(f"gain is zero at {frequency[magnitude == 0][0]:.4g} Hz")
+    frequency, gain = sweep(frequency, gain, "gain")
+    magnitude = np.abs(gain)
     above = magnitude >= 1
     falls = np.flatnonzero(above[:-1] & ~above[1:])
     if not above[0] or falls.size == 0:
         raise MeasureError(f"|gain| does not fall through 1 between {frequency[0]:.4g} "
                            f"and {frequency[-1]:.4g} Hz")
-    k = falls[0]
-    decibels = 20 * np.log10(magnitude)
-    log_frequency = np.log10(frequency)
-    fraction = decibels[k] / (decibels[k] - decibels[k + 1])
-    return float(10 ** (log_frequency[k] + fraction * (log_frequency[k + 1] - log_frequency[k])))
+    return unity_crossing(frequency, magnitude, falls[0])[0]
+
+
+# ---------------------------------------------------------------------------
+# Frequency sweeps
+# ---------------------------------------------------------------------------
+def sweep(frequency, response, name):
+    """Checked frequency and complex response arrays of an AC run."""
+    frequency = np.asarray(frequency, dtype=float)
+    response = np.asarray(response, dtype=complex)
+    if frequency.ndim != 1 or frequency.shape != response.shape:
+        raise MeasureError(f"frequency and {name} are not 1-D arrays of one length")
+    if frequency.size < 2:
+        raise MeasureError("fewer than 2 frequency points")
+    if not (np.all(np.isfinite(frequency)) and np.all(np.isfinite(response))):
+        raise MeasureError(f"frequency or {name} holds non-finite values")
+    if frequency[0] <= 0 or np.any(np.diff(frequency) <= 0):
+        raise MeasureError("frequency is not positive and strictly increasing")
+    zero = np.abs(response) == 0
+    if np.any(zero):
+        raise MeasureError(f"{name} is zero at {frequency[zero][0]:.4g} Hz")
+    return frequency, response
+
+
+def unity_crossing(frequency, magnitude, k):
+    """Frequency where the magnitude falls through 1 between points k and
+    k + 1, interpolated in log frequency against dB, and the fraction of the
+    interval where it falls."""
+    decibels = 20 * np.log10(magnitude[k:k + 2])
+    log_frequency = np.log10(frequency[k:k + 2])
+    fraction = decibels[0] / (decibels[0] - decibels[1])
+    return float(10 ** (log_frequency[0] + fraction * (log_frequency[1] - log_frequency[0]))), fraction

@@ -166,10 +166,10 @@ def cmloop_figures(run):
 # ---------------------------------------------------------------------------
 # Transient benches
 # ---------------------------------------------------------------------------
-def amplify_phase(run, stem, start="phase_start_ns", end="phase_end_ns"):
+def amplify_phase(run, stem):
     time, (outp, outn, vocm) = run.transient(stem, 3)
     return time, outp - outn, 0.5 * (outp + outn) - vocm, (
-        run.value(start) * NANOSECOND, run.value(end) * NANOSECOND)
+        run.value("phase_start_ns") * NANOSECOND, run.value("phase_end_ns") * NANOSECOND)
 
 
 def settled_window(edge, end):

@@ -92,7 +92,7 @@ sampled at the end of reset plus the amplify-phase noise) within its row, so
 the tables and on two estimates that the tables do not hold: 0.25 fF/um of
 gate overlap and 0.5 fF/um of junction capacitance on every source and drain.
 
-Seven test cases are listed misses, reported by pytest as xfailed. Five are
+Nine test cases are listed misses, reported by pytest as xfailed. Five are
 specs just inside one infeasibility limit that still do not size, because
 another limit binds first. They are listed below.
 
@@ -107,7 +107,10 @@ another limit binds first. They are listed below.
 The other two are `size_input_range_crossing`, an input common mode above
 the 1.62 V supply of the `ss_cold` crossing that never reaches the switch
 check because the tail replica loses its margin first, and the command-line
-run of `size_budget_inside`, which exits with 3 for the reason above.
+run of `size_budget_inside`, which exits with 3 for the reason above. The
+last two are in `tests/test_lookup.py`: off the grid, the current-only
+look-ups `Tables.gate` and `Tables.density` are not exact inverses, by up to
+4 mV of VGS in weak inversion.
 
 ## 4 Netlists and the prediction check
 
