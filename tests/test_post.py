@@ -71,13 +71,13 @@ def test_missing_log(tmp_path):
 
 def test_transient_fallback_log(cases, tmp_path):
     # ngspice-45 output of fallback_run.sp; its echoed figures would pass
-    shutil.copy(cases / "post" / "fallback_run.log", tmp_path / "run.log")
+    shutil.copy(cases / "post" / "fallback_run.out", tmp_path / "run.log")
     with pytest.raises(MeasureError, match="transient fallback"):
         post.Run(tmp_path)
 
 
 def test_ngspice_log(cases, tmp_path):
-    shutil.copy(cases / "post" / "quiet_run.log", tmp_path / "run.log")
+    shutil.copy(cases / "post" / "quiet_run.out", tmp_path / "run.log")
     run = post.Run(tmp_path)
     assert run.value("out_cm_err_mv") == pytest.approx(4.47761)
     assert run.value("out_diff_mv") == pytest.approx(-0.0123)
@@ -85,7 +85,7 @@ def test_ngspice_log(cases, tmp_path):
     post.static_state(run)
 
 
-@pytest.mark.parametrize("log, status", [("quiet_run.log", 0), ("fallback_run.log", 1)])
+@pytest.mark.parametrize("log, status", [("quiet_run.out", 0), ("fallback_run.out", 1)])
 def test_operating_point_run(cases, tmp_path, capsys, log, status):
     shutil.copy(cases / "post" / log, tmp_path / "run.log")
     assert post.main(["op", str(tmp_path)]) == status
@@ -455,7 +455,7 @@ def test_unknown_bench(tmp_path, capsys):
 
 def test_figures_printed(cases, tmp_path, capsys):
     write_ac(tmp_path)
-    shutil.copy(cases / "post" / "quiet_run.log", tmp_path / "run.log")
+    shutil.copy(cases / "post" / "quiet_run.out", tmp_path / "run.log")
     assert post.main(["ac", str(tmp_path)]) == 0
     lines = capsys.readouterr().out.splitlines()
     assert all(FIGURE_LINE.match(line) for line in lines)
