@@ -224,8 +224,11 @@ reported by more than one reviewer are merged into one row.
        except the gm/ID tables now loads the models that way, and CI is
        estimated at 39 minutes (the architecture, sections 4.2, 4.4
        and 6.5).
-     - Recorded times of a full CI run with the signoff benches (not yet
-       recorded).
+     - Recorded times of a full CI run with the signoff benches. ``.ci/run``
+       on a clean clone of commit 81ce495, limited to two cores, took
+       504 s in all, of which the tests took 304 s and ``signoff run``
+       took 63 s for the benches (21 step runs with mismatch included) and
+       8 s for the two planted faults.
    * - 10
      - The charge frozen when phi1e opens gives about 250 uV to 270 uV
        differential, and the amplify phase about 210 uV to 230 uV, near
