@@ -5,8 +5,6 @@
 import dataclasses
 from pathlib import Path
 
-import jinja2
-
 from jiago import netlist, sizing
 from jiago.spice import models
 
@@ -91,9 +89,7 @@ def nanoseconds(value):
 
 
 def environment():
-    env = jinja2.Environment(loader=jinja2.FileSystemLoader(str(TEMPLATES)),
-                             undefined=jinja2.StrictUndefined, keep_trailing_newline=True,
-                             trim_blocks=True, lstrip_blocks=True)
+    env = netlist.template_environment(TEMPLATES)
     env.filters["ns"] = nanoseconds
     return env
 

@@ -21,10 +21,15 @@ def mim(part):
     return f"sky130_fd_pr__{part.model} W={part.width:g} L={part.length:g} m={part.count}"
 
 
+def template_environment(folder):
+    """Strict Jinja2 environment of one template folder."""
+    return jinja2.Environment(loader=jinja2.FileSystemLoader(str(folder)),
+                              undefined=jinja2.StrictUndefined, keep_trailing_newline=True,
+                              trim_blocks=True, lstrip_blocks=True)
+
+
 def environment():
-    env = jinja2.Environment(loader=jinja2.FileSystemLoader(str(TEMPLATES)),
-                             undefined=jinja2.StrictUndefined, keep_trailing_newline=True,
-                             trim_blocks=True, lstrip_blocks=True)
+    env = template_environment(TEMPLATES)
     env.globals.update(fet=fet, mim=mim)
     return env
 

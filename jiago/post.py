@@ -13,10 +13,10 @@ import numpy as np
 
 from jiago import measure
 from jiago.measure import MeasureError
+from jiago.spice.run import failure_indices
 
 STATIC_LIMIT_MV = 10.0
 NANOSECOND      = 1e-9
-FALLBACK_MARK   = "transient op started"
 ECHOED          = re.compile(r"^\s*([a-z_][a-z0-9_]*)\s*=\s*(\S+)\s*$")
 
 
@@ -54,9 +54,12 @@ class Run:
         if not log.is_file():
             raise MeasureError(f"{log}: file not found")
         self.log = log.read_text(errors="replace")
-        if FALLBACK_MARK in self.log.lower():
-            raise MeasureError(f"{log}: an operating point converged only by ngspice's "
-                               "transient fallback, so a node has no DC level")
+        lines = self.log.splitlines()
+        if failures := [lines[index].strip() for index in failure_indices(lines)]:
+            if any("transient op started" in line.lower() for line in failures):
+                raise MeasureError(f"{log}: an operating point converged only by ngspice's "
+                                   "transient fallback, so a node has no DC level")
+            raise MeasureError(f"{log}: the run failed or is untrusted: {failures[0]}")
         self.echoed = {}
         for line in self.log.splitlines():
             match = ECHOED.match(line)

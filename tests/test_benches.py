@@ -98,3 +98,11 @@ def test_floating_node_fails(cases, tmp_path):
     assert "transient op started" in (done.stdout + done.stderr).lower()
     with pytest.raises(MeasureError, match="transient fallback"):
         post.Run(tmp_path)
+
+
+def test_failed_gmin_stepping_fails(tmp_path):
+    (tmp_path / "run.log").write_text("Warning: singular matrix:  check node g\n"
+                                      "Warning: Dynamic gmin stepping failed\n"
+                                      "gain_db = 61.3\n")
+    with pytest.raises(MeasureError, match="untrusted: Warning: singular matrix"):
+        post.Run(tmp_path)

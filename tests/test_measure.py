@@ -56,14 +56,16 @@ def differential(vectors):
     return {"fwd": fwd_p - fwd_n, "ret": ret_p - ret_n, "i": current_p - current_n}
 
 
+def loop_gain(runs, reduce=single_ended):
+    return measure.return_ratio(reduce(runs["voltage_run"]), reduce(runs["current_run"]))
+
+
 # ---------------------------------------------------------------------------
 # Loop gain on ideal loops
 # ---------------------------------------------------------------------------
 def test_two_pole_loop_margin(cases, tmp_path):
     frequency, runs = probe(cases, tmp_path, "two_pole_loop", 3)
-    loop_gain = measure.return_ratio(single_ended(runs["voltage_run"]),
-                                     single_ended(runs["current_run"]))
-    margin, crossover = measure.phase_margin(frequency, loop_gain)
+    margin, crossover = measure.phase_margin(frequency, loop_gain(runs))
     assert margin == pytest.approx(hand_margin(), abs=1)
     assert crossover == pytest.approx(876.05e3, rel=0.01)
 
@@ -76,17 +78,13 @@ def test_two_pole_loop_margin(cases, tmp_path):
 def test_inverted_loop_is_unstable(cases, tmp_path):
     frequency, runs = probe(cases, tmp_path, "two_pole_loop", 3,
                             (".param feedback_sign = 1", ".param feedback_sign = -1"))
-    loop_gain = measure.return_ratio(single_ended(runs["voltage_run"]),
-                                     single_ended(runs["current_run"]))
     with pytest.raises(Unstable, match="positive feedback"):
-        measure.phase_margin(frequency, loop_gain)
+        measure.phase_margin(frequency, loop_gain(runs))
 
 
 def test_differential_loop_margin(cases, tmp_path):
     frequency, runs = probe(cases, tmp_path, "two_pole_loop_differential", 6)
-    loop_gain = measure.return_ratio(differential(runs["voltage_run"]),
-                                     differential(runs["current_run"]))
-    margin, _ = measure.phase_margin(frequency, loop_gain)
+    margin, _ = measure.phase_margin(frequency, loop_gain(runs, differential))
     assert margin == pytest.approx(hand_margin(), abs=1)
 
 
