@@ -9,7 +9,7 @@ SPEC   ?= specs/cds_amp.toml
 
 TOPOLOGY ?= folded_cascode
 
-.PHONY: all install tables crossings size netlist benches layout check-prediction test signoff pending clean
+.PHONY: all install tables crossings size refine netlist benches layout check-prediction test signoff pending clean
 
 all: install tables crossings netlist benches layout
 
@@ -39,6 +39,14 @@ build/tables/ss_cold.npz: jiago/tables.py jiago/spice/models.py
 # ---------------------------------------------------------------------------
 size: tables crossings
 	$(PYTHON) -m jiago.cli size $(SPEC) --topology $(TOPOLOGY) --out designs/cds_amp
+
+# ---------------------------------------------------------------------------
+# Refinement on ngspice runs, written over the committed sizing
+# ---------------------------------------------------------------------------
+refine: install tables crossings
+	$(PYTHON) -m jiago.cli refine $(SPEC) --topology $(TOPOLOGY) --sizing $(SIZING) \
+		--report doc/refine_table.rst
+	$(PYTHON) -m jiago.cli check-prediction --sizing $(SIZING)
 
 # ---------------------------------------------------------------------------
 # Views

@@ -587,6 +587,19 @@ first phi1. The two faults below were found, and the second is still open.
        md is one finger that M3 and M4 copy 41 times, so their offsets reach
        the output common mode multiplied by the same factor. Which of them
        dominates has not been simulated.
+
+       The third recorded attempt is the 60-evaluation ``make refine`` of
+       2026-12-21 (*cds_amp refinement*). It varied the pair current, Ccm,
+       Cc and the stacks, and it trimmed the pair's tail by simulation so
+       that the static common-mode error is centred over the corners. Its
+       best point for this row gave 26.6 mV at the worst corner with nominal
+       devices (evaluation 52); no point met 20 mV at all three corners.
+       The mismatch samples were not run on that point. By the estimate
+       above, a sample whose correction current is 20 uA needs a
+       common-mode crossover near 150 MHz for 20 mV, above the differential
+       loop's own. The analysis and the three attempts show both rows out
+       of reach within the architecture of section 2.2. They stay printed
+       as unmet with their best figures until the architecture changes.
      - Rows vocm_first and vocm_first_corners on the step bench (written,
        run in CI), which fail on the schematic and are listed in
        ``signoff/pending``.
@@ -628,7 +641,12 @@ The findings are listed below in the form of section 1.
      - Still open. The three attempts to size the output stacks for 0.5 V
        a side are recorded in *cds_amp first sizing*, section 4. The
        committed densities leave -67 mV of room at ss_hot, and the other
-       two fall short of the 20% margin on the loop phase margin.
+       two fall short of the 20% margin on the loop phase margin. The
+       60-evaluation ``make refine`` of 2026-12-21, which varied the stacks'
+       gm/ID, the load length and the currents on ngspice runs, found no
+       point that ends inside the 0.1% band at ss_hot. Its least final
+       error there was 0.447% (evaluation 21), so the row stays printed as
+       unmet with that figure (*cds_amp refinement*).
      - Bigstep bench, row settle_input_step (written, run in CI), which
        fails on the schematic and is listed in ``signoff/pending``.
    * - 23

@@ -59,6 +59,23 @@ def main(argv=None):
                        help="crossing corners the switches are held to (default ss_cold)")
     sizer.add_argument("--out", default="designs/cds_amp")
 
+    refiner = commands.add_parser("refine", help="refine a sizing with Nelder-Mead on ngspice runs")
+    refiner.add_argument("spec")
+    refiner.add_argument("--topology", required=True)
+    refiner.add_argument("--sizing", default=str(sizing.DEFAULT_SIZING),
+                         help="the sizing to start from; the refined one replaces it")
+    refiner.add_argument("--tables", default="build/tables")
+    refiner.add_argument("--crossing", action="append", default=None,
+                         help="crossing corners the switches are held to (default ss_cold)")
+    refiner.add_argument("--evaluations", type=int, default=None,
+                         help="count of evaluated points (default 60)")
+    refiner.add_argument("--runs", default="build/refine", help="one folder an evaluation")
+    refiner.add_argument("--out", default=None,
+                         help="folder of the written sizing (default: that of --sizing)")
+    refiner.add_argument("--report", default=None,
+                         help="write the first and the refined sizing side by side here")
+    refiner.add_argument("--workers", type=int, default=None)
+
     checker = commands.add_parser("check-prediction",
                                   help="predicted gm, ro, currents, GBW and slew against ngspice")
     checker.add_argument("--spec", default=str(spec.DEFAULT_SPEC))
@@ -72,6 +89,9 @@ def main(argv=None):
         return _size(arguments)
     if arguments.command == "check-prediction":
         return _check_prediction(arguments)
+    if arguments.command == "refine":
+        from jiago import refine_command
+        return refine_command.main(arguments)
     try:
         if arguments.command == "layout":
             written = build.write_all(arguments.sizing, arguments.out, arguments.kit)
@@ -102,9 +122,20 @@ def main(argv=None):
     return 0
 
 
+def sizing_tables(design_spec, arguments):
+    """The gm/ID tables of the spec's corners by name, and those of the
+    crossings that only the switches are held to (ss_cold by default)."""
+    from jiago.lookup import Tables
+
+    folder = Path(arguments.tables)
+    corner_tables = {corner.name: Tables.load(folder / f"{corner.name}.npz")
+                     for corner in design_spec.corners}
+    crossings = ["ss_cold"] if arguments.crossing is None else arguments.crossing
+    return corner_tables, [Tables.load(folder / f"{name}.npz") for name in crossings]
+
+
 def _size(arguments):
     from jiago import report, topologies
-    from jiago.lookup import Tables
     from jiago.topologies.folded_cascode import SATURATION_MARGIN, CornerMismatch, Infeasible
 
     margin_mv = round(SATURATION_MARGIN * 1e3)
@@ -112,11 +143,7 @@ def _size(arguments):
     try:
         topology = topologies.get(arguments.topology)
         design_spec = spec.load(arguments.spec)
-        folder = Path(arguments.tables)
-        corner_tables = {corner.name: Tables.load(folder / f"{corner.name}.npz")
-                         for corner in design_spec.corners}
-        crossings = ["ss_cold"] if arguments.crossing is None else arguments.crossing
-        crossing_tables = [Tables.load(folder / f"{name}.npz") for name in crossings]
+        corner_tables, crossing_tables = sizing_tables(design_spec, arguments)
         result = topology.size(design_spec, corner_tables, crossing_tables)
     except Infeasible as error:
         print(f"jiago: infeasible: {error.name}: {error.detail}", file=sys.stderr)

@@ -48,9 +48,10 @@ def settling_ns(*arguments):
 class Run:
     """The files that one run of a bench deck left in its folder."""
 
-    def __init__(self, folder):
+    def __init__(self, folder, log_name="run.log"):
         self.folder = Path(folder)
-        log = self.folder / "run.log"
+        log = self.folder / log_name
+        self.log_name = log_name
         if not log.is_file():
             raise MeasureError(f"{log}: file not found")
         self.log = log.read_text(errors="replace")
@@ -68,13 +69,13 @@ class Run:
 
     def value(self, name):
         if name not in self.echoed:
-            raise MeasureError(f"{self.folder / 'run.log'}: no line '{name} = number'")
+            raise MeasureError(f"{self.folder / self.log_name}: no line '{name} = number'")
         try:
             number = float(self.echoed[name])
         except ValueError:
             number = math.nan
         if not math.isfinite(number):
-            raise MeasureError(f"{self.folder / 'run.log'}: {name} = {self.echoed[name]} "
+            raise MeasureError(f"{self.folder / self.log_name}: {name} = {self.echoed[name]} "
                                "is not a number")
         return number
 
@@ -201,8 +202,23 @@ def bigstep_figures(run):
     return figures
 
 
+def supply_energy_pj(time, supply, current, start, end):
+    """Energy drawn from the supply between two times, in pJ; ngspice gives
+    the current into the source's positive pin, so a drawn current is
+    negative."""
+    if not start < end:
+        raise MeasureError(f"energy window {start:.4g} s to {end:.4g} s ends before it starts")
+    if not time[0] <= start < end <= time[-1]:
+        raise MeasureError(f"energy window {start:.4g} s to {end:.4g} s is outside the run, "
+                           f"{time[0]:.4g} s to {time[-1]:.4g} s")
+    inside = (time > start) & (time < end)
+    grid = np.concatenate(([start], time[inside], [end]))
+    power = np.interp(grid, time, -supply * current)
+    return float(np.trapezoid(power, grid)) * 1e12
+
+
 def wake_figures(run):
-    time, (outp, outn, vocm, cmc, vbcm, preset) = run.transient("wake", 6)
+    time, (outp, outn, vocm, cmc, vbcm, preset, supply, current) = run.transient("wake", 8)
     difference, common = outp - outn, 0.5 * (outp + outn) - vocm
     edge, end = (run.value(name) * NANOSECOND for name in ("phase_start_ns", "phase_end_ns"))
     reference = measure.settled_value(time, difference, *settled_window(
@@ -216,8 +232,14 @@ def wake_figures(run):
     release = time[k] + (0.5 * high - preset[k]) / (preset[k + 1] - preset[k]) * (
         time[k + 1] - time[k])
     en_rise = run.value("en_rise_ns")
-    return {"t_wake_ns": settle if isinstance(settle, Missed)
-            else edge / NANOSECOND + settle - en_rise,
+    if isinstance(settle, Missed):
+        t_wake = energy = settle
+    else:
+        t_wake = edge / NANOSECOND + settle - en_rise
+        energy = supply_energy_pj(time, supply, current, en_rise * NANOSECOND,
+                                  (en_rise + t_wake) * NANOSECOND)
+    return {"t_wake_ns": t_wake,
+            "energy_pj": energy,
             "release_ns": release / NANOSECOND - en_rise,
             "cmc_err_mv": abs(float(np.interp(release, time, cmc - vbcm))) * 1e3,
             "vocm_err_mv": abs(float(np.interp(release, time, common))) * 1e3}

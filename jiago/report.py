@@ -6,6 +6,7 @@ import math
 from pathlib import Path
 
 from jiago.topologies.folded_cascode import CELLS, ROWS, cell_of, mim_units, worst_corner
+from jiago.topologies.folded_cascode.design import choices_of
 
 UNITS = {
     "gain_db": ("dB", 1.0), "ugf_hz": ("MHz", 1e-6), "pm_deg": ("deg", 1.0),
@@ -117,6 +118,9 @@ def sizing_text(result, command):
         "cs_ff": round(design.cs * 1e15, 1), "cf_ff": round(design.cf * 1e15, 1),
         "cc_ff": round(design.cc * 1e15, 1), "cr_ff": round(design.cr * 1e15, 1),
         "ccm_ff": round(design.ccm * 1e15, 1)}))
+    # the choices that the design is built from, read back by jiago refine
+    blocks.append(_table("choices", {name: _significant(value)
+                                     for name, value in choices_of(design).items()}))
     # currents solved from the bias network at the sizing corner
     solved = result.predictions[result.sizing_corner]
     blocks.append(_table("currents", {

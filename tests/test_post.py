@@ -390,13 +390,26 @@ def test_clipped_big_step(tmp_path, capsys):
 WAKE = {"ideal_diff_v": 0.5, "en_rise_ns": 10, "phase_start_ns": 40, "phase_end_ns": 140,
         "reference_start_ns": 160, "reference_end_ns": 260}
 VBCM = 0.6
+SUPPLY_V = 1.8
+IDLE_A   = 500e-6
+ASSIST_A = 2e-3
+
+
+def supply_current(time):
+    """i(vdd): 500 uA drawn, plus the 2 mA assist pulse from 12 to 14 ns.
+    ngspice counts a drawn current as negative. The pulse edges ramp over
+    0.1 ns centred on 12 and 14 ns, from sample to sample, so that the
+    trapezoid rule sees an area of exactly 2 mA x 2 ns."""
+    edges = np.array([11.95, 12.05, 13.95, 14.05]) * NANOSECOND
+    return -IDLE_A - np.interp(time, edges, [0, ASSIST_A, ASSIST_A, 0])
 
 
 def write_wake(folder):
     """en rises at 10 ns and the preset falls through 0.9 V at 30 ns. From
     en, cmc - vbcm decays from -12 mV with 10 ns and the common mode from
     +8 mV with 5 ns. The first phase steps to 0.4996 V from 40 ns, which is
-    also the level of the reference phase."""
+    also the level of the reference phase. The supply sits at 1.8 V and
+    draws supply_current."""
     write_log(folder, **WAKE)
     time = transient_time(261)
     since_en = np.clip(time - 10 * NANOSECOND, 0, None)
@@ -405,7 +418,8 @@ def write_wake(folder):
     common = 8e-3 * np.exp(-since_en / (5 * NANOSECOND))
     difference = first_order(time, 40 * NANOSECOND, REFERENCE_V)
     write_outputs(folder / "wake.txt", time, difference, common,
-                  extra=(cmc, np.full_like(time, VBCM), preset))
+                  extra=(cmc, np.full_like(time, VBCM), preset,
+                         np.full_like(time, SUPPLY_V), supply_current(time)))
     return folder
 
 
@@ -422,13 +436,74 @@ def test_wake_figures(tmp_path):
     assert figures["t_wake_ns"] == pytest.approx(40 + settle_ns - 10, abs=0.01)
 
 
+def wake_energy_pj(t_wake_ns):
+    """From en at 10 ns to 10 ns + t_wake, which holds the whole pulse:
+    1.8 V x (500 uA x t_wake + 2 mA x 2 ns). With t_wake = 43.81 ns that is
+    1.8 V x (21.91 pC + 4 pC) = 46.63 pJ."""
+    charge_c = 500e-6 * t_wake_ns * NANOSECOND + 2e-3 * 2 * NANOSECOND
+    return 1.8 * charge_c * 1e12
+
+
+def test_wake_energy(tmp_path):
+    figures = figures_of("wake", write_wake(tmp_path))
+    assert figures["energy_pj"] == pytest.approx(wake_energy_pj(figures["t_wake_ns"]), rel=1e-3)
+
+
+def test_wake_energy_starts_at_en(tmp_path):
+    # Nothing is drawn before en at 10 ns. A window from 0 ns to t_wake would
+    # then leave out the last 10 ns of draw: 1.8 V x 500 uA x 10 ns = 9 pJ.
+    write_wake(tmp_path)
+    time, vectors = measure.read_wrdata(tmp_path / "wake.txt", 8)
+    vectors[7] = np.where(time < 10 * NANOSECOND, 0.0, vectors[7])
+    write_wrdata(tmp_path / "wake.txt", time, vectors)
+    figures = figures_of("wake", tmp_path)
+    assert figures["energy_pj"] == pytest.approx(wake_energy_pj(figures["t_wake_ns"]), rel=1e-3)
+
+
 def test_wake_without_release(tmp_path, capsys):
     write_wake(tmp_path)
-    time, vectors = measure.read_wrdata(tmp_path / "wake.txt", 6)
+    time, vectors = measure.read_wrdata(tmp_path / "wake.txt", 8)
     vectors[5] = np.full_like(time, 1.8)
     write_wrdata(tmp_path / "wake.txt", time, vectors)
     assert post.main(["wake", str(tmp_path)]) == 1
     assert "never falls" in capsys.readouterr().err
+
+
+def test_wake_without_supply_current(tmp_path, capsys):
+    # A wake.txt of 7 vectors, i(vdd) missing, has 14 columns, not 16
+    write_wake(tmp_path)
+    time, vectors = measure.read_wrdata(tmp_path / "wake.txt", 8)
+    write_wrdata(tmp_path / "wake.txt", time, vectors[:7])
+    assert post.main(["wake", str(tmp_path)]) == 1
+    assert "14 columns where 8 real vectors give 16" in capsys.readouterr().err
+
+
+# ---------------------------------------------------------------------------
+# Supply energy
+# ---------------------------------------------------------------------------
+ENERGY_TIME = np.linspace(0, 10 * NANOSECOND, 101)
+
+
+def energy_of(start, end):
+    """1.8 V and 1 mA drawn over the 10 ns run."""
+    supply = np.full_like(ENERGY_TIME, 1.8)
+    current = np.full_like(ENERGY_TIME, -1e-3)
+    return post.supply_energy_pj(ENERGY_TIME, supply, current, start, end)
+
+
+def test_energy_over_whole_run():
+    # 1.8 V x 1 mA x 10 ns = 18 pJ
+    assert energy_of(ENERGY_TIME[0], ENERGY_TIME[-1]) == pytest.approx(18, rel=1e-9)
+
+
+@pytest.mark.parametrize("start, end", [
+    pytest.param(-1e-12, 5 * NANOSECOND, id="starts before the first sample"),
+    pytest.param(5 * NANOSECOND, 10 * NANOSECOND + 1e-12, id="ends after the last sample"),
+    pytest.param(6 * NANOSECOND, 4 * NANOSECOND, id="ends before it starts"),
+])
+def test_energy_window_refused(start, end):
+    with pytest.raises(MeasureError, match="energy window"):
+        energy_of(start, end)
 
 
 # ---------------------------------------------------------------------------

@@ -154,9 +154,11 @@ class Design:
     cr: float
     ccm: float
     choices: dict = field(default_factory=dict)
+    cmfb_pair: float = CMFB_PAIR
+    wake_ratio: float = WAKE_RATIO
 
     def supply_current(self):
-        return 2 * self.branch + CMFB_PAIR + BIAS_BRANCHES * BIAS_BRANCH + IBIAS
+        return 2 * self.branch + self.cmfb_pair + BIAS_BRANCHES * BIAS_BRANCH + IBIAS
 
 
 class CornerMismatch(ValueError):
@@ -231,16 +233,18 @@ def _carry(table, model, length, current, vgs, vds, vsb=0.0):
     return current / table.point(model, length, vds, vsb, vgs=vgs).id_per_um
 
 
-def draft(tail, lengths, cascode_gm_id, cf, ccm, sizing_table, spec):
+def draft(tail, lengths, cascode_gm_id, cf, ccm, sizing_table, spec, branch_ratio=BRANCH_RATIO,
+          cmfb_pair=CMFB_PAIR, cc=CC, wake_ratio=WAKE_RATIO):
     """Device widths for a tail current, from the sizing corner's table.
 
     Every mirror is sized for the VDS it will really see at the sizing
-    corner, so its current there is the intended one."""
+    corner, so its current there is the intended one. The keywords are the
+    first cut's fixed choices, which the refinement varies."""
     vdd = corner_of(sizing_table, spec)["vdd"]
     vocm = spec.input_range.vocm_v(vdd)
     vcmi = spec.input_range.vcmi_v
     table = sizing_table
-    branch = BRANCH_RATIO * tail
+    branch = branch_ratio * tail
     out = branch - tail / 2
     load, cascode = lengths["load"], lengths["cascode"]
     source_gm_id = lengths.get("source_gm_id", SOURCE_GM_ID)
@@ -284,10 +288,10 @@ def draft(tail, lengths, cascode_gm_id, cf, ccm, sizing_table, spec):
     devices["mbpc"], bpc_current = _diode(table, P, (cascode, 1.0, 2.0), BIAS_BRANCH, bpc)
 
     # vbcm keeps the common-mode pair's tail CMFB_TAIL_ROOM above its vdsat
-    pair_width = _width(table, N, TAIL_LENGTH, CMFB_PAIR / 2, CMFB_GM_ID, 0.3, 0.2)
+    pair_width = _width(table, N, TAIL_LENGTH, cmfb_pair / 2, CMFB_GM_ID, 0.3, 0.2)
     sink_unit = table.point(N, load, 0.3, 0.0, gm_id=sink_gm_id)
     cms = sink_unit.vdsat + CMFB_TAIL_ROOM
-    pair_vgs = table.point(N, TAIL_LENGTH, 0.4, cms, id_per_um=CMFB_PAIR / 2 / pair_width).vgs
+    pair_vgs = table.point(N, TAIL_LENGTH, 0.4, cms, id_per_um=cmfb_pair / 2 / pair_width).vgs
     devices["mbcm"], vbcm_current = _diode(table, N, (TAIL_LENGTH, 1.0, 2.0), BIAS_BRANCH,
                                            cms + pair_vgs)
     vbcm = cms + pair_vgs
@@ -320,22 +324,22 @@ def draft(tail, lengths, cascode_gm_id, cf, ccm, sizing_table, spec):
     devices["mcb"] = devices["mca"]
     cms = 0.3
     for _ in range(6):
-        cms = vbcm - table.point(N, TAIL_LENGTH, 0.4, cms, id_per_um=CMFB_PAIR / 2
+        cms = vbcm - table.point(N, TAIL_LENGTH, 0.4, cms, id_per_um=cmfb_pair / 2
                                  / pair_width).vgs
-    devices["mct"] = Device(N, _carry(table, N, load, CMFB_PAIR, bn, cms), load)
+    devices["mct"] = Device(N, _carry(table, N, load, cmfb_pair, bn, cms), load)
     bp_vsg = source.vgs
-    devices["md"] = Device(P, _carry(table, P, source_length, CMFB_PAIR / 2, bp_vsg, bp_vsg),
+    devices["md"] = Device(P, _carry(table, P, source_length, cmfb_pair / 2, bp_vsg, bp_vsg),
                            source_length)
-    devices["mwa"] = Device(N, _carry(table, N, load, WAKE_RATIO * CMFB_PAIR / 2, bn,
+    devices["mwa"] = Device(N, _carry(table, N, load, wake_ratio * cmfb_pair / 2, bn,
                                       vdd - bp_vsg), load)
 
     devices["mdx"] = devices["md"]
 
-    # wake assists: a second diode beside md and mbcm, WAKE_RATIO times as
-    # wide and fed WAKE_RATIO times the current, so only the impedance falls
-    devices["mda"] = replace(devices["md"], width=devices["md"].width * WAKE_RATIO)
-    devices["mva"] = replace(devices["mbcm"], width=devices["mbcm"].width * WAKE_RATIO)
-    devices["mpva"] = replace(devices["mpb2"], width=devices["mpb2"].width * WAKE_RATIO)
+    # wake assists: a second diode beside md and mbcm, wake_ratio times as
+    # wide and fed wake_ratio times the current, so only the impedance falls
+    devices["mda"] = replace(devices["md"], width=devices["md"].width * wake_ratio)
+    devices["mva"] = replace(devices["mbcm"], width=devices["mbcm"].width * wake_ratio)
+    devices["mpva"] = replace(devices["mpb2"], width=devices["mpb2"].width * wake_ratio)
     devices["assist_n"] = Device(NL, ASSIST_WIDTH, 0.15)
     devices["assist_p"] = Device(PL, 2 * ASSIST_WIDTH, 0.35)
     devices["pull_n"] = Device(N, POWER_DOWN_WIDTH, POWER_DOWN_LENGTH)
@@ -357,12 +361,35 @@ def draft(tail, lengths, cascode_gm_id, cf, ccm, sizing_table, spec):
     devices["cr_n"] = Device(NL, POWER_DOWN_WIDTH, 0.15)
     devices["cr_p"] = Device(PL, 2 * POWER_DOWN_WIDTH, 0.35)
 
-    cr = CR_RATIO * CC
+    cr = CR_RATIO * cc
     # swapped plates give a gain of 2 Cs/Cf
     cs = spec.closed_loop_gain / 2 * cf
     return Design(devices=devices, tail=tail, branch=branch, cs=cs, cf=cf,
-                  cc=CC, cr=cr, ccm=ccm,
-                  choices={"lengths": dict(lengths), "cascode_gm_id": cascode_gm_id})
+                  cc=cc, cr=cr, ccm=ccm,
+                  choices={"lengths": dict(lengths), "cascode_gm_id": cascode_gm_id,
+                           "branch_ratio": branch_ratio, "source_gm_id": source_gm_id,
+                           "sink_gm_id": sink_gm_id},
+                  cmfb_pair=cmfb_pair, wake_ratio=wake_ratio)
+
+
+def choices_of(design):
+    """The choices that a design was built from, by the names of the sizing
+    file's [choices] table, which jiago refine reads back."""
+    lengths = design.choices["lengths"]
+    return {
+        "tail_ua": design.tail * 1e6,
+        "branch_ratio": design.choices["branch_ratio"],
+        "cascode_gm_id": design.choices["cascode_gm_id"],
+        "source_gm_id": design.choices["source_gm_id"],
+        "sink_gm_id": design.choices["sink_gm_id"],
+        "load_um": lengths["load"],
+        "cmfb_pair_ua": design.cmfb_pair * 1e6,
+        "ccm_ff": design.ccm * 1e15,
+        "cc_ff": design.cc * 1e15,
+        "wake_ratio": design.wake_ratio,
+        "cf_ff": design.cf * 1e15,
+        "mct_trim": design.choices.get("mct_trim", 1.0),
+    }
 
 
 # ---------------------------------------------------------------------------

@@ -9,7 +9,7 @@ from dataclasses import replace
 from jiago.topologies.folded_cascode.bias import operating_point
 from jiago.topologies.folded_cascode.design import (BOLTZMANN, EPSILON, GAMMA, JUNCTION_F_PER_UM,
                                                      N, NON_OVERLAP_S, OVERLAP_F_PER_UM, P,
-                                                     PHI1_S, SATURATION_MARGIN, WAKE_RATIO,
+                                                     PHI1_S, SATURATION_MARGIN,
                                                      WAKE_SETTLE, corner_of)
 
 
@@ -178,12 +178,12 @@ def wake_time(design, bias, per, c_bp, c_gate, ccm):
     The reference charges the gates on ibias, the bpr mirror then charges
     the PMOS gates on bpr, the vbcm assist's among them, and bp and vbcm
     follow. bp starts at vdd and vbcm at vss, each slewed by its diode
-    current and that of its assist, WAKE_RATIO times larger. The cmc preset
+    current and that of its assist, wake_ratio times larger. The cmc preset
     joins cmc to vbcm, so the whole cmc node is charged with vbcm. Slews of
     a chain add up, and the slowest settling of the chain is added once.
     A gate swung up from off holds about GATE_SLEW_SHARE of the charge that
     its strong-inversion cgg would give, which the slews take into account."""
-    ratio = 1 + WAKE_RATIO
+    ratio = 1 + design.wake_ratio
     voltages, currents = bias.voltages, bias.currents
     settle = math.log(1 / WAKE_SETTLE)
     width = {name: part.width for name, part in design.devices.items()}
@@ -198,7 +198,7 @@ def wake_time(design, bias, per, c_bp, c_gate, ccm):
     bpr_slew, bpr_settle = node("mpb0", BPR_GATES, voltages["vdd"] - voltages["bpr"],
                                 currents["pref"])
 
-    c_bp_node = c_bp + WAKE_RATIO * per("md", "cgg_per_um")
+    c_bp_node = c_bp + design.wake_ratio * per("md", "cgg_per_um")
     gm_bp = ratio * per("md", "gm_per_um")
     bp_slew = (GATE_SLEW_SHARE * c_bp_node * (voltages["vdd"] - voltages["bp"])
                / (ratio * currents["md"]))

@@ -182,13 +182,26 @@ def size(spec, tables, crossing_tables=()):
                 low = middle
         steps = high
     design = replace(design, ccm=round(steps * CCM_STEP, 18))
+    return complete(design, tables, spec, crossing_tables)
+
+
+def complete(design, tables, spec, crossing_tables=()):
+    """Switches, predictions and faulted figures of a design whose amplifier
+    devices and Ccm are chosen."""
+    tables = {corner.name: tables[corner.name] for corner in spec.corners}
+
+    def evaluate(design, ccm=None):
+        try:
+            return _at_corners(design, tables, spec, ccm)
+        except LookupRangeError as error:
+            raise Infeasible("headroom", None, f"a device leaves the swept range ({error})")
 
     predictions = evaluate(design)
     taus = {name: 1.0 / (2 * math.pi * values["loop_ugf_hz"]) for name, values in predictions.items()}
     every_table = list(tables.values()) + list(crossing_tables)
     switch = switch_width(every_table, spec, design.cs, taus, taus[sizing_corner(spec).name])
     design = add_switches(design, every_table, spec, switch, MISMATCH_SHARE * design.branch)
-    return Result(design=design, targets=targets, predictions=predictions,
+    return Result(design=design, targets=Targets.from_spec(spec), predictions=predictions,
                   tail_halved=evaluate(tail_halved(design)),
                   without_ccm=evaluate(design, 0.0),
                   switch_width=switch, sizing_corner=sizing_corner(spec).name)

@@ -1,0 +1,349 @@
+# ===========================================================================
+# test_refine.py
+# Objective, constraints, choice of the best point and the search's count
+# ===========================================================================
+import math
+import re
+import shutil
+import tomllib
+
+import pytest
+
+from jiago import cli, post, refine, spec
+from jiago.refine import Constraint, Evaluation, RefineError
+from jiago.measure import MeasureError
+from jiago.refine_command import start_of
+
+CORNERS = ("tt", "ss_hot", "ff_cold")
+
+
+@pytest.fixture(scope="module")
+def design_spec(repository):
+    return spec.load(repository / spec.DEFAULT_SPEC)
+
+
+@pytest.fixture(scope="module")
+def tables(repository, design_spec):
+    from jiago.lookup import Tables
+
+    folder = repository / "build" / "tables"
+    missing = [name for name in CORNERS + ("ss_cold",) if not (folder / f"{name}.npz").is_file()]
+    if missing:
+        pytest.fail(f"no gm/ID table for {', '.join(missing)} in build/tables; run make tables")
+    return ({name: Tables.load(folder / f"{name}.npz") for name in CORNERS},
+            [Tables.load(folder / "ss_cold.npz")])
+
+
+# ---------------------------------------------------------------------------
+# Constraints
+# ---------------------------------------------------------------------------
+def test_minimum_just_met_and_just_short():
+    rule = Constraint("ugf", "ac", "ugf_mhz", "min", 120.0)
+    assert rule.violation(120.01) == 0
+    assert rule.violation(119.88) == pytest.approx(0.001)
+
+
+def test_maximum_just_met_and_just_over():
+    rule = Constraint("settle", "step", "settle_ns", "max", 50 / 1.2)
+    assert rule.violation(41.66) == 0
+    assert rule.violation(50 / 1.2 * 1.002) == pytest.approx(0.002)
+
+
+def test_gain_is_judged_as_a_linear_ratio():
+    # 55 dB with 20% margin is 56.584 dB; 0.1 dB short is 1.14% of the ratio
+    rule = Constraint("gain", "ac", "gain_db", "min", 55 + 20 * math.log10(1.2), decibel=True)
+    assert rule.violation(56.59) == 0
+    assert rule.violation(rule.target - 0.1) == pytest.approx(1 - 10 ** (-0.1 / 20))
+
+
+def test_every_binding_row_has_its_margin(design_spec):
+    rules = {rule.name: rule for rule in refine.constraints(design_spec)}
+    assert rules["ugf"].target == pytest.approx(120)
+    assert rules["pm"].target == pytest.approx(72)
+    assert rules["cmfb_pm_phi1"].target == rules["cmfb_pm_phi2"].target == pytest.approx(54)
+    assert rules["settle"].target == rules["settle_input_step"].target == pytest.approx(50 / 1.2)
+    assert rules["idd"].target == pytest.approx(700 / 1.2)
+    assert rules["idd_off"].target == pytest.approx(1 / 1.2)
+    assert rules["gain"].target == pytest.approx(55 + 20 * math.log10(1.2))
+    assert rules["vocm_first"].target == pytest.approx(20 / 1.2)
+
+
+def test_vocm_first_is_the_signoff_row(repository):
+    with open(repository / "signoff" / "cds_amp.toml", "rb") as handle:
+        rows = {row["name"]: row for row in tomllib.load(handle)["spec"]}
+    assert rows["vocm_first"]["max"] == refine.VOCM_FIRST_MV
+    assert rows["vocm_first"]["figure"] == "step.vocm_err_mv"
+
+
+# ---------------------------------------------------------------------------
+# Scores
+# ---------------------------------------------------------------------------
+RULES = (Constraint("ugf", "ac", "ugf_mhz", "min", 120.0),
+         Constraint("settle", "step", "settle_ns", "max", 40.0))
+
+
+def figures(ugf=130.0, settle=20.0, energy=200.0):
+    found = {}
+    for corner in ("tt", "ss_hot"):
+        found[("ac", corner)] = {"ugf_mhz": ugf}
+        found[("step", corner)] = {"settle_ns": settle}
+        found[("wake", corner)] = {"energy_pj": energy}
+    return found
+
+
+def scored(index=0, **values):
+    return refine.score(Evaluation(index, {}), figures(**values), RULES, "ss_hot")
+
+
+def test_objective_of_a_feasible_point():
+    evaluation = scored(energy=200.0)
+    assert evaluation.feasible
+    assert evaluation.objective == pytest.approx(200.0 / refine.ENERGY_SCALE_PJ)
+
+
+def test_penalty_of_a_short_point():
+    # 10% short at both corners: two violations of 0.1
+    evaluation = scored(ugf=108.0)
+    assert not evaluation.feasible and evaluation.complete
+    assert evaluation.objective == pytest.approx(2.0 + refine.PENALTY_WEIGHT * 0.2)
+
+
+def test_missing_figure_is_not_complete():
+    found = figures()
+    found[("step", "tt")] = {"settle_ns": post.Missed("leaves the band")}
+    evaluation = refine.score(Evaluation(0, {}), found, RULES, "ss_hot")
+    assert not evaluation.complete
+    assert "step.settle_ns@tt: leaves the band" in evaluation.missing
+
+
+def test_failed_run_is_not_complete():
+    found = figures()
+    found[("ac", "ss_hot")] = MeasureError("run.log: file not found")
+    evaluation = refine.score(Evaluation(0, {}), found, RULES, "ss_hot")
+    assert not evaluation.complete
+
+
+def test_bench_not_run_is_not_complete():
+    found = figures()
+    del found[("step", "ss_hot")]
+    evaluation = refine.score(Evaluation(0, {}), found, RULES, "ss_hot")
+    assert "step@ss_hot: not run" in evaluation.missing and not evaluation.complete
+
+
+def test_missing_energy_is_not_complete():
+    found = figures()
+    found[("wake", "ss_hot")] = {"energy_pj": post.Missed("never settles")}
+    assert not refine.score(Evaluation(0, {}), found, RULES, "ss_hot").complete
+
+
+def test_energy_is_taken_at_the_objective_corner():
+    found = figures()
+    found[("wake", "tt")] = {"energy_pj": 1.0}
+    assert refine.score(Evaluation(0, {}), found, RULES, "ss_hot").energy_pj == 200.0
+
+
+def test_evaluation_without_a_design_takes_the_failed_objective():
+    evaluation = Evaluation(0, {}, error="no design: headroom")
+    assert evaluation.objective == refine.FAILED_OBJECTIVE and not evaluation.complete
+
+
+# ---------------------------------------------------------------------------
+# The best point
+# ---------------------------------------------------------------------------
+def test_failed_evaluation_is_never_best():
+    failed = Evaluation(0, {}, error="no runs: ngspice failed")
+    short = scored(index=1, ugf=60.0)
+    assert refine.best_of([failed, short]) is short
+    assert refine.best_of([failed]) is None
+
+
+def test_missing_figure_is_never_best_even_when_cheaper():
+    found = figures(energy=10.0)
+    found[("step", "tt")] = {"settle_ns": post.Missed("leaves the band")}
+    cheap = refine.score(Evaluation(0, {}), found, RULES, "ss_hot")
+    dear = scored(index=1, energy=300.0)
+    assert refine.best_of([cheap, dear]) is dear
+
+
+def test_feasible_beats_a_cheaper_short_point_in_both_orders():
+    short = scored(index=0, ugf=119.9, energy=100.0)
+    feasible = scored(index=1, energy=250.0)
+    assert short.objective < feasible.objective
+    assert refine.best_of([short, feasible]) is feasible
+    assert refine.best_of([feasible, short]) is feasible
+
+
+def test_lower_energy_wins_in_both_orders():
+    low, high = scored(index=0, energy=150.0), scored(index=1, energy=151.0)
+    assert refine.best_of([low, high]) is low
+    assert refine.best_of([high, low]) is low
+
+
+def test_equal_objectives_pick_the_first_in_both_orders():
+    first, second = scored(index=3, energy=200.0), scored(index=7, energy=200.0)
+    assert refine.best_of([first, second]) is first
+    assert refine.best_of([second, first]) is first
+
+
+# ---------------------------------------------------------------------------
+# Search
+# ---------------------------------------------------------------------------
+START = {variable.name: (variable.low + variable.high) / 2 for variable in refine.VARIABLES}
+START.update(cf_ff=450.0, mct_trim=1.0)
+
+
+def bowl(index, choices):
+    """A feasible point whose energy is least at the start's tail current
+    less 20 uA."""
+    energy = 100.0 + (choices["tail_ua"] - START["tail_ua"] + 20.0) ** 2
+    return refine.score(Evaluation(index, choices), figures(energy=energy), RULES, "ss_hot")
+
+
+def test_count_limit_ends_the_search():
+    calls = []
+
+    def counted(index, choices):
+        calls.append(index)
+        return bowl(index, choices)
+
+    history, best = refine.search(START, counted, evaluations=15, echo=lambda line: None)
+    assert len(history) == len(calls) == 15
+    assert calls == list(range(15))
+    assert best.energy_pj == min(item.energy_pj for item in history)
+
+
+def test_search_starts_at_the_start():
+    history, _ = refine.search(START, bowl, evaluations=1, echo=lambda line: None)
+    assert history[0].choices == START
+
+
+def test_search_improves_on_the_start():
+    history, best = refine.search(START, bowl, evaluations=40, echo=lambda line: None)
+    assert best.energy_pj < history[0].energy_pj
+    assert best.choices["tail_ua"] < START["tail_ua"]
+
+
+def test_no_evaluation_count():
+    with pytest.raises(RefineError, match="at least 1"):
+        refine.search(START, bowl, evaluations=0, echo=lambda line: None)
+
+
+def test_values_keep_their_bounds_and_grid():
+    tail = refine.VARIABLES[0]
+    assert tail.value(100.0, 100.0) == tail.high
+    assert tail.value(100.0, -100.0) == tail.low
+    assert tail.value(100.0, 0.1) == pytest.approx(round(100.0 * 1.5 ** 0.1, 1))
+
+
+# ---------------------------------------------------------------------------
+# Sizing file and decks
+# ---------------------------------------------------------------------------
+def garbled(tmp_path, default_sizing_path, old, new):
+    text = default_sizing_path.read_text()
+    assert old in text
+    path = tmp_path / "sizing.toml"
+    path.write_text(text.replace(old, new, 1))
+    return path
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("[choices]", "[chosen]", "no \\[choices\\] table"),
+    ("wake_ratio    = 9", "", "lacks"),
+    ("wake_ratio    = 9", 'wake_ratio    = "nine"', "not a positive number"),
+    ("wake_ratio    = 9", "wake_ratio    = 9\nspare = 1", "unknown"),
+    ("mct_trim      = 1", "mct_trim      = -1", "not a positive number"),
+])
+def test_garbled_choices_fail(tmp_path, default_sizing_path, tables, design_spec, old, new,
+                              message):
+    path = garbled(tmp_path, default_sizing_path, old, new)
+    with pytest.raises(RefineError, match=message):
+        start_of(path, *tables[:1], design_spec, tables[1])
+
+
+def test_devices_that_do_not_follow_their_choices_fail(tmp_path, default_sizing_path, tables,
+                                                      design_spec):
+    path = garbled(tmp_path, default_sizing_path, "cmfb_pair_ua  = 10", "cmfb_pair_ua  = 20")
+    with pytest.raises(RefineError, match="do not follow"):
+        start_of(path, *tables[:1], design_spec, tables[1])
+
+
+def test_committed_sizing_follows_its_choices(default_sizing_path, tables, design_spec):
+    choices = start_of(default_sizing_path, *tables[:1], design_spec, tables[1])
+    assert choices["cmfb_pair_ua"] > 0
+
+
+def test_garbled_sizing_fails_on_the_command_line(tmp_path, repository, capsys):
+    path = tmp_path / "sizing.toml"
+    path.write_text("[choices\ntail_ua = 1\n")
+    status = cli.main(["refine", str(repository / spec.DEFAULT_SPEC), "--topology",
+                       "folded_cascode", "--sizing", str(path), "--tables",
+                       str(repository / "build" / "tables"), "--evaluations", "1",
+                       "--runs", str(tmp_path / "runs")])
+    assert status == 1
+    assert "not valid TOML" in capsys.readouterr().err
+
+
+def test_corner_supply_is_the_last_parameter(design_spec, tmp_path, pdk_root):
+    corner = design_spec.corner("ss_hot")
+    text = refine.deck("op", corner, design_spec, tmp_path)
+    lines = text.splitlines()
+    settings = [index for index, line in enumerate(lines) if line.startswith(".param vdd=")]
+    assert lines[settings[-1]] == ".param vdd=1.62"
+    assert lines[settings[-1] + 1] == ".end"
+
+
+# ---------------------------------------------------------------------------
+# A refinement of three evaluations
+# ---------------------------------------------------------------------------
+def test_three_evaluations(repository, default_sizing_path, tmp_path, capsys, pdk_root):
+    shutil.copy(default_sizing_path, tmp_path / "start.toml")
+    status = cli.main(["refine", str(repository / spec.DEFAULT_SPEC), "--topology",
+                       "folded_cascode", "--sizing", str(tmp_path / "start.toml"),
+                       "--tables", str(repository / "build" / "tables"), "--evaluations", "3",
+                       "--runs", str(tmp_path / "runs"), "--out", str(tmp_path / "out"),
+                       "--report", str(tmp_path / "table.rst")])
+    out = capsys.readouterr().out
+    assert re.findall(r"^evaluation (\d+):", out, re.M) == ["1", "2", "3"]
+
+    # the energy of the first point against the op bench's supply current
+    # times the wake bench's on-time, at 1.62 V
+    runs = tmp_path / "runs" / "evaluation_001" / "runs"
+    wake = refine.bench_figures("wake", runs / "wake_ss_hot")
+    idd = refine.bench_figures("op", runs / "op_ss_hot")["idd_ua"]
+    assert wake["energy_pj"] == pytest.approx(1.62 * idd * wake["t_wake_ns"] * 1e-3, rel=0.05)
+    assert "3 evaluations" in out
+    if status == 0:
+        written = tomllib.loads((tmp_path / "out" / "sizing.toml").read_text())
+        assert "jiago refine" in (tmp_path / "out" / "sizing.toml").read_text()
+        assert set(written["choices"]) == set(refine.NAMES) | set(refine.FIXED)
+    else:
+        assert status == 3 and not (tmp_path / "out").exists()
+
+
+# ---------------------------------------------------------------------------
+# Trim of the common-mode pair's tail
+# ---------------------------------------------------------------------------
+def linear_centre(monkeypatch, centre_at):
+    """A design stands for its trim, and the static error centre follows
+    centre_at(trim)."""
+    monkeypatch.setattr(refine, "build", lambda choices, *rest: choices["mct_trim"])
+    monkeypatch.setattr(refine, "static_centre", lambda trim, *rest, **keywords: centre_at(trim))
+
+
+def test_trim_moves_to_the_zero_of_a_linear_error(monkeypatch, tmp_path):
+    # 6 mV at trim 1, falling 40 mV per unit of ln(trim): zero at e**0.15
+    linear_centre(monkeypatch, lambda trim: 6.0 - 40.0 * math.log(trim))
+    found = refine.trim({"mct_trim": 1.0}, None, None, tmp_path, "test")
+    assert found["mct_trim"] == pytest.approx(math.exp(0.15), abs=1e-4)
+
+
+def test_trim_is_kept_where_a_run_gives_no_figure(monkeypatch, tmp_path):
+    linear_centre(monkeypatch, lambda trim: None if trim > 1 else 6.0)
+    assert refine.trim({"mct_trim": 1.0}, None, None, tmp_path, "test") == {"mct_trim": 1.0}
+
+
+def test_trim_keeps_its_limits(monkeypatch, tmp_path):
+    linear_centre(monkeypatch, lambda trim: 100.0 - 1.0 * math.log(trim))
+    found = refine.trim({"mct_trim": 1.0}, None, None, tmp_path, "test")
+    assert found["mct_trim"] == refine.TRIM_LIMITS[1]
+

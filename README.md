@@ -25,7 +25,7 @@ second runs the tests.
 
 The machine must provide the SKY130 PDK under `$PDK_ROOT` (`sky130A`),
 ngspice, Magic, Netgen, KLayout and the `signoff` command. Every Python package
-that jiago imports (numpy, jinja2, gdstk, matplotlib, pytest) is served by
+that jiago imports (numpy, scipy, jinja2, gdstk, matplotlib, pytest) is served by
 PyPI and is installed by `make`.
 
 ## 2 gm/ID tables
@@ -112,6 +112,42 @@ last two are in `tests/test_lookup.py`: off the grid, the current-only
 look-ups `Tables.gate` and `Tables.density` are not exact inverses, by up to
 4 mV of VGS in weak inversion.
 
+### Refinement
+
+`make refine` runs `jiago refine specs/cds_amp.toml --topology
+folded_cascode`, then the prediction check. The refinement starts from the
+committed sizing, whose `[choices]` table holds what the design was built
+from. It searches ten of those choices with scipy's Nelder-Mead, in scaled
+units and within fixed bounds: the tail current, the source-to-tail ratio,
+the gm/ID of the cascodes, sources and sinks, the load length, the CMFB pair
+current, Ccm, Cc and the wake-assist ratio. Each point is rebuilt with the
+sizer's own draft, grid snapping, balance and switch sizing. The tail of the
+common-mode pair is then trimmed by two static runs at every corner, so that
+the static output common-mode error is centred over the corners. Last, the
+seven signoff bench decks run on the schematic netlists at the three corners,
+in parallel, one ngspice thread and one folder a run.
+
+The objective is the energy of one CDS sample at ss_hot: the supply energy
+from the rise of en to the settled first phi2, which the wake bench
+integrates. These constraints are penalties, each with the 20% design margin
+(the gain by the linear ratio):
+
+- every binding row at every corner;
+- the common-mode margin in both phases;
+- the output common mode at the end of the first phi2 (the own row
+  vocm_first, at nominal devices);
+- the input step's final error, which must sit inside the settling band for
+  the row to give a figure.
+
+The best point is the least-energy one that meets every constraint. Where no
+point does, it is the least penalised one. A point whose run fails, or that
+leaves any figure out, is never the best. When no point gives every figure,
+nothing is written and the command exits with 3. The search stops after 60
+evaluations (`--evaluations N`). A run with `--report FILE` writes the
+starting and the refined sizing side by side. CI runs a refinement of three
+evaluations as a test. The results are in the refinement notes
+(*cds_amp refinement*).
+
 ## 4 Netlists and the prediction check
 
 `make netlist` renders one SPICE file for each cell from
@@ -153,7 +189,7 @@ measurement code (`jiago/measure.py`). The benches are listed below.
 | `cmloop` | `cds_amp_probe`, phi1 and phi2, probe at the MCa gate | `pm_deg` (worst phase), `pm_phi1_deg`, `pm_phi2_deg` |
 | `step` | `cds_amp`, 10 us gated, then phi1 and a 250 ns phi2, 0.25 V in | `settle_ns`, `gain_err_pct`, `vocm_err_mv` |
 | `bigstep` | `cds_amp`, the step and then 0.5 V in | `settle_ns` against twice the step's value, `final_err_pct`, `slew_vus` |
-| `wake` | `cds_amp`, two slots after enable | `t_wake_ns`, `cmc_err_mv` and `vocm_err_mv` at preset release |
+| `wake` | `cds_amp`, two slots after enable | `t_wake_ns`; `energy_pj`, the supply energy from the rise of en to the settled first phi2; `cmc_err_mv` and `vocm_err_mv` at preset release |
 
 Every static bench prints its output common mode and differential output,
 and gives no figure when either is more than 10 mV off. A signal that does
