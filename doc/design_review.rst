@@ -591,15 +591,18 @@ first phi1. The two faults below were found, and the second is still open.
        The third recorded attempt is the 60-evaluation ``make refine`` of
        2026-12-21 (*cds_amp refinement*). It varied the pair current, Ccm,
        Cc and the stacks, and it trimmed the pair's tail by simulation so
-       that the static common-mode error is centred over the corners. Its
-       best point for this row gave 26.6 mV at the worst corner with nominal
-       devices (evaluation 52); no point met 20 mV at all three corners.
-       The mismatch samples were not run on that point. By the estimate
+       that the static common-mode error is centred over the corners. Eight
+       of its points met 20 mV at all three corners with nominal devices
+       (11.5 mV at best), but with common-mode margins of 26.9 deg to
+       35.9 deg, under the 45 deg row. Of the points that kept 45 deg, the
+       best gave 31.7 mV at its worst corner (evaluation 57). The mismatch
+       samples were not run on any of them. By the estimate
        above, a sample whose correction current is 20 uA needs a
        common-mode crossover near 150 MHz for 20 mV, above the differential
        loop's own. The analysis and the three attempts show both rows out
-       of reach within the architecture of section 2.2. They stay printed
-       as unmet with their best figures until the architecture changes.
+       of reach, with the common-mode margin kept, within the architecture
+       of section 2.2. They stay printed as unmet with their best figures
+       until the architecture changes.
      - Rows vocm_first and vocm_first_corners on the step bench (written,
        run in CI), which fail on the schematic and are listed in
        ``signoff/pending``.
@@ -645,7 +648,7 @@ The findings are listed below in the form of section 1.
        60-evaluation ``make refine`` of 2026-12-21, which varied the stacks'
        gm/ID, the load length and the currents on ngspice runs, found no
        point that ends inside the 0.1% band at ss_hot. Its least final
-       error there was 0.447% (evaluation 21), so the row stays printed as
+       error there was 0.219% (evaluation 59), so the row stays printed as
        unmet with that figure (*cds_amp refinement*).
      - Bigstep bench, row settle_input_step (written, run in CI), which
        fails on the schematic and is listed in ``signoff/pending``.

@@ -83,20 +83,22 @@ and at 1.05 times it, and the trim moves along that slope until the static
 output common-mode error is centred over the corners.
 
 In the ``make refine`` run of section 2, the first evaluation trimmed the
-committed sizing by 1.028. The static errors moved from -7.5 mV, -3.8 mV and
-+0.2 mV (ff_cold, tt, ss_hot) to -4.3 mV, -0.04 mV and +4.6 mV. The output
-common mode at the end of the first phi2 moved from 103 mV, 52 mV and 13 mV
-to 58 mV, 0.4 mV and 74 mV.
+committed sizing by 1.0287. The static errors moved from -7.7 mV, -3.8 mV and
++0.2 mV (ff_cold, tt, ss_hot) to -4.4 mV, -0.04 mV and +4.5 mV. The output
+common mode at the end of the first phi2 moved from 104.8 mV, 52.2 mV and
+12.6 mV to 59.3 mV, 0.4 mV and 72.8 mV.
 
 The seven signoff decks (``op``, ``ac``, ``loop``, ``cmloop``, ``step``,
 ``bigstep``, ``wake``) then run at the three corners: 21 runs in parallel,
 one ngspice thread and one folder a run. Each deck holds the corner's model
 files, included directly, and the schematic netlists. The corner's supply
 goes last, as signoff puts it, since ngspice keeps the last ``.param`` of a
-name. The posts of the signoff run read the figures. For the committed
-sizing, the ac deck at ss_hot that signoff had written was run again with
-ngspice. It gave the same gain and UGF as this deck (59.887 dB and
-118.96 MHz). That was the only deck compared.
+name. Each run starts with the kit's ngspice start-up settings
+(``ngbehavior=hsa``), as signoff's runs do, and the posts of the signoff run
+read the figures. For the committed sizing, the ac deck at ss_hot was
+compared with signoff's own run, and it was the only deck compared. With the
+kit's settings it gave signoff's 59.6187 dB and 118.924 MHz. Without them it
+gave 59.887 dB and 118.96 MHz.
 
 1.3 Objective and constraints
 -----------------------------
@@ -141,23 +143,28 @@ constrains nothing.
 .. include:: refine_table.rst
 
 The table above comes from ``make refine`` on the committed first sizing
-(2026-12-21, eight cores, 13.6 minutes). None of the 60 evaluations gave
+(2026-12-21, eight cores, 12.7 minutes). None of the 60 evaluations gave
 every figure, so nothing was written, the command exited with 3, and the
 committed sizing is still the first sizing. The table sets the starting
-sizing beside the least penalised evaluation, number 58.
+sizing beside the least penalised evaluation, number 52.
 
 - **The input step.** Every evaluation left the input step at ss_hot without
-  a settling time. Its final error there ran from 0.447% (evaluation 21) to
-  1.44%, against the 0.1% band, so no point could be the best (finding 22 of
+  a settling time. Its final error there ran from 0.219% (evaluation 59) to
+  1.42%, against the 0.1% band, so no point could be the best (finding 22 of
   the design review).
-- **The first-phi2 common mode.** With the trim, its worst corner fell from
-  102.9 mV (the starting sizing, ff_cold) to 26.6 mV (evaluation 52). No
-  point met 20 mV at all three corners (finding 21).
-- **Energy.** The energies ran from 201 pJ to 252 pJ. Evaluation 58 drew
-  454 uA at ss_hot, 14% less than the starting sizing's 528 uA, at the same
-  UGF x C_load / I. It gave up the margins for that: its UGF at ss_hot is
-  102.8 MHz, inside the limit but not the 20% margin, and its common-mode
-  margin in phi2 at ff_cold is 44.3 deg, under the 45 deg limit.
+- **The first-phi2 common mode against the common-mode margin.** The search
+  found how to trade one for the other: less pair current, less Ccm and more
+  Cc. Eight evaluations met vocm_first's 20 mV at all three corners with
+  nominal devices, the best with 11.5 mV (evaluation 59). Their common-mode
+  margins were 26.9 deg to 35.9 deg, against the 45 deg limit. Of the points
+  that kept 45 deg, the least worst-corner error was 31.7 mV
+  (evaluation 57). This is the trade that finding 21 predicts, since the
+  error falls only as the common-mode crossover rises.
+- **Energy.** The energies ran from 148 pJ to 251 pJ. Evaluation 52 drew
+  435 uA at ss_hot, 18% less than the starting sizing's 528 uA, at about the
+  same UGF x C_load / I (271 against 268 MHz pF / mA). It gave up margins
+  for that: its UGF at ss_hot is 99.1 MHz, under the limit, and its
+  common-mode margin is 30.8 deg.
 - **Margin without Ccm.** No point became the best, so none printed it.
   The first sizing predicts 11.9 deg to 12.4 deg without Ccm.
 - **The two faults.** Both faults were run on the committed first sizing only,
@@ -172,12 +179,13 @@ One evaluation builds the design, runs the two trim batches (three static
 runs each) and then the 21 bench runs. The times below were taken on two
 cores with ``taskset -c 0,1`` on the working tree of 2026-12-21.
 
-- The three-evaluation test of CI (``tests/test_refine.py``) took 161 s.
-  That holds the run of the starting sizing (38 s), three evaluations of
-  36 s to 43 s each, and the rebuild of the start.
+- The three-evaluation test of CI (``tests/test_refine.py``) took 161 s at
+  commit 6e3ac1a, before the runs took the kit's start-up settings. That
+  holds the run of the starting sizing (38 s), three evaluations of 36 s to
+  43 s each, and the rebuild of the start.
 - At about 40 s an evaluation, a full refinement on two cores would take
   about 40 minutes. It was not run on two cores. The run above used eight
-  cores and took 13.6 minutes.
+  cores and took 12.7 minutes.
 
 
 4 Misses
@@ -201,7 +209,7 @@ cores with ``taskset -c 0,1`` on the working tree of 2026-12-21.
    14 and sinks at 16 per V, 0.75 um loads), the supply drew 313 uA at tt
    where the design asks for at least 425 uA for the sources alone.
    Nelder-Mead treats such a point like any other, and in 60 evaluations
-   it moved little: each choice stayed within 6% (the pair current) to 29%
-   (the source ratio) of its bounded range.
+   it moved little: each choice stayed within 8% (the wake-assist ratio) to
+   37% (Ccm) of its bounded range.
 5. **The starting simplex.** Each starting step goes up one quarter of a
    scaled unit. It goes down only where the start sits on its upper bound.

@@ -205,3 +205,14 @@ def test_library_line_and_header_agree(library, tmp_path):
         assert results["header"][quantity] == pytest.approx(results["library"][quantity],
                                                             rel=1e-6)
     assert results["header"]["id"] > 1e-6
+
+
+def test_start_up_lines_of_the_kit(pdk_root):
+    assert models.start_up_lines() == ["set ngbehavior=hsa", "set ng_nomodcheck"]
+
+
+def test_missing_start_up_file_fails(tmp_path, monkeypatch):
+    (tmp_path / "sky130A").mkdir()
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    with pytest.raises(models.ModelError, match="start-up file .* is missing"):
+        models.start_up_lines()

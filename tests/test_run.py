@@ -24,7 +24,8 @@ def test_divider(cases, tmp_path):
     assert parse_figures(text, ("vout_v", "half_supply_v")) == {"vout_v": 0.9,
                                                                 "half_supply_v": 0.9}
     assert (folder / "bench.sp").read_text() == deck(cases, "divider")
-    assert (folder / ".spiceinit").read_text() == "set num_threads=1\n"
+    assert (folder / ".spiceinit").read_text().splitlines() == [
+        "set num_threads=1", "set ngbehavior=hsa", "set ng_nomodcheck"]
     assert (folder / "bench.out").read_text() == text
 
 

@@ -12,6 +12,7 @@ from pathlib import Path
 from jiago import kit
 
 LIBRARY = Path("libs.tech/combined/sky130.lib.spice")
+START_UP = Path("libs.tech/ngspice/spinit")
 PROCESSES = ("tt", "ss", "ff", "sf", "fs")
 PASSIVE_FILES = {"high": "high", "low": "low", "nominal": "nom"}
 PASSIVE_CORNERS = {"high": "high", "low": "low", "nominal": "typical"}
@@ -77,3 +78,18 @@ def library_line(process, kit_name="sky130"):
     """The single `.lib` line that loads a section the slow way."""
     section_lines(process, kit_name)
     return f".lib {library_path(kit_name)} {process}\n"
+
+
+def start_up_lines(kit_name="sky130"):
+    """The `set` lines of the kit's ngspice start-up file. The kit asks for
+    ngspice's compatibility mode ngbehavior=hsa, which signoff's runs use
+    too; without it the same deck gives other figures (0.27 dB of gain in
+    the ac bench at ss_hot)."""
+    path = kit.resolve(kit_name) / START_UP
+    if not path.is_file():
+        raise ModelError(f"kit start-up file {path} is missing")
+    lines = [line.strip() for line in path.read_text().splitlines()]
+    found = [line for line in lines if line.split()[:1] == ["set"]]
+    if not found:
+        raise ModelError(f"kit start-up file {path} holds no set line")
+    return found

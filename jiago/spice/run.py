@@ -8,6 +8,8 @@ import subprocess
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
+from jiago.spice import models
+
 NUMBER        = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 FIGURE_LINE   = re.compile(rf"^\s*[a-z_][a-z0-9_]*\s*=\s*{NUMBER}\s*$")
 BENCH         = "bench"
@@ -65,12 +67,14 @@ def quoted(lines, failures):
 # Running
 # ---------------------------------------------------------------------------
 def run(deck_text, folder, name=BENCH, timeout_s=600):
-    """Run one deck with `ngspice -b` in folder and return its output."""
+    """Run one deck with `ngspice -b` in folder and return its output, with
+    one thread and the kit's start-up settings."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     deck_path = folder / f"{name}.sp"
     deck_path.write_text(deck_text)
-    (folder / ".spiceinit").write_text("set num_threads=1\n")
+    start_up = ["set num_threads=1"] + models.start_up_lines()
+    (folder / ".spiceinit").write_text("\n".join(start_up) + "\n")
 
     environment = dict(os.environ, OMP_NUM_THREADS="1")
     out_path = folder / f"{name}.out"

@@ -10,5 +10,5 @@ from jiago.topologies.folded_cascode.design import (CELLS, OVERLAP_F_PER_UM, SAT
                                                      mim_units, snap_design, switch_width)
 from jiago.topologies.folded_cascode.figures import (_crossover, _margin, _settling, figures,
                                                       leakage, tail_halved, worst_phase)
-from jiago.topologies.folded_cascode.search import (ROWS, Result, _bias_problem, _meets, complete, size,
-                                                     sizing_corner, worst_corner)
+from jiago.topologies.folded_cascode.search import (ROWS, Result, _bias_problem, _meets, complete,
+                                                     size, sizing_corner, worst_corner)

@@ -53,7 +53,8 @@ Lookups interpolate in gm/ID, L, VDS and VSB, and a request outside the swept
 range is an error that names the quantity and the range. Every other ngspice
 run of the project includes the files of the corner's library section
 directly (`jiago/spice/models.py`), which loads in well under a second instead
-of about 9 s.
+of about 9 s. Those runs also start with the `set` lines of the kit's ngspice
+start-up file (`ngbehavior=hsa`), as signoff's runs do.
 
 ## 3 First sizing
 
