@@ -9,7 +9,7 @@ SPEC   ?= specs/cds_amp.toml
 
 TOPOLOGY ?= folded_cascode
 
-.PHONY: all install tables crossings size refine netlist benches layout check-prediction test signoff pending clean
+.PHONY: all install tables crossings size refine mc netlist benches layout check-prediction test signoff pending clean
 
 all: install tables crossings netlist benches layout
 
@@ -47,6 +47,12 @@ refine: install tables crossings
 	$(PYTHON) -m jiago.cli refine $(SPEC) --topology $(TOPOLOGY) --sizing $(SIZING) \
 		--report doc/refine_table.rst
 	$(PYTHON) -m jiago.cli check-prediction --sizing $(SIZING)
+
+# ---------------------------------------------------------------------------
+# 1000 fixed-seed mismatch samples of the mc bench, into build/mc
+# ---------------------------------------------------------------------------
+mc: install
+	$(PYTHON) -m jiago.mc --samples 1000 --out build/mc
 
 # ---------------------------------------------------------------------------
 # Views

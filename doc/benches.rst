@@ -42,7 +42,9 @@ Three rows are missed on the schematic and stay on the pending list:
 * ``vocm_first`` and ``vocm_first_corners``. At the end of the first phi2
   the output common mode is 52.2 mV (tt), 12.6 mV (ss_hot) and 104.8 mV
   (ff_cold) from vocm, and 22.0 mV to 338.7 mV over the 20 mismatch samples
-  at tt. In the ``wake`` run at tt, ``cmc`` stays within 0.02 mV of vbcm
+  at tt. Those netlists gave every array of m units the mismatch of one unit
+  (see the design review, finding 21); with that mended, a signoff run of
+  2026-12-21 on eight cores gave 24.4 mV to 311.0 mV. In the ``wake`` run at tt, ``cmc`` stays within 0.02 mV of vbcm
   through the preset, and after release the output common mode falls to
   -52 mV while ``cmc`` settles 3.6 mV below vbcm. The charge on the
   floating ``cmc`` multiplies the offset that the CMFB pair needs by about

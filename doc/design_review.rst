@@ -547,6 +547,15 @@ first phi1. The two faults below were found, and the second is still open.
        ``vbcm`` through phi1. After the release the output common mode
        falls to -52 mV while ``cmc`` - ``vbcm`` settles at -3.6 mV, which
        is the bias network's ``cmc`` offset multiplied by about 15.
+
+       Those netlists wrote an array of m units as ``m=N`` alone. The
+       kit's models scale each device's mismatch by 1/sqrt(W L mult), and
+       ngspice's ``m`` copies one instance with one draw, so every array had
+       the mismatch of a single unit. The netlists now write ``mult=N m=N``
+       (netgen's setup drops ``mult``). A signoff run of 2026-12-21 on eight
+       cores then gave 24.4 mV to 311.0 mV over the same 20 samples, so
+       the one-unit devices of the loop (MCa, MCb and md) dominate, as
+       suspected below.
      - high
      - Still open. A ``vbcm`` made by a replica of the balanced
        common-mode loop, a smaller ratio of Ccm to Cc, or a larger

@@ -29,7 +29,7 @@ PROBED = (
 
 
 # Benches that signoff runs, rendered by `jiago benches`
-SIGNOFF_BENCHES = ("op", "ac", "loop", "cmloop", "step", "bigstep", "wake")
+SIGNOFF_BENCHES = ("op", "ac", "loop", "cmloop", "step", "bigstep", "wake", "swing", "mc")
 
 
 # ---------------------------------------------------------------------------
@@ -147,3 +147,28 @@ def write_signoff_benches(design_spec, out_dir):
         path.write_text(render_signoff_bench(name, design_spec))
         written.append(path)
     return written
+
+
+# ---------------------------------------------------------------------------
+# Benches run by the project itself
+# ---------------------------------------------------------------------------
+class DeckError(ValueError):
+    pass
+
+
+def standalone_deck(name, corner, design_spec, netlist_dir, header, note):
+    """A signoff bench deck made runnable without signoff: the model header,
+    the temperature and the schematic netlists first. The bench sets vdd to
+    1.8 V, and ngspice keeps the last .param of a name, so the corner's
+    supply and the header's parameters go again just before .end, where
+    signoff puts them."""
+    cells = "".join(f".include {path}\n" for path in netlist_paths(netlist_dir))
+    lines = render_signoff_bench(name, design_spec).splitlines()
+    ends = [index for index, line in enumerate(lines) if line.strip().lower() == ".end"]
+    if not ends:
+        raise DeckError(f"bench {name} has no .end line")
+    repeated = [f".param vdd={corner.vdd:g}"] + [
+        line for line in header.splitlines() if line.startswith(".param")]
+    lines[ends[-1]:ends[-1]] = repeated
+    return (f"* {name} bench at corner {corner.name}, {note}\n{header}"
+            f".temp {corner.temp:g}\n{cells}" + "\n".join(lines) + "\n")

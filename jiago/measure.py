@@ -354,3 +354,108 @@ def unity_crossing(frequency, magnitude, k):
     log_frequency = np.log10(frequency[k:k + 2])
     fraction = decibels[0] / (decibels[0] - decibels[1])
     return float(10 ** (log_frequency[0] + fraction * (log_frequency[1] - log_frequency[0]))), fraction
+
+
+# ---------------------------------------------------------------------------
+# Output swing
+# ---------------------------------------------------------------------------
+SWING_MINIMUM_POINTS = 50
+
+
+class NotLinear(MeasureError):
+    pass
+
+
+def transfer(x, y):
+    """Checked float arrays of a swept transfer curve, x increasing."""
+    x = np.asarray(x, dtype=float)
+    y = np.asarray(y, dtype=float)
+    if x.ndim != 1 or x.shape != y.shape:
+        raise MeasureError("input and output are not 1-D arrays of one length")
+    if x.size < SWING_MINIMUM_POINTS:
+        raise MeasureError(f"{x.size} points, fewer than {SWING_MINIMUM_POINTS} for an "
+                           "incremental gain")
+    if not (np.all(np.isfinite(x)) and np.all(np.isfinite(y))):
+        raise MeasureError("input or output holds non-finite values")
+    if x[-1] < x[0]:
+        x, y = x[::-1], y[::-1]
+    if np.any(np.diff(x) <= 0):
+        raise MeasureError("input is not strictly monotonic")
+    return x, y
+
+
+def incremental_gain(x, y, smoothing):
+    """Centres and slopes of least-squares lines through the output, resampled
+    on an even input grid of as many points, over windows of `smoothing`
+    times the sweep; the windows span several simulator steps, so that the
+    kinks of the piecewise-linear output do not show as noise."""
+    grid = np.linspace(x[0], x[-1], x.size)
+    spacing = grid[1] - grid[0]
+    half = max(1, int(round(smoothing * (x[-1] - x[0]) / (2 * spacing))))
+    offsets = np.arange(-half, half + 1)
+    weights = offsets / (spacing * np.sum(offsets ** 2.0))
+    slopes = np.correlate(np.interp(grid, x, y), weights, mode="valid")
+    return grid[half:grid.size - half], slopes
+
+
+def band_exit(centres, deviation, inside, outside, tolerance):
+    """Input where the deviation crosses tolerance between two neighbouring
+    windows, one inside the band and one outside, interpolated linearly."""
+    fraction = (tolerance - deviation[inside]) / (deviation[outside] - deviation[inside])
+    return centres[inside] + fraction * (centres[outside] - centres[inside])
+
+
+def linear_span(x, y, tolerance=0.01, smoothing=0.01, least_gain=0.0):
+    """Lower and upper output at the edges of the region around mid-scale
+    where the incremental gain dy/dx stays within tolerance of its
+    mid-scale value.
+
+    The sweep may run either way. Mid-scale is the input x = 0, not the
+    middle of the swept output: x = 0 is where the bench holds the output at
+    its common mode, and it does not move with the clipping, whose
+    asymmetry would shift the middle of the swept output. The gain is the
+    slope of a least-squares line over a window of `smoothing` times the
+    sweep (see incremental_gain); the mid-scale gain is interpolated at
+    x = 0, and each edge is interpolated between the last window inside the
+    band and the first outside. Where the band holds up to an end of the
+    sweep the true span is unknown, and MeasureError is raised. NotLinear
+    is raised where the magnitude of the gain at mid-scale is not above
+    least_gain, or where the gain stays within the band over less than one
+    window, so that there is no linear region to measure.
+    """
+    if not (np.isfinite(tolerance) and tolerance > 0):
+        raise MeasureError(f"tolerance {tolerance} is not a positive fraction")
+    if not (np.isfinite(smoothing) and 0 < smoothing < 1):
+        raise MeasureError(f"smoothing {smoothing} is not a fraction of the sweep")
+    x, y = transfer(x, y)
+    centres, slopes = incremental_gain(x, y, smoothing)
+    if not centres[0] <= 0 <= centres[-1]:
+        raise MeasureError(f"gain is known from x = {centres[0]:.4g} to {centres[-1]:.4g}, "
+                           "which does not hold mid-scale x = 0")
+    middle = float(np.interp(0.0, centres, slopes))
+    if not abs(middle) > least_gain:
+        raise NotLinear(f"incremental gain at mid-scale is {middle:.4g}, not above "
+                        f"{least_gain:.4g} in magnitude")
+    deviation = np.abs(slopes / middle - 1)
+    centre = int(np.argmin(np.abs(centres)))
+    if deviation[centre] > tolerance:
+        raise NotLinear(f"incremental gain changes by more than {tolerance:.3g} of itself "
+                        "between mid-scale and the nearest window centre")
+
+    above = np.flatnonzero(deviation[centre:] > tolerance)
+    below = np.flatnonzero(deviation[:centre] > tolerance)
+    if above.size == 0 or below.size == 0:
+        end = y[-1] if above.size == 0 else y[0]
+        raise MeasureError(f"incremental gain stays within {tolerance:.3g} of its mid-scale "
+                           f"value up to the end of the sweep at output {end:.4g}, so the "
+                           "sweep is too narrow to find the span")
+    upper = centre + int(above[0])
+    lower = int(below[-1])
+    high_x = band_exit(centres, deviation, upper - 1, upper, tolerance)
+    low_x = band_exit(centres, deviation, lower + 1, lower, tolerance)
+    if high_x - low_x < smoothing * (x[-1] - x[0]):
+        raise NotLinear(f"incremental gain stays within {tolerance:.3g} of its mid-scale "
+                        f"value only from x = {low_x:.4g} to {high_x:.4g}, less than one "
+                        "window")
+    edges = sorted((float(np.interp(low_x, x, y)), float(np.interp(high_x, x, y))))
+    return edges[0], edges[1]

@@ -12,13 +12,17 @@ TEMPLATES = Path(__file__).resolve().parent.parent / "templates" / "netlist"
 CELLS = ("input_pair", "fc_ota", "sc_cmfb", "cds_sw", "cds_amp", "cds_amp_probe")
 
 
+# The kit's models scale each device's mismatch by 1/sqrt(W L mult), and
+# ngspice's m copies one instance with one draw, so mult must equal m for an
+# array of m units to have the mismatch of m units.
 def fet(part):
     return (f"sky130_fd_pr__{part.model} W={part.width:g} L={part.length:g} "
-            f"m={part.fingers}")
+            f"mult={part.fingers} m={part.fingers}")
 
 
 def mim(part):
-    return f"sky130_fd_pr__{part.model} W={part.width:g} L={part.length:g} m={part.count}"
+    return (f"sky130_fd_pr__{part.model} W={part.width:g} L={part.length:g} "
+            f"mult={part.count} m={part.count}")
 
 
 def template_environment(folder):

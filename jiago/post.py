@@ -250,8 +250,86 @@ def op_figures(run):
     return {}
 
 
+# ---------------------------------------------------------------------------
+# Mismatch bench
+# ---------------------------------------------------------------------------
+CMRR_HZ = 1e3
+PSRR_HZ = 960e3
+# With nominal devices the circuit is symmetric and a common-mode or supply
+# stimulus reaches the differential output only as rounding residue, about
+# 1e-13 of the differential gain (258 dB) in the tt run. Such a ratio is not
+# a measured property of the circuit and moves with the solver's tolerances,
+# so above this ceiling the figure is reported as Missed, not as a number
+# that would read as a pass. Mismatch samples sit far below it, and a sample
+# that reached it would fail its row rather than pass on a rounding residue.
+REJECTION_CEILING_DB = 160.0
+
+
+def gain_at(frequency, gain, hertz, stem):
+    """The complex gain of a run at one of its frequencies."""
+    found = np.flatnonzero(np.isclose(frequency, hertz, rtol=1e-9, atol=0))
+    if found.size != 1:
+        raise MeasureError(f"{stem}: no single point at {hertz:g} Hz")
+    value = complex(gain[found[0]])
+    if value == 0:
+        raise MeasureError(f"{stem}: the gain at {hertz:g} Hz is zero, so no ratio is defined")
+    return value
+
+
+def rejection_db(wanted, unwanted, name):
+    """20 log10 of |wanted| / |unwanted|, both nonzero; Missed above the ceiling."""
+    ratio_db = 20 * math.log10(abs(wanted) / abs(unwanted))
+    if ratio_db > REJECTION_CEILING_DB:
+        return Missed(f"{name} {ratio_db:.0f} dB is above {REJECTION_CEILING_DB:g} dB: the "
+                      "path to the differential output is at the rounding floor, as with "
+                      "nominal devices")
+    return ratio_db
+
+
+def mc_figures(run):
+    names = ("offset_mv", "cmrr_db", "psrr_db")
+    try:
+        static_state(run)
+    except StaticOff as fault:
+        return missed_all(names, fault)
+
+    def at(stimulus, hertz):
+        """The gain to the differential output from one run's stimulus."""
+        frequency, (gain,) = run.ac(f"mc_{stimulus}", 1)
+        return gain_at(frequency, gain, hertz, f"mc_{stimulus}")
+
+    return {"offset_mv": run.value("servo_offset_mv"),
+            "cmrr_db": rejection_db(at("dm", CMRR_HZ), at("cm", CMRR_HZ), "cmrr_db"),
+            "psrr_db": rejection_db(at("dm", PSRR_HZ), at("vdd", PSRR_HZ), "psrr_db")}
+
+
+# ---------------------------------------------------------------------------
+# Swing bench
+# ---------------------------------------------------------------------------
+def swing_figures(run):
+    """Differential output span, peak to peak, of the linear region of the
+    ramp of the swing bench, in V."""
+    time, (outp, outn, vres, vsig) = run.transient("swing", 4)
+    start, end = (run.value(name) * NANOSECOND for name in ("ramp_start_ns", "ramp_end_ns"))
+    if not time[0] <= start < end <= time[-1]:
+        raise MeasureError(f"swing: data cover {time[0]:.6g} to {time[-1]:.6g} s, not the "
+                           f"ramp from {start:.6g} to {end:.6g} s")
+    ramp = (time >= start) & (time <= end)
+    # A working loop holds its slope within a few percent of the ideal; half
+    # of it is far from that and from the near-zero slope of a clipped output.
+    least_gain = 0.5 * run.value("ideal_slope")
+    try:
+        low, high = measure.linear_span(vres[ramp] - vsig[ramp], outp[ramp] - outn[ramp],
+                                        least_gain=least_gain)
+    except measure.NotLinear as fault:
+        return {"vpp_diff": Missed(str(fault))}
+    return {"vpp_diff": high - low}
+
+
 FIGURES = {"op": op_figures, "ac": ac_figures, "loop": loop_figures, "cmloop": cmloop_figures,
-           "step": step_figures, "bigstep": bigstep_figures, "wake": wake_figures}
+           "step": step_figures, "bigstep": bigstep_figures, "wake": wake_figures,
+           "mc": mc_figures,
+           "swing": swing_figures}
 
 
 def main(argv=None):

@@ -36,6 +36,8 @@ VOCM_FIRST_MV   = 20.0
 # The settling band of the step benches, in percent of the step
 SETTLING_BAND_PCT = 0.1
 LOG_NAME        = "bench.out"
+# The decks of the binding rows, and the wake bench for the energy
+BENCHES         = ("op", "ac", "loop", "cmloop", "step", "bigstep", "wake")
 TRIM_STEP       = 1.05
 TRIM_LIMITS     = (0.5, 2.0)
 
@@ -268,19 +270,11 @@ def best_of(evaluations):
 # Runs
 # ---------------------------------------------------------------------------
 def deck(name, corner, design_spec, netlist_dir):
-    """A signoff bench deck made runnable: the corner's models included
-    directly, its temperature, the schematic netlists, and its supply. The
-    bench sets vdd to 1.8 V, and ngspice keeps the last .param of a name, so
-    the corner's supply goes just before .end, as signoff puts it."""
-    cells = "".join(f".include {path}\n" for path in bench.netlist_paths(netlist_dir))
-    lines = bench.render_signoff_bench(name, design_spec).splitlines()
-    ends = [index for index, line in enumerate(lines) if line.strip().lower() == ".end"]
-    if not ends:
-        raise RefineError(f"bench {name} has no .end line")
-    lines.insert(ends[-1], f".param vdd={corner.vdd:g}")
-    return (f"* {name} bench at corner {corner.name}, run by jiago refine\n"
-            f"{models.corner_header(corner.process, corner.res, corner.cap)}"
-            f".temp {corner.temp:g}\n{cells}" + "\n".join(lines) + "\n")
+    """A signoff bench deck at a corner with nominal devices, runnable by
+    the project's own runner."""
+    header = models.corner_header(corner.process, corner.res, corner.cap)
+    return bench.standalone_deck(name, corner, design_spec, netlist_dir, header,
+                                 "run by jiago refine")
 
 
 def bench_figures(name, folder):
@@ -296,7 +290,7 @@ def bench_figures(name, folder):
     return figures
 
 
-def simulate(result, design_spec, folder, command, workers=None, benches=bench.SIGNOFF_BENCHES):
+def simulate(result, design_spec, folder, command, workers=None, benches=BENCHES):
     """Write the sizing and netlists of a Result into folder and run every
     bench at every corner; returns figures by (bench, corner)."""
     folder = Path(folder)

@@ -10,8 +10,8 @@ import pytest
 from jiago import bench, netlist, post, spec
 from jiago.measure import MeasureError
 
-TRANSIENT = ("op", "step", "bigstep", "wake")
-STATIC    = ("ac", "loop", "cmloop")
+TRANSIENT = ("op", "step", "bigstep", "wake", "swing")
+STATIC    = ("ac", "loop", "cmloop", "mc")
 
 
 @pytest.fixture(scope="module")

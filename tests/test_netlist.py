@@ -188,3 +188,13 @@ def test_missing_capacitor_is_named(default_sizing_path, tmp_path):
     path.write_text(broken)
     with pytest.raises(SizingError, match="ccm"):
         netlist.write_all(path, tmp_path / "netlist")
+
+
+@pytest.mark.parametrize("cell", netlist.CELLS)
+def test_arrays_carry_their_mismatch(decks, cell):
+    # The kit scales mismatch by 1/sqrt(W L mult), so mult must equal m
+    for line in decks[cell]:
+        if not line.startswith(("X", "x")) or " m=" not in line:
+            continue
+        copies = re.search(r" m=(\d+)", line).group(1)
+        assert re.search(rf" mult={copies} ", line), line

@@ -289,7 +289,7 @@ def test_corner_supply_is_the_last_parameter(design_spec, tmp_path, pdk_root):
     lines = text.splitlines()
     settings = [index for index, line in enumerate(lines) if line.startswith(".param vdd=")]
     assert lines[settings[-1]] == ".param vdd=1.62"
-    assert lines[settings[-1] + 1] == ".end"
+    assert lines.index(".param vdd=1.8") < settings[-1] < lines.index(".end")
 
 
 # ---------------------------------------------------------------------------

@@ -191,6 +191,14 @@ measurement code (`jiago/measure.py`). The benches are listed below.
 | `step` | `cds_amp`, 10 us gated, then phi1 and a 250 ns phi2, 0.25 V in | `settle_ns`, `gain_err_pct`, `vocm_err_mv` |
 | `bigstep` | `cds_amp`, the step and then 0.5 V in | `settle_ns` against twice the step's value, `final_err_pct`, `slew_vus` |
 | `wake` | `cds_amp`, two slots after enable | `t_wake_ns`; `energy_pj`, the supply energy from the rise of en to the settled first phi2; `cmc_err_mv` and `vocm_err_mv` at preset release |
+| `swing` | `cds_amp`, one phi1 and a 10 us phi2 in which vres rises and vsig falls, each from 0.1 V of one rail to 0.1 V of the other | `vpp_diff`, the differential output span over which the incremental gain stays within 1% of its value at zero input difference |
+| `mc` | `cds_amp_probe`, phi2, preset open, once per mismatch sample | `offset_mv` (input-referred, from the servo), `cmrr_db` at 1 kHz and `psrr_db` at 960 kHz from three AC runs, one stimulus each |
+
+signoff runs `mc` for the 40 fixed-seed mismatch samples of the offset, cmrr
+and psrr rows. `make mc` runs 1000 samples with the project's own runner
+(`python3 -m jiago.mc`) and writes a histogram of each figure, with its mean
+and sigma, into `build/mc/`. It fails when any sample gives no figure, after
+counting and listing such samples in `build/mc/summary.txt`.
 
 Every static bench prints its output common mode and differential output,
 and gives no figure when either is more than 10 mV off. A signal that does
