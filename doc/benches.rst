@@ -63,6 +63,95 @@ static output common mode of the ``ac``, ``loop`` and ``cmloop`` benches is
 -3.8 mV (tt), +0.2 mV (ss_hot) and -7.7 mV (ff_cold) from vocm.
 
 
+
+1.1 Stretch rows of the swing, mc and noise benches
+---------------------------------------------------
+
+The figures below come from a ``signoff run signoff/cds_amp.toml`` on eight
+cores on 2026-12-21, after the netlists were mended to give each array of m
+units the mismatch of m units (design review, finding 21). The 1000-sample
+statistics come from ``python3 -m jiago.mc --samples 1000`` on six cores the
+same day (173 s). The noise figures come from ``signoff sim
+signoff/cds_amp.toml noise --schematic`` the same day.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 16 70
+
+   * - Row
+     - Limit
+     - Schematic figure
+   * - ``swing``
+     - at least 1.4 V
+     - Met: 2.165 V (tt), 1.682 V (ss_hot), 2.483 V (ff_cold).
+   * - ``offset``
+     - sigma at most 2 mV over 40 samples
+     - Missed. 17 of the 40 samples give no figure, because their static
+       output common mode sits more than 10 mV off (up to 26 mV); the
+       common-mode pair's one-unit devices dominate (finding 21). Over the
+       other 23, the sigma is 3.3 mV. Over 1000 samples, 622 give a figure,
+       with a mean of 0.02 mV and a sigma of 3.21 mV.
+   * - ``cmrr``
+     - at least 60 dB at 1 kHz, every sample
+     - Missed. The same 17 samples give no figure; the other 23 give
+       55.7 dB at worst. Over 1000 samples, 622 give a figure: 53.0 dB at
+       worst, mean 70.0 dB.
+   * - ``psrr``
+     - at least 50 dB at 960 kHz, every sample
+     - The same 17 samples give no figure; the other 23 give 63.9 dB at
+       worst. Over 1000 samples, 622 give a figure: 59.4 dB at worst, mean
+       76.5 dB.
+   * - ``noise``
+     - at most 300 uV
+     - Missed: 372.9 uV (tt), 400.5 uV (ss_hot), 350.1 uV (ff_cold). The
+       amplify phase gives 335.0 uV, 357.9 uV and 316.9 uV of it, and the
+       charge sampled at the end of reset 163.8 uV, 179.8 uV and 148.8 uV.
+
+The swing bench samples one level on both plates in phi1 and then, in a
+10 us phi2, moves vres from 0.1 V above vss to 0.1 V below vdd while vsig
+moves the other way. Each plate reaches the output with the slope Cs/Cf, so
+the output follows vres - vsig with half the gain of a sample. The phi2
+circuit and its feedback are those of a sample, so the gain's flatness
+against the output level is the same. The span is where the incremental
+gain stays within 1% of its value at zero input difference. A sweep whose
+band reaches either end gives no figure, since the true span is then
+unknown. A ramp twice as long moved the figure by 0.002% at tt and 0.008% at
+ss_hot, in a trial on the working tree. During the ramp the output common
+mode sat 53 mV low at tt, as in every first phi2 (finding 21).
+
+The mc bench holds ``cds_amp_probe`` in phi2 with the preset open, as the ac
+bench does. The offset is read from the servo that nulls the differential
+output: it drives the gates 2 v(dmheld) apart, so the input-referred offset
+is -2 v(dmheld). Three AC runs follow, each with one stimulus, since an AC
+analysis adds every source at each frequency: the differential one at the
+gates, the common-mode one at the gates, and one on vdd. CMRR is the
+differential gain over the common-mode-to-differential gain at 1 kHz, and
+PSRR the differential gain over the supply-to-differential gain at 960 kHz.
+With nominal devices both paths are rounding residue (258 dB and 228 dB at
+tt), so a ratio above 160 dB gives no figure.
+
+The noise bench runs ``cds_amp_probe`` in the phi1 and the phi2 state, as
+cmloop does, with both loops closed at their cuts. In phi2 it takes the
+``.noise`` of the differential output. In phi1 it takes the ``.noise`` of a
+controlled source equal to the difference of the two OTA-input islands'
+charges (Cs and Cf terms, with the kit's capacitor values read from the
+operating point) over Cf, which is the output error that the charge frozen
+when phi1e opens leaves in phi2. The post integrates each density from
+1 kHz to 10 GHz and sums the two parts in power. The gate capacitance of the
+input devices, 4% to 5% of Cs + Cf, is left out of the island charge; in a
+one-off run it raised the sampled part by 3.5% at tt. The sampled part is
+85% of the estimate sqrt(kT (Cs + Cf)) / Cf times sqrt(2) at tt (191.9 uV).
+14% of the amplify-phase power lies below 1 MHz, mostly flicker noise that
+the row's 1 kHz edge counts. The summing code is tested against kT/C of one
+capacitor (64.34 uV against 64.37 uV). No comparison with a transient-noise
+run of ``cds_amp`` exists yet: ngspice makes noise in transient only from
+independent sources.
+
+On two cores (``taskset -c 0,1 signoff sim signoff/cds_amp.toml BENCH
+--schematic``, 2026-12-21), swing took 10.2 s for its three corners, noise
+4.8 s for its three corners and mc 27.9 s for its 40 samples.
+
+
 2 Planted faults
 ================
 

@@ -238,7 +238,14 @@ reported by more than one reviewer are merged into one row.
      - The noise figure is the power sum of the phi1-sampled and phi2
        noise, compared at one point with a transient-noise run. The first
        cut is Cs = Cf = 0.55 pF (the architecture, sections 2.4 and 3.2).
-     - Noise-sum test against a transient-noise run (not yet written).
+     - Noise bench (written, run in CI): the power sum of the phi1-sampled
+       and phi2 noise gave 372.9 uV, 400.5 uV and 350.1 uV (the sampled
+       part 163.8 uV, 179.8 uV and 148.8 uV) in a trial on the working tree
+       of 2026-12-21, and signoff's run gave the same 400.5 uV at ss_hot,
+       so the row is missed. The summing code is tested
+       against kT/C of one capacitor. The comparison with a transient-noise
+       run is not yet written: ngspice has noise in transient only from
+       independent sources, not from devices.
 
 
 2 Budgets that held

@@ -29,7 +29,8 @@ PROBED = (
 
 
 # Benches that signoff runs, rendered by `jiago benches`
-SIGNOFF_BENCHES = ("op", "ac", "loop", "cmloop", "step", "bigstep", "wake", "swing", "mc")
+SIGNOFF_BENCHES = ("op", "ac", "loop", "cmloop", "step", "bigstep", "wake", "swing", "mc",
+                   "noise")
 
 
 # ---------------------------------------------------------------------------

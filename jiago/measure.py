@@ -459,3 +459,26 @@ def linear_span(x, y, tolerance=0.01, smoothing=0.01, least_gain=0.0):
                         "window")
     edges = sorted((float(np.interp(low_x, x, y)), float(np.interp(high_x, x, y))))
     return edges[0], edges[1]
+
+
+# ---------------------------------------------------------------------------
+# Noise
+# ---------------------------------------------------------------------------
+def rms_noise(frequency, density, start, stop):
+    """RMS noise in V over the band start to stop, in Hz, from a density in
+    V/sqrt(Hz) such as ngspice's onoise_spectrum: the square root of the
+    trapezoidal integral of the density squared over frequency. The points
+    must rise and run from start to stop."""
+    frequency = np.asarray(frequency, dtype=float)
+    density = np.asarray(density, dtype=float)
+    if frequency.ndim != 1 or frequency.shape != density.shape or frequency.size < 2:
+        raise MeasureError("noise density needs two or more points, one for each frequency")
+    if np.any(np.diff(frequency) <= 0):
+        raise MeasureError("noise density frequencies do not rise")
+    if not (np.isclose(frequency[0], start, rtol=1e-6, atol=0)
+            and np.isclose(frequency[-1], stop, rtol=1e-6, atol=0)):
+        raise MeasureError(f"noise density runs from {frequency[0]:.6g} to {frequency[-1]:.6g} "
+                           f"Hz, not over the band {start:.6g} to {stop:.6g} Hz")
+    if np.any(density < 0):
+        raise MeasureError("noise density has a negative value")
+    return float(np.sqrt(np.trapezoid(density ** 2, frequency)))

@@ -326,10 +326,50 @@ def swing_figures(run):
     return {"vpp_diff": high - low}
 
 
+# ---------------------------------------------------------------------------
+# Noise bench
+# ---------------------------------------------------------------------------
+NOISE_BAND_HZ = (1e3, 10e9)
+MICROVOLT     = 1e-6
+# Each part of the noise figure and the state of the bench that gives it
+NOISE_PARTS   = (("vn_sampled_uvrms", "phi1"), ("vn_amplify_uvrms", "phi2"))
+
+
+def noise_part_uv(run, phase):
+    """RMS differential output noise of one state of the noise bench, in uV."""
+    path = run.folder / f"noise_{phase}.txt"
+    frequency, (density,) = measure.read_wrdata(path, 1)
+    try:
+        return measure.rms_noise(frequency, density, *NOISE_BAND_HZ) / MICROVOLT
+    except MeasureError as error:
+        raise MeasureError(f"{path}: {error}") from None
+
+
+def noise_figures(run):
+    """Output noise of one CDS sample: the charge sampled in phi1 and the phi2
+    noise, summed in power. A state more than 10 mV off gives no figure of
+    its own part, nor of the sum."""
+    figures, faults = {}, []
+    for name, phase in NOISE_PARTS:
+        try:
+            static_state(run, f"_{phase}")
+        except StaticOff as fault:
+            faults.append(f"{phase}: {fault}")
+            figures[name] = Missed(str(fault))
+            continue
+        figures[name] = noise_part_uv(run, phase)
+    if faults:
+        figures["vn_out_uvrms"] = Missed("; ".join(faults))
+    else:
+        figures["vn_out_uvrms"] = math.hypot(*(figures[name] for name, _ in NOISE_PARTS))
+    return figures
+
+
 FIGURES = {"op": op_figures, "ac": ac_figures, "loop": loop_figures, "cmloop": cmloop_figures,
            "step": step_figures, "bigstep": bigstep_figures, "wake": wake_figures,
            "mc": mc_figures,
-           "swing": swing_figures}
+           "swing": swing_figures,
+           "noise": noise_figures}
 
 
 def main(argv=None):

@@ -11,7 +11,7 @@ from jiago import bench, netlist, post, spec
 from jiago.measure import MeasureError
 
 TRANSIENT = ("op", "step", "bigstep", "wake", "swing")
-STATIC    = ("ac", "loop", "cmloop", "mc")
+STATIC    = ("ac", "loop", "cmloop", "mc", "noise")
 
 
 @pytest.fixture(scope="module")

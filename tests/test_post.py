@@ -523,7 +523,7 @@ def test_folder_from_environment(tmp_path, monkeypatch, capsys):
 
 def test_unknown_bench(tmp_path, capsys):
     with pytest.raises(SystemExit) as raised:
-        post.main(["noise", str(write_ac(tmp_path))])
+        post.main(["nosuch", str(write_ac(tmp_path))])
     assert raised.value.code != 0
     assert "invalid choice" in capsys.readouterr().err
 
