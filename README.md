@@ -193,6 +193,7 @@ measurement code (`jiago/measure.py`). The benches are listed below.
 | `wake` | `cds_amp`, two slots after enable | `t_wake_ns`; `energy_pj`, the supply energy from the rise of en to the settled first phi2; `cmc_err_mv` and `vocm_err_mv` at preset release |
 | `swing` | `cds_amp`, one phi1 and a 10 us phi2 in which vres rises and vsig falls, each from 0.1 V of one rail to 0.1 V of the other | `vpp_diff`, the differential output span over which the incremental gain stays within 1% of its value at zero input difference |
 | `mc` | `cds_amp_probe`, phi2, preset open, once per mismatch sample | `offset_mv` (input-referred, from the servo), `cmrr_db` at 1 kHz and `psrr_db` at 960 kHz from three AC runs, one stimulus each |
+| `noise` | `cds_amp_probe`, phi1 and phi2, both loops closed at their cuts | `vn_out_uvrms`, the power sum of `vn_sampled_uvrms` (the charge frozen when phi1e opens, referred to the output) and `vn_amplify_uvrms` (phi2), each integrated from 1 kHz to 10 GHz |
 
 signoff runs `mc` for the 40 fixed-seed mismatch samples of the offset, cmrr
 and psrr rows. `make mc` runs 1000 samples with the project's own runner
