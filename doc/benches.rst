@@ -143,9 +143,22 @@ one-off run it raised the sampled part by 3.5% at tt. The sampled part is
 85% of the estimate sqrt(kT (Cs + Cf)) / Cf times sqrt(2) at tt (191.9 uV).
 14% of the amplify-phase power lies below 1 MHz, mostly flicker noise that
 the row's 1 kHz edge counts. The summing code is tested against kT/C of one
-capacitor (64.34 uV against 64.37 uV). No comparison with a transient-noise
-run of ``cds_amp`` exists yet: ngspice makes noise in transient only from
-independent sources.
+capacitor (64.34 uV against 64.37 uV).
+
+ngspice makes noise in transient only from independent sources, so the
+method is compared with a transient-noise run of ``cds_amp`` on one such
+source (tests/test_noise_transient.py, tt, seed 1). A ``trnoise`` source of
+1 mV rms, sampled every 9.9 ns, sits on vres, with vres = vsig. The method
+side runs the noise deck with an AC stimulus in place of each noise
+analysis, and integrates the two transfers over the source's density,
+2 NA^2 NT sinc^4(f NT), since ngspice joins the source's samples with
+straight lines. The transient side runs 130 slots of the step bench's
+sequence and takes the differential output at the end of each phi2 after the
+first ten. The method gave 1125.3 uV, of which the sampled charge is 52.6% of
+the power, and the 120 transient values gave 1164.9 uV, a ratio of 1.035.
+Leaving out the sampled part would give 1.50, leaving out the phi2 part 1.43,
+and a factor of 2 in power 1.46 or 0.73, all outside the test's 0.75 to 1.33.
+The run takes about 55 s on one core.
 
 On two cores (``taskset -c 0,1 signoff sim signoff/cds_amp.toml BENCH
 --schematic``, 2026-12-21), swing took 10.2 s for its three corners, noise

@@ -243,9 +243,11 @@ reported by more than one reviewer are merged into one row.
        part 163.8 uV, 179.8 uV and 148.8 uV) in a trial on the working tree
        of 2026-12-21, and signoff's run gave the same 400.5 uV at ss_hot,
        so the row is missed. The summing code is tested
-       against kT/C of one capacitor. The comparison with a transient-noise
-       run is not yet written: ngspice has noise in transient only from
-       independent sources, not from devices.
+       against kT/C of one capacitor. ngspice has noise in transient only
+       from independent sources, so the method is compared with a
+       transient-noise run of ``cds_amp`` on a white source on vres
+       (written, run in CI): 1164.9 uV against 1125.3 uV, with the sampled
+       charge 53% of the power (*cds_amp schematic figures*, section 1.1).
 
 
 2 Budgets that held

@@ -79,8 +79,9 @@ the common-mode pair at ss_hot only. A small error there moves the output
 common mode by tens of mV once the loop runs, by the factor of finding 21 of
 the design review. So the tail of the pair, ``mct``, is then trimmed on
 simulation: the ``ac`` bench runs at the three corners at the current trim
-and at 1.05 times it, and the trim moves along that slope until the static
-output common-mode error is centred over the corners.
+and at 1.05 times it. The trim then takes one linear step along that slope
+to where the middle of the static output common-mode errors over the
+corners is zero. Where a run gives no figure, the trim stays.
 
 In the ``make refine`` run of section 2, the first evaluation trimmed the
 committed sizing by 1.0287. The static errors moved from -7.7 mV, -3.8 mV and

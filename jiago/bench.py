@@ -157,14 +157,17 @@ class DeckError(ValueError):
     pass
 
 
-def standalone_deck(name, corner, design_spec, netlist_dir, header, note):
+def standalone_deck(name, corner, design_spec, netlist_dir, header, note, text=None):
     """A signoff bench deck made runnable without signoff: the model header,
     the temperature and the schematic netlists first. The bench sets vdd to
     1.8 V, and ngspice keeps the last .param of a name, so the corner's
     supply and the header's parameters go again just before .end, where
-    signoff puts them."""
+    signoff puts them. `text` stands in for the rendered bench where a test
+    runs a deck of its own."""
     cells = "".join(f".include {path}\n" for path in netlist_paths(netlist_dir))
-    lines = render_signoff_bench(name, design_spec).splitlines()
+    if text is None:
+        text = render_signoff_bench(name, design_spec)
+    lines = text.splitlines()
     ends = [index for index, line in enumerate(lines) if line.strip().lower() == ".end"]
     if not ends:
         raise DeckError(f"bench {name} has no .end line")
