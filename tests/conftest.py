@@ -7,7 +7,7 @@ from pathlib import Path
 
 import pytest
 
-from jiago import sizing
+from jiago import netlist, sizing, spec
 
 REPOSITORY = Path(__file__).resolve().parent.parent
 
@@ -25,6 +25,19 @@ def cases():
 @pytest.fixture(scope="session")
 def default_sizing_path():
     return REPOSITORY / sizing.DEFAULT_SIZING
+
+
+@pytest.fixture(scope="session")
+def design_spec():
+    return spec.load(REPOSITORY / spec.DEFAULT_SPEC)
+
+
+@pytest.fixture(scope="session")
+def netlist_dir(default_sizing_path, tmp_path_factory):
+    """Schematic netlists of the committed sizing, written once."""
+    folder = tmp_path_factory.mktemp("netlist")
+    netlist.write_all(default_sizing_path, folder)
+    return folder
 
 
 @pytest.fixture(scope="session")

@@ -7,16 +7,11 @@ import subprocess
 
 import pytest
 
-from jiago import bench, netlist, post, spec
+from jiago import bench, netlist, post
 from jiago.measure import MeasureError
 
 TRANSIENT = ("op", "step", "bigstep", "wake", "swing")
 STATIC    = ("ac", "loop", "cmloop", "mc", "noise")
-
-
-@pytest.fixture(scope="module")
-def design_spec(repository):
-    return spec.load(repository / "specs" / "cds_amp.toml")
 
 
 @pytest.fixture(scope="module")

@@ -10,16 +10,11 @@ import tomllib
 
 import pytest
 
-from jiago import bench, netlist, sizing, spec
+from jiago import bench, sizing
 from jiago.checks import prediction
 from jiago.spice import run
 
 CORNER = "tt"
-
-
-@pytest.fixture(scope="module")
-def design_spec(repository):
-    return spec.load(repository / "specs" / "cds_amp.toml")
 
 
 @pytest.fixture(scope="module")
@@ -28,15 +23,8 @@ def corner(design_spec):
 
 
 @pytest.fixture(scope="module")
-def rendered(default_sizing_path, tmp_path_factory):
-    folder = tmp_path_factory.mktemp("prediction_netlist")
-    netlist.write_all(default_sizing_path, folder)
-    return folder
-
-
-@pytest.fixture(scope="module")
-def deck(corner, design_spec, default_sizing_path, rendered):
-    return bench.render_prediction(corner, design_spec, default_sizing_path, rendered)
+def deck(corner, design_spec, default_sizing_path, netlist_dir):
+    return bench.render_prediction(corner, design_spec, default_sizing_path, netlist_dir)
 
 
 @pytest.fixture(scope="module")

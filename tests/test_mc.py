@@ -8,7 +8,7 @@ import re
 import numpy as np
 import pytest
 
-from jiago import mc, netlist, post, refine, spec
+from jiago import mc, post, refine, spec
 from jiago.mc import McError
 from jiago.measure import MeasureError
 from jiago.spice import run
@@ -168,18 +168,6 @@ def test_summary_prints_every_sample_without_a_figure():
 # ---------------------------------------------------------------------------
 # Decks and ngspice runs
 # ---------------------------------------------------------------------------
-@pytest.fixture(scope="module")
-def design_spec(repository):
-    return spec.load(repository / spec.DEFAULT_SPEC)
-
-
-@pytest.fixture(scope="module")
-def netlist_dir(tmp_path_factory, default_sizing_path):
-    folder = tmp_path_factory.mktemp("netlist")
-    netlist.write_all(default_sizing_path, folder)
-    return folder
-
-
 def test_sample_header_is_signoffs(design_spec, netlist_dir, pdk_root):
     # signoff's tt_sample_3: the switch on before the models, the seed after
     # them, and the parameters again before .end

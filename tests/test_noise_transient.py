@@ -18,7 +18,7 @@ import re
 import numpy as np
 import pytest
 
-from jiago import bench, measure, netlist, post, refine, spec
+from jiago import bench, measure, post, refine
 from jiago.spice import models, run
 
 AMPLITUDE_V  = 1e-3
@@ -98,18 +98,6 @@ def test_trnoise_joins_its_samples_by_straight_lines(trnoise_wave, fraction):
 # ---------------------------------------------------------------------------
 # Method: the noise bench's transfers from vres
 # ---------------------------------------------------------------------------
-@pytest.fixture(scope="module")
-def design_spec(repository):
-    return spec.load(repository / spec.DEFAULT_SPEC)
-
-
-@pytest.fixture(scope="module")
-def netlist_dir(default_sizing_path, tmp_path_factory):
-    folder = tmp_path_factory.mktemp("netlist")
-    netlist.write_all(default_sizing_path, folder)
-    return folder
-
-
 @pytest.fixture(scope="module")
 def method_powers(design_spec, netlist_dir, tmp_path_factory, pdk_root):
     """Output noise power of the phi1 and phi2 parts, in V^2, as the noise

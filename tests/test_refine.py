@@ -18,11 +18,6 @@ CORNERS = ("tt", "ss_hot", "ff_cold")
 
 
 @pytest.fixture(scope="module")
-def design_spec(repository):
-    return spec.load(repository / spec.DEFAULT_SPEC)
-
-
-@pytest.fixture(scope="module")
 def tables(repository, design_spec):
     from jiago.lookup import Tables
 
