@@ -2,36 +2,46 @@
 # Makefile
 # Build, test and sign-off targets of jiago
 # ===========================================================================
-PYTHON ?= python3
-SIZING ?= designs/cds_amp/sizing.toml
+VENV     = build/venv
+PYTHON  ?= $(VENV)/bin/python
+SIZING  ?= designs/cds_amp/sizing.toml
 
 SPEC   ?= specs/cds_amp.toml
 
 TOPOLOGY ?= folded_cascode
 
-.PHONY: all install tables crossings size refine mc netlist benches layout check-prediction test signoff pending clean
+.PHONY: all venv install tables crossings size refine mc netlist benches layout check-prediction test signoff pending clean
 
 all: install tables crossings netlist benches layout
 
 # ---------------------------------------------------------------------------
 # Set-up
 # ---------------------------------------------------------------------------
-install:
-	$(PYTHON) -m pip install --quiet -e .
+# Install into the project's own venv, never into the system Python, which
+# may be externally managed.
+venv: $(VENV)/.made
+
+$(VENV)/.made:
+	python3 -m venv $(VENV)
+	$(VENV)/bin/python -m pip install --quiet --upgrade pip
+	touch $@
+
+install: venv
+	$(PYTHON) -m pip install --quiet -c constraints.txt -e .
 
 # ---------------------------------------------------------------------------
 # gm/ID tables, one ngspice run for each corner
 # ---------------------------------------------------------------------------
 tables: build/tables/.done
 
-build/tables/.done: jiago/tables.py jiago/spice/models.py $(SPEC)
+build/tables/.done: jiago/tables.py jiago/spice/models.py $(SPEC) | venv
 	$(PYTHON) -m jiago.cli tables --spec $(SPEC) --out build/tables
 	touch $@
 
 # The switches are also held to the slow and cold crossing.
 crossings: build/tables/ss_cold.npz
 
-build/tables/ss_cold.npz: jiago/tables.py jiago/spice/models.py
+build/tables/ss_cold.npz: jiago/tables.py jiago/spice/models.py | venv
 	$(PYTHON) -m jiago.cli tables --spec $(SPEC) --corner ss_cold --out build/tables
 
 # ---------------------------------------------------------------------------
@@ -75,8 +85,8 @@ check-prediction: install
 test: install tables crossings
 	$(PYTHON) -m pytest -q
 
-signoff: netlist benches layout
-	signoff run signoff/cds_amp.toml
+signoff: install netlist benches layout
+	PATH="$(abspath $(VENV))/bin:$$PATH" PYTHON=python signoff run signoff/cds_amp.toml
 
 pending:
 	@grep -vE '^(#|$$)' signoff/pending || true

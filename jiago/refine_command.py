@@ -9,6 +9,7 @@ from pathlib import Path
 
 from jiago import refine, report, sizing, spec, tables, topologies
 from jiago.refine import RefineError
+from jiago.tables_loading import sizing_tables
 from jiago.topologies.folded_cascode import Infeasible, sizing_corner
 
 NOT_GIVEN = "not given"
@@ -122,8 +123,6 @@ def side_by_side(first, best, design_spec, command, count, runs, written=True):
 # Command
 # ---------------------------------------------------------------------------
 def main(arguments):
-    from jiago.cli import sizing_tables
-
     count = refine.EVALUATIONS if arguments.evaluations is None else arguments.evaluations
     command = f"jiago refine {arguments.spec} --topology {arguments.topology}"
     if count != refine.EVALUATIONS:

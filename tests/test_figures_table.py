@@ -42,6 +42,19 @@ def test_missing_values_file(tmp_path):
         figures_table.read_values(tmp_path / "values.csv")
 
 
+def test_header_of_exactly_the_three_columns(tmp_path):
+    path = tmp_path / "values.csv"
+    path.write_text("row,where,value\ngain,tt,61.35\n")
+    assert figures_table.read_values(path) == {("gain", "tt"): 61.35}
+
+
+def test_header_without_value(tmp_path):
+    path = tmp_path / "values.csv"
+    path.write_text("row,where,unit\ngain,tt,dB\n")
+    with pytest.raises(TableError, match="no header with row, where and value"):
+        figures_table.read_values(path)
+
+
 def test_garbled_value(tmp_path):
     with pytest.raises(TableError, match="line 2"):
         figures_table.read_values(values(tmp_path, "gain,tt,sixty,dB,schematic\n"))

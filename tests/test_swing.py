@@ -2,6 +2,8 @@
 # test_swing.py
 # Output swing: the linear span finder, the swing post and one ngspice run
 # ===========================================================================
+import re
+
 import numpy as np
 import pytest
 
@@ -128,11 +130,14 @@ def test_swing_figure(tmp_path):
 
 
 def test_clipped_output_is_missed(tmp_path, capsys):
-    # an output stuck at 0.3 V has slope 0, not above half the ideal 2
+    # An output stuck at 0.3 V has slope 0, not above half the ideal 2. The
+    # fitted slope comes out as rounding noise of either sign, not exactly 0.
     write_swing(tmp_path, curve=lambda x: np.full_like(x, 0.3))
     assert post.main(["swing", str(tmp_path)]) == 0
-    assert "vpp_diff not given, incremental gain at mid-scale is 0, not above 1 " \
-        in capsys.readouterr().out
+    found = re.search(r"vpp_diff not given, incremental gain at mid-scale is (\S+), "
+                      r"not above 1 in magnitude", capsys.readouterr().out)
+    assert found
+    assert abs(float(found.group(1))) < 1e-9
 
 
 def test_missing_swing_data_fails(tmp_path, capsys):

@@ -15,18 +15,22 @@ come from `designs/cds_amp/sizing.toml`.
 
 ## 1 Set-up
 
-Two commands set up a fresh machine. The first installs the package, sweeps
-the gm/ID tables of the three corners and of the `ss_cold` crossing, and
-builds every netlist and layout of the default design into `build/`. The
-second runs the tests.
+Two commands set up a fresh machine. The first makes the project's own
+virtual environment in `build/venv` if it is missing, installs the package
+into it, sweeps the gm/ID tables of the three corners and of the `ss_cold`
+crossing, and builds every netlist and layout of the default design into
+`build/`. The second runs the tests.
 
     make
     make test
 
-The machine must provide the SKY130 PDK under `$PDK_ROOT` (`sky130A`),
-ngspice, Magic, Netgen, KLayout and the `signoff` command. Every Python package
-that jiago imports (numpy, scipy, jinja2, gdstk, matplotlib, pytest) is served by
-PyPI and is installed by `make`.
+Every target runs `build/venv/bin/python`, and the system Python is never
+installed into. The machine must provide the SKY130 PDK under `$PDK_ROOT`
+(`sky130A`), Python 3.11 or later with its `venv` module, ngspice, Magic,
+Netgen, KLayout and the `signoff` command. Every Python package that jiago
+imports (numpy, scipy, jinja2, gdstk, matplotlib, pytest) is served by PyPI,
+and `make` installs the versions pinned in `constraints.txt`. `make clean`
+removes `build/` and with it the virtual environment.
 
 ## 2 gm/ID tables
 
