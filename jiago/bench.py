@@ -24,7 +24,7 @@ PROBED = (
     ("m5",  "xdut.xota.xm5",       "fc_ota"),
     ("m7",  "xdut.xota.xm7",       "fc_ota"),
     ("m9",  "xdut.xota.xm9",       "fc_ota"),
-    ("mca", "xdut.xota.xmca",      "fc_ota"),
+    ("mvb", "xdut.xota.xmvb",      "fc_ota"),
 )
 
 

@@ -10,6 +10,7 @@ from jiago import kit, netlist, plots, sizing, spec, tables
 from jiago.layout import build
 from jiago.layout.primitives import LayoutError
 from jiago.spice.models import ModelError
+from jiago.tables_loading import sizing_tables
 
 
 def main(argv=None):
@@ -122,18 +123,6 @@ def main(argv=None):
     return 0
 
 
-def sizing_tables(design_spec, arguments):
-    """The gm/ID tables of the spec's corners by name, and those of the
-    crossings that only the switches are held to (ss_cold by default)."""
-    from jiago.lookup import Tables
-
-    folder = Path(arguments.tables)
-    corner_tables = {corner.name: Tables.load(folder / f"{corner.name}.npz")
-                     for corner in design_spec.corners}
-    crossings = ["ss_cold"] if arguments.crossing is None else arguments.crossing
-    return corner_tables, [Tables.load(folder / f"{name}.npz") for name in crossings]
-
-
 def _size(arguments):
     from jiago import report, topologies
     from jiago.topologies.folded_cascode import SATURATION_MARGIN, CornerMismatch, Infeasible
@@ -161,26 +150,31 @@ def _size(arguments):
     print(report.table(design_spec, result.tail_halved))
     print("fails " + (", ".join(f"{row} at {corner}" for row, corner in missed) or "nothing"))
     print()
-    worst = min(values["cmfb_pm_deg"] for values in result.without_ccm.values())
-    print(f"Without Ccm the common-mode margin falls to {worst:.1f} deg "
-          f"(limit {design_spec.row('cmfb_pm')[0]} deg).")
+    print("Common-mode margin of each loop state at the worst corner, with and without Ccm:")
+    for state in ("preset", "phi1", "phi2"):
+        with_ccm, without = (min(values["cmfb"][state]["pm_deg"] for values in found.values())
+                             for found in (result.predictions, result.without_ccm))
+        print(f"  {state:6s} {with_ccm:5.1f} deg, {without:5.1f} deg without Ccm")
     room = min(values["bigstep_room_v"] for values in result.predictions.values())
     swing = design_spec.step_v * design_spec.closed_loop_gain / 2
     print(f"At {swing:g} V a side (bigstep) the output cascodes keep {room * 1e3:.0f} mV of VDS "
           f"above VDSAT at the worst corner, where the sizing holds {margin_mv} mV "
           f"at the pixel swing.")
     slowest = max(result.predictions.values(), key=lambda values: values["wake_s"])
-    print(f"Wake of bp, vbcm and cmc with the assists: {slowest['wake_s'] * 1e9:.0f} ns, and "
+    print(f"Wake to a settled preset: {slowest['wake_s'] * 1e9:.0f} ns, and "
           f"{slowest['t_wake_s'] * 1e9:.0f} ns to the first settled phi2 ({slowest['corner']}).")
-    error = max(result.predictions.values(), key=lambda values: abs(values["cm_error_v"]))
-    print(f"Output common-mode offset of the bias network: {error['cm_error_v'] * 1e3:+.1f} mV "
-          f"at worst ({error['corner']}).")
+    error = max(result.predictions.values(), key=lambda values: values["cm_worst_v"])
+    print(f"Static output common-mode error: {error['cm_error_v'] * 1e3:+.1f} mV systematic, "
+          f"{error['cm_sigma_v'] * 1e3:.2f} mV sigma of mismatch ({error['corner']}); at the "
+          f"end of the first phi2 {max(v['first_phi2_v'] for v in result.predictions.values()) * 1e3:.1f} mV "
+          f"at worst.")
     design = result.design
     at_sizing = result.predictions[result.sizing_corner]
     print(f"Tail {at_sizing['tail_a'] * 1e6:.1f} uA, PMOS sources {at_sizing['branch_a'] * 1e6:.1f} "
           f"uA each at {result.sizing_corner}, Cs = Cf = {design.cf * 1e15:.0f} fF, "
-          f"Ccm = {design.ccm * 1e15:.0f} fF, switches {result.switch_width:.2f} um "
-          f"(nfet_01v8_lvt).")
+          f"Ccm = {design.ccm * 1e15:.0f} fF, switches {result.switch_width:.2f} um and preset "
+          f"switches {design.devices['preset_n'].width:.2f} um (nfet_01v8_lvt), tail chain "
+          f"x{design.tail_chain}, vbias feed x{design.vbias_feed}.")
     command = f"jiago size {arguments.spec} --topology {arguments.topology}"
     for path in report.write(result, arguments.out, command):
         print(f"wrote {path}")

@@ -3,15 +3,15 @@
 # Nelder-Mead refinement of a sizing on ngspice runs of the signoff benches
 # ===========================================================================
 """The refinement varies the first cut's choices (tail current, source
-ratio, gm/ID of the stacks, load length, CMFB pair current, Ccm, Cc and the
-wake-assist ratio), rebuilds the design from them with the sizer's own
-functions, and runs the signoff bench decks on the schematic at every corner.
-The objective is the energy of one CDS sample at the sizing corner; every
-binding row, both common-mode phases and the first-phi2 common mode are
-constraints with the design margin, each as a penalty."""
+ratio, gm/ID of the stacks, load length, Ccm and Cc), rebuilds the design
+from them with the sizer's own functions, and runs the signoff bench decks on
+the schematic at every corner. The objective is the energy of one CDS sample
+at the sizing corner; every binding row, the three common-mode loop states
+and the first-phi2 common mode are constraints with the design margin, each
+as a penalty."""
 
 import math
-from dataclasses import dataclass, field, replace
+from dataclasses import dataclass, field
 from pathlib import Path
 
 import numpy as np
@@ -38,8 +38,6 @@ SETTLING_BAND_PCT = 0.1
 LOG_NAME        = "bench.out"
 # The decks of the binding rows, and the wake bench for the energy
 BENCHES         = ("op", "ac", "loop", "cmloop", "step", "bigstep", "wake")
-TRIM_STEP       = 1.05
-TRIM_LIMITS     = (0.5, 2.0)
 
 
 class RefineError(ValueError):
@@ -82,15 +80,15 @@ VARIABLES = (
     Variable("source_gm_id",   6.0,  18.0, 4.0,  0.1),
     Variable("sink_gm_id",     6.0,  20.0, 4.0,  0.1),
     Variable("load_um",        0.5,   2.0, 0.5,  0.05),
-    Variable("cmfb_pair_ua",   5.0,  60.0, 2.0,  0.1, log=True),
-    Variable("ccm_ff",       100.0, 3000.0, 2.0, CCM_STEP * 1e15, log=True),
+    Variable("ccm_ff",         0.0, 2000.0, 200.0, CCM_STEP * 1e15),
     Variable("cc_ff",         25.0, 200.0, 2.0,  5.0, log=True),
-    Variable("wake_ratio",     2.0,  20.0, 4.0,  0.5),
 )
 NAMES = tuple(variable.name for variable in VARIABLES)
 # Choices that the search does not vary: Cf is set by the noise row, and the
-# trim of the common-mode pair's tail is found by simulation at each point
-FIXED = ("cf_ff", "mct_trim")
+# tail's reference chain and the vbias feed by the static common-mode error
+FIXED = ("cf_ff", "tail_chain", "vbias_feed")
+# Choices that may be zero
+MAY_BE_ZERO = ("ccm_ff",)
 
 
 def read_choices(table, source="sizing"):
@@ -103,9 +101,10 @@ def read_choices(table, source="sizing"):
         missing, unknown = sorted(wanted - set(entries)), sorted(set(entries) - wanted)
         raise RefineError(f"{source}: [choices] lacks {missing} or has unknown {unknown}")
     for name, value in entries.items():
+        least_word = "a non-negative" if name in MAY_BE_ZERO else "a positive"
         if isinstance(value, bool) or not isinstance(value, (int, float)) \
-                or not math.isfinite(value) or value <= 0:
-            raise RefineError(f"{source}: [choices] {name} = {value!r} is not a positive number")
+                or not math.isfinite(value) or value < 0 or (value == 0 and name not in MAY_BE_ZERO):
+            raise RefineError(f"{source}: [choices] {name} = {value!r} is not {least_word} number")
     return {name: float(entries[name]) for name in entries}
 
 
@@ -114,26 +113,19 @@ def read_choices(table, source="sizing"):
 # ---------------------------------------------------------------------------
 def build(choices, tables, spec, crossing_tables=()):
     """The sizing Result of a set of choices, through the sizer's own draft,
-    grid snapping, common-mode balance and switch sizing. Raises Infeasible
-    where the tables hold no bias point for it."""
+    grid snapping, vbias balance and switch sizing. Raises Infeasible where
+    the tables hold no bias point for it."""
     reference = tables[sizing_corner(spec).name]
     lengths = {"load": choices["load_um"], "cascode": CASCODE_LENGTH,
                "source_gm_id": choices["source_gm_id"], "sink_gm_id": choices["sink_gm_id"]}
     try:
         design = draft(choices["tail_ua"] * 1e-6, lengths, choices["cascode_gm_id"],
-                       choices["cf_ff"] * 1e-15, 0.0, reference, spec,
-                       branch_ratio=choices["branch_ratio"],
-                       cmfb_pair=choices["cmfb_pair_ua"] * 1e-6, cc=choices["cc_ff"] * 1e-15,
-                       wake_ratio=choices["wake_ratio"])
-        design = balance(snap_design(design), reference, spec)
+                       choices["cf_ff"] * 1e-15, round(choices["ccm_ff"] * 1e-15, 18), reference,
+                       spec, branch_ratio=choices["branch_ratio"], cc=choices["cc_ff"] * 1e-15,
+                       tail_chain=int(choices["tail_chain"]))
+        design = balance(snap_design(design), tables, spec, int(choices["vbias_feed"]))
     except (LookupRangeError, BalanceError) as error:
         raise Infeasible("headroom", None, f"no bias point at the sizing corner ({error})")
-    trim = choices["mct_trim"]
-    devices = dict(design.devices)
-    part = devices["mct"]
-    devices["mct"] = replace(part, width=max(0.42, round(part.width * trim / 0.005) * 0.005))
-    design = replace(design, devices=devices, ccm=round(choices["ccm_ff"] * 1e-15, 18),
-                     choices=dict(design.choices, mct_trim=trim))
     return complete(design, tables, spec, crossing_tables)
 
 
@@ -160,13 +152,14 @@ class Constraint:
 
 
 def constraints(spec, margin=MARGIN):
-    """Every binding row at its design margin, both common-mode phases and
-    the first-phi2 common mode."""
+    """Every binding row at its design margin, the three common-mode loop
+    states and the first-phi2 common mode."""
     targets = Targets.from_spec(spec, margin)
     return (
         Constraint("gain", "ac", "gain_db", "min", targets.gain_db, decibel=True),
         Constraint("ugf", "ac", "ugf_mhz", "min", targets.ugf_hz / 1e6),
         Constraint("pm", "loop", "pm_deg", "min", targets.pm_deg),
+        Constraint("cmfb_pm_preset", "cmloop", "pm_preset_deg", "min", targets.cmfb_pm_deg),
         Constraint("cmfb_pm_phi1", "cmloop", "pm_phi1_deg", "min", targets.cmfb_pm_deg),
         Constraint("cmfb_pm_phi2", "cmloop", "pm_phi2_deg", "min", targets.cmfb_pm_deg),
         Constraint("settle", "step", "settle_ns", "max", targets.settle_s * 1e9),
@@ -316,47 +309,8 @@ def simulate(result, design_spec, folder, command, workers=None, benches=BENCHES
     return figures
 
 
-def static_centre(result, design_spec, folder, command, workers=None):
-    """Middle of the static output common-mode errors of the ac bench over
-    the corners, in mV, or None where a run gives none."""
-    figures = simulate(result, design_spec, folder, command, workers, benches=("ac",))
-    errors = []
-    for found in figures.values():
-        if isinstance(found, Exception) or "out_cm_err_mv" not in found:
-            return None
-        errors.append(found["out_cm_err_mv"])
-    return (max(errors) + min(errors)) / 2
-
-
-def trim(choices, tables, design_spec, folder, command, crossing_tables=(), workers=None):
-    """Choices with the common-mode pair's tail trimmed so that the static
-    output common-mode error is centred over the corners.
-
-    The bias model balances the pair at the sizing corner only, and a small
-    error there moves the output common mode by tens of mV once the loop
-    runs. Two static runs at every corner, at the current trim and at
-    TRIM_STEP times it, give the slope; the trim moves along it. Where a run
-    gives no figure the choices are kept as they are."""
-    try:
-        base = build(choices, tables, design_spec, crossing_tables)
-        stepped = dict(choices, mct_trim=choices["mct_trim"] * TRIM_STEP)
-        probe = build(stepped, tables, design_spec, crossing_tables)
-    except Infeasible:
-        return choices
-    first = static_centre(base, design_spec, Path(folder) / "trim_1", command, workers)
-    second = static_centre(probe, design_spec, Path(folder) / "trim_2", command, workers)
-    if first is None or second is None or second == first:
-        return choices
-    slope = (second - first) / math.log(TRIM_STEP)
-    factor = math.exp(-first / slope)
-    trimmed = min(max(choices["mct_trim"] * factor, TRIM_LIMITS[0]), TRIM_LIMITS[1])
-    return dict(choices, mct_trim=round(trimmed, 4))
-
-
 def evaluate(index, choices, tables, design_spec, folder, command, crossing_tables=(),
-             workers=None, trimmed=True):
-    if trimmed:
-        choices = trim(choices, tables, design_spec, folder, command, crossing_tables, workers)
+             workers=None):
     evaluation = Evaluation(index=index, choices=dict(choices))
     try:
         result = build(choices, tables, design_spec, crossing_tables)
@@ -364,7 +318,7 @@ def evaluate(index, choices, tables, design_spec, folder, command, crossing_tabl
         evaluation.error = f"no design: {error.detail}"
         return evaluation
     evaluation.result = result
-    evaluation.without_ccm_deg = min(values["cmfb_pm_deg"]
+    evaluation.without_ccm_deg = min(min(values["cmfb_pm_deg"], values["cmfb_pm_preset_deg"])
                                      for values in result.without_ccm.values())
     try:
         figures = simulate(result, design_spec, folder, command, workers)

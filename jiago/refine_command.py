@@ -150,7 +150,7 @@ def main(arguments):
 
     print(f"Refining {arguments.sizing} with {count} evaluations; runs in {runs}", flush=True)
     committed = refine.evaluate(-1, start, corner_tables, design_spec, runs / "committed",
-                                command, crossing_tables, arguments.workers, trimmed=False)
+                                command, crossing_tables, arguments.workers)
     print(refine.summary_line(committed, "starting sizing as committed, not counted"),
           flush=True)
     history, best = refine.search(start, evaluate_point, count,

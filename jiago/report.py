@@ -156,6 +156,14 @@ def _figures(values):
     for name in ("tail", "branch", "sink"):
         keep[f"{name}_ua"] = round(values[f"{name}_a"] * 1e6, 3)
     keep["cm_error_mv"] = round(values["cm_error_v"] * 1e3, 3)
+    keep["cm_sigma_mv"] = round(values["cm_sigma_v"] * 1e3, 3)
+    keep["cm_worst_mv"] = round(values["cm_worst_v"] * 1e3, 3)
+    keep["first_phi2_mv"] = round(values["first_phi2_v"] * 1e3, 3)
+    keep["cmfb_pm_preset_deg"] = round(values["cmfb_pm_preset_deg"], 3)
+    keep["preset_level_v"] = round(values["voltages"]["preset"], 4)
+    keep["preset_switch_ohm"] = round(values["cmfb"]["preset"]["switch_ohm"], 1)
+    for name in ("m7_preset", "m5_preset"):
+        keep[f"saturation_{name}_mv"] = round(values["saturation"][name] * 1e3, 1)
     keep["bigstep_room_mv"] = round(values["bigstep_room_v"] * 1e3, 1)
     keep["wake_ns"] = round(values["wake_s"] * 1e9, 2)
     keep["t_wake_ns"] = round(values["t_wake_s"] * 1e9, 2)

@@ -12,9 +12,8 @@ from jiago.spice import run
 from jiago.spice.run import SimulationError
 
 COMPARED = (
-    "gm_m1_us", "gm_mt_us", "gm_m3_us", "gm_m5_us", "gm_m7_us", "gm_m9_us", "gm_mca_us",
+    "gm_m1_us", "gm_mt_us", "gm_m3_us", "gm_m5_us", "gm_m7_us", "gm_m9_us", "gm_mvb_us",
     "ro_m1_kohm", "ro_mt_kohm", "ro_m3_kohm", "ro_m5_kohm", "ro_m7_kohm", "ro_m9_kohm",
-    "ro_mca_kohm",
     "tail_ua", "branch_ua", "sink_ua",
     "ugf_mhz", "slew_v_per_us",
 )

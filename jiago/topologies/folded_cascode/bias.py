@@ -2,6 +2,7 @@
 # bias.py
 # Operating point solved from the bias network
 # ===========================================================================
+import math
 from dataclasses import dataclass, field, replace
 
 from jiago.lookup import LookupRangeError
@@ -92,8 +93,8 @@ def operating_point(design, table, spec):
     i_pref, pref = diode_fed("mbn1", "mpb0", bn)
     i_bpc, bpc = diode_fed("mbn2", "mbpc", bn)
     i_bnc, bnc = diode_fed("mpb1", "mbnc", pref.vgs)
-    i_vbcm, vbcm_point = diode_fed("mpb2", "mbcm", pref.vgs)
-    vbcm = vbcm_point.vgs
+    i_vbias, vbias_point = diode_fed("mbvb", "mvb", bn)
+    vbias = vdd - vbias_point.vgs
 
     # tail replica: mr holds the drain of mbt at the tail's VDS
     i_replica, rt, bt = BIAS_BRANCH, 0.25, 0.6
@@ -130,22 +131,15 @@ def operating_point(design, table, spec):
     p3 = at("m3", i_branch, vsd3)
     bp = vdd - p3.vgs
 
-    # common-mode pair: md runs at the voltage that M3 needs, and MCa takes
-    # what MCb does not; the level of cmc that this needs is the error
-    cms = 0.3
-    i_md = driven("md", p3.vgs, p3.vgs)
-    for _ in range(10):
-        last, cms = cms, _clip(vbcm - gate("mcb", i_md, bp - cms, cms), low, high)
-        if abs(cms - last) < SOLVE_TOLERANCE:
-            break
-    i_pair = driven("mct", bn, cms)
-    i_mca = i_pair - i_md
-    if i_mca <= 0:
-        raise BalanceError(f"the common-mode pair ({i_pair * 1e6:.2f} uA) cannot carry md's "
-                           f"{i_md * 1e6:.2f} uA at corner {corner['name']}")
-    dx = _diode_point(table, device["mdx"], i_mca)
-    pca = at("mca", i_mca, (vdd - dx.vgs) - cms, cms)
-    cmc = cms + pca.vgs
+    # cmc is the gate voltage at which the sources carry what the tail and
+    # the sinks take; the switched loop holds the output common mode at
+    # vocm + cmc - vbias, so that difference is the error
+    cmc = bp
+    p7 = at("m7", i_sink, vocm - vds9, vds9)
+
+    # the preset ties the outputs to cmc, with the OTA inputs at vcmi
+    preset_level = cmc
+    vds7_preset = preset_level - vds9
 
     points = {
         "m1": p1,
@@ -154,43 +148,64 @@ def operating_point(design, table, spec):
         "m5": p5,
         "m7": p7,
         "m9": at("m9", i_sink, vds9),
-        "mb0": b0, "mpb0": pref, "mbnc": bnc, "mbpc": bpc, "mbcm": vbcm_point,
-        "md": at("md", i_md, p3.vgs),
-        "mca": pca,
+        "mb0": b0, "mpb0": pref, "mbnc": bnc, "mbpc": bpc, "mvb": vbias_point,
+        "mbvb": at("mbvb", i_vbias, vdd - vbias_point.vgs),
+        "mbn1": at("mbn1", i_pref, vdd - pref.vgs),
+        "mpb3": at("mpb3", i_replica, vdd - bt),
+        "mbt": at("mbt", i_replica, rt),
     }
     voltages = {"vdd": vdd, "vocm": vocm, "vcmi": vcmi, "tail": vtail, "fold": vdd - vsd3,
-                "bn": bn, "bnc": bnc.vgs, "bpc": vdd - bpc.vgs, "bp": bp, "bpr": vdd - pref.vgs,
-                "bt": bt, "rt": rt, "vbcm": vbcm, "cmc": cmc, "cms": cms,
+                "bn": bn, "bnc": bnc.vgs, "bpc": vdd - bpc.vgs, "bpr": vdd - pref.vgs,
+                "bt": bt, "rt": rt, "vbias": vbias, "cmc": cmc, "preset": preset_level,
                 "vds9": vds9, "vsd3": vsd3}
     vds = {"m1": vdd - vsd3 - vtail, "mt": vtail, "m3": vsd3, "m5": vdd - vsd3 - vocm,
-           "m7": vocm - vds9, "m9": vds9, "mct": cms, "mr": bt - rt, "mbt": rt}
+           "m7": vocm - vds9, "m9": vds9, "mr": bt - rt, "mbt": rt,
+           "m7_preset": vds7_preset, "m5_preset": vdd - vsd3 - preset_level}
     vdsat = {name: points[name].vdsat for name in ("m1", "mt", "m3", "m5", "m7", "m9")}
-    vdsat["mct"] = at("mct", i_pair, cms).vdsat
     vdsat["mr"] = at("mr", i_replica, bt - rt, rt).vdsat
     vdsat["mbt"] = at("mbt", i_replica, rt).vdsat
+    vdsat["m7_preset"] = at("m7", i_sink, vds7_preset, vds9).vdsat
+    vdsat["m5_preset"] = at("m5", i_sink, vdd - vsd3 - preset_level, vsd3).vdsat
     saturation = {name: vds[name] - vdsat[name] for name in vds}
-    currents = {"tail": i_tail, "branch": i_branch, "sink": i_sink, "pair": i_pair,
-                "md": i_md, "replica": i_replica, "reference": IBIAS, "vbcm": i_vbcm,
+    currents = {"tail": i_tail, "branch": i_branch, "sink": i_sink,
+                "replica": i_replica, "reference": IBIAS, "vbias": i_vbias,
                 "pref": i_pref,
-                "bias": i_pref + i_bpc + i_bnc + i_vbcm + i_replica,
-                "cm_error": cmc - vbcm}
-    currents["supply"] = 2 * i_branch + i_pair + currents["bias"] + IBIAS
+                "bias": i_pref + i_bpc + i_bnc + i_vbias + i_replica,
+                "cm_error": cmc - vbias}
+    currents["supply"] = 2 * i_branch + currents["bias"] + IBIAS
     return Bias(corner=corner, points=points, voltages=voltages, saturation=saturation,
                 currents=currents)
 
 
-def balance(design, table, spec, rounds=4):
-    """Trim the common-mode pair's tail so that, with cmc at vbcm, each half
-    carries exactly what md needs at the sizing corner; the output common
-    mode then sits at vocm there, and the other corners track it."""
-    for _ in range(rounds):
-        currents = operating_point(design, table, spec).currents
-        part = design.devices["mct"]
-        width = part.width * 2 * currents["md"] / currents["pair"]
-        width = max(0.42, round(width / 0.005) * 0.005)
-        if abs(width - part.width) < 0.005:
-            break
+def balance(design, tables, spec, feed=None):
+    """The vbias diode finger count whose systematic error cmc - vbias is
+    least at the worst corner, for a feed of `feed` reference copies (the
+    design's own by default). The diode keeps the sources' finger and the
+    feed the reference's, so only counts change."""
+    feed = design.vbias_feed if feed is None else feed
+    unit = design.devices["m3"].finger_width
+    devices = dict(design.devices)
+    devices["mbvb"] = replace(devices["mbvb"], fingers=feed,
+                              width=round(design.devices["mb0"].finger_width * feed, 4))
+    design = replace(design, devices=devices, vbias_feed=feed)
+
+    # the diode carries about feed x IBIAS at the sources' density
+    table = next(iter(tables.values()))
+    per_finger = (operating_point(design, table, spec).currents["branch"]
+                  / design.devices["m3"].fingers)
+    centre = feed * IBIAS / per_finger
+    best = None
+    for fingers in range(max(1, math.floor(0.7 * centre)), math.ceil(1.3 * centre) + 1):
         devices = dict(design.devices)
-        devices["mct"] = replace(part, width=width, fingers=1)
-        design = replace(design, devices=devices)
-    return design
+        devices["mvb"] = replace(devices["mvb"], width=round(unit * fingers, 4), fingers=fingers)
+        trial = replace(design, devices=devices)
+        try:
+            error = max(abs(operating_point(trial, table, spec).currents["cm_error"])
+                        for table in tables.values())
+        except LookupRangeError:
+            continue
+        if best is None or error < best[0]:
+            best = (error, trial)
+    if best is None:
+        raise BalanceError(f"no vbias diode balances the sources with a feed of {feed}")
+    return best[1]

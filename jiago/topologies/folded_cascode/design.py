@@ -26,8 +26,11 @@ GAMMA = 2.0 / 3.0
 # ---------------------------------------------------------------------------
 IBIAS = 10e-6
 BIAS_BRANCH = 10e-6
-BIAS_BRANCHES = 5
-CMFB_PAIR = 10e-6
+BIAS_BRANCHES = 4
+VBIAS_FEED = 4
+VBIAS_FEEDS = tuple(range(2, 17))
+TAIL_CHAIN = 1
+TAIL_CHAINS = (1, 2, 3, 4)
 CASCODE_HEADROOM = 0.08
 BRANCH_RATIO = 1.25
 CC = 50e-15
@@ -47,17 +50,14 @@ FINGER_MIN = 1.0
 DIODE_WIDTH_MIN = 2.0
 TAIL_FINGER_MIN = 1.8
 SWITCH_LEVELS = (0.5, 0.9, 1.3)
-WAKE_RATIO = 9
 WAKE_SETTLE = 1e-3
 PHI1_S = 50e-9
 NON_OVERLAP_S = 2e-9
-ASSIST_WIDTH = 1.0
 INVERTER_WIDTH = 2.0
-PRESET_ERROR = 5e-3
-CMC_PRESET_TAU = 10e-9
-CMC_GATE_ESTIMATE = 20e-15
-CMC_LEVEL_FRACTION = 0.5
-MISMATCH_SHARE = 0.02
+PLATE_WIDTH = 1.0
+PRESET_WIDTHS = tuple(0.5 * step for step in range(2, 25))
+CM_ERROR_LIMIT = 10e-3
+CM_ERROR_SIGMAS = 3.0
 
 PAIR_GM_ID = 16
 TAIL_GM_ID = 10
@@ -67,8 +67,6 @@ CASCODE_GM_IDS = (14, 12, 10)
 LOAD_LENGTHS = (0.5, 0.75, 1.0, 2.0)
 PAIR_LENGTH = 0.3
 TAIL_LENGTH = 0.5
-CMFB_GM_ID = 15
-CMFB_TAIL_ROOM = 0.12
 SOLVE_TOLERANCE = 1e-5
 PREF_GM_ID = 10
 
@@ -154,11 +152,15 @@ class Design:
     cr: float
     ccm: float
     choices: dict = field(default_factory=dict)
-    cmfb_pair: float = CMFB_PAIR
-    wake_ratio: float = WAKE_RATIO
+    vbias_feed: int = VBIAS_FEED
+    tail_chain: int = TAIL_CHAIN
 
     def supply_current(self):
-        return 2 * self.branch + self.cmfb_pair + BIAS_BRANCHES * BIAS_BRANCH + IBIAS
+        """Estimate before the bias network is solved: the vbias feed is
+        vbias_feed copies of the reference diode, and the tail's reference
+        chain carries tail_chain bias branches in each of its two legs."""
+        return (2 * self.branch + (BIAS_BRANCHES + 2 * (self.tail_chain - 1)) * BIAS_BRANCH
+                + (1 + self.vbias_feed) * IBIAS)
 
 
 class CornerMismatch(ValueError):
@@ -234,7 +236,7 @@ def _carry(table, model, length, current, vgs, vds, vsb=0.0):
 
 
 def draft(tail, lengths, cascode_gm_id, cf, ccm, sizing_table, spec, branch_ratio=BRANCH_RATIO,
-          cmfb_pair=CMFB_PAIR, cc=CC, wake_ratio=WAKE_RATIO):
+          cc=CC, vbias_feed=VBIAS_FEED, tail_chain=TAIL_CHAIN):
     """Device widths for a tail current, from the sizing corner's table.
 
     Every mirror is sized for the VDS it will really see at the sizing
@@ -287,79 +289,54 @@ def draft(tail, lengths, cascode_gm_id, cf, ccm, sizing_table, spec, branch_rati
     devices["mbnc"], bnc_current = _diode(table, N, (cascode, 1.0, 2.0), BIAS_BRANCH, bnc)
     devices["mbpc"], bpc_current = _diode(table, P, (cascode, 1.0, 2.0), BIAS_BRANCH, bpc)
 
-    # vbcm keeps the common-mode pair's tail CMFB_TAIL_ROOM above its vdsat
-    pair_width = _width(table, N, TAIL_LENGTH, cmfb_pair / 2, CMFB_GM_ID, 0.3, 0.2)
-    sink_unit = table.point(N, load, 0.3, 0.0, gm_id=sink_gm_id)
-    cms = sink_unit.vdsat + CMFB_TAIL_ROOM
-    pair_vgs = table.point(N, TAIL_LENGTH, 0.4, cms, id_per_um=cmfb_pair / 2 / pair_width).vgs
-    devices["mbcm"], vbcm_current = _diode(table, N, (TAIL_LENGTH, 1.0, 2.0), BIAS_BRANCH,
-                                           cms + pair_vgs)
-    vbcm = cms + pair_vgs
-
     # reference diode at the sinks' gate voltage, and the NMOS mirrors
     bn = sink.vgs
     devices["mb0"] = Device(N, _carry(table, N, load, IBIAS, bn, bn), load)
     pref = _diode_at(table, P, load, PREF_GM_ID)
-    devices["mpb0"] = Device(P, BIAS_BRANCH / pref.id_per_um, load)
-    devices["mbn1"] = Device(N, _carry(table, N, load, BIAS_BRANCH, bn, vdd - pref.vgs), load)
+    # the bpr leg and the tail's diode are tail_chain units wide, for matching
+    devices["mpb0"] = Device(P, tail_chain * BIAS_BRANCH / pref.id_per_um, load)
+    devices["mbn1"] = Device(N, _carry(table, N, load, tail_chain * BIAS_BRANCH, bn,
+                                       vdd - pref.vgs), load)
     devices["mbn2"] = Device(N, _carry(table, N, load, bpc_current, bn, vdd - bpc), load)
 
-    # PMOS mirrors from bpr into the NMOS diodes and the tail replica
+    # PMOS mirrors from bpr into the NMOS diode and the tail replica
     tail_point = table.point(N, TAIL_LENGTH, vtail, 0.0, gm_id=TAIL_GM_ID)
     devices["mpb1"] = Device(P, _carry(table, P, load, bnc_current, pref.vgs, vdd - bnc), load)
-    devices["mpb2"] = Device(P, _carry(table, P, load, vbcm_current, pref.vgs, vdd - vbcm), load)
 
     # the tail's own diode, one tail finger wide, held at the tail's VDS by
     # a replica of the input device at the pair's density
     devices["mt"] = _tail_fingers(devices["mt"])
     unit = devices["mt"].finger_width
-    replica = tail * unit / devices["mt"].width
-    devices["mbt"] = Device(N, unit, TAIL_LENGTH)
+    replica = tail * tail_chain * unit / devices["mt"].width
+    devices["mbt"] = Device(N, tail_chain * unit, TAIL_LENGTH, tail_chain)
     devices["mr"] = replace(devices["m1"], width=devices["m1"].width * replica / (tail / 2))
     devices["mpb3"] = Device(P, _carry(table, P, load, replica, pref.vgs,
                                        vdd - tail_point.vgs), load)
 
-    # common-mode pair and its tail; md at the density of M3 at its own VSD
-    devices["mca"] = Device(N, pair_width, TAIL_LENGTH)
-    devices["mcb"] = devices["mca"]
-    cms = 0.3
-    for _ in range(6):
-        cms = vbcm - table.point(N, TAIL_LENGTH, 0.4, cms, id_per_um=cmfb_pair / 2
-                                 / pair_width).vgs
-    devices["mct"] = Device(N, _carry(table, N, load, cmfb_pair, bn, cms), load)
-    bp_vsg = source.vgs
-    devices["md"] = Device(P, _carry(table, P, source_length, cmfb_pair / 2, bp_vsg, bp_vsg),
-                           source_length)
-    devices["mwa"] = Device(N, _carry(table, N, load, wake_ratio * cmfb_pair / 2, bn,
-                                      vdd - bp_vsg), load)
-
-    devices["mdx"] = devices["md"]
-
-    # wake assists: a second diode beside md and mbcm, wake_ratio times as
-    # wide and fed wake_ratio times the current, so only the impedance falls
-    devices["mda"] = replace(devices["md"], width=devices["md"].width * wake_ratio)
-    devices["mva"] = replace(devices["mbcm"], width=devices["mbcm"].width * wake_ratio)
-    devices["mpva"] = replace(devices["mpb2"], width=devices["mpb2"].width * wake_ratio)
-    devices["assist_n"] = Device(NL, ASSIST_WIDTH, 0.15)
-    devices["assist_p"] = Device(PL, 2 * ASSIST_WIDTH, 0.35)
-    devices["pull_n"] = Device(N, POWER_DOWN_WIDTH, POWER_DOWN_LENGTH)
-    devices["pull_p"] = Device(P, POWER_DOWN_WIDTH, POWER_DOWN_LENGTH)
+    # vbias: a diode at the sources' gate voltage, fed by vbias_feed copies
+    # of the reference; snap_design and balance set its finger count
+    feed = vbias_feed * IBIAS
+    devices["mbvb"] = Device(N, vbias_feed * devices["mb0"].width, load)
+    devices["mvb"] = Device(P, _carry(table, P, source_length, feed, source.vgs, source.vgs),
+                            source_length)
 
     # power-down: NMOS bias gates and the ibias pin to vss, PMOS bias gates
-    # to vdd, and the inverter that makes the complement of en
-    for name in ("mpd_ibias", "mpd_bnc", "mpd_vbcm", "mpd_bt", "minv_n"):
+    # and cmc to vdd, and the inverter that makes the complement of en
+    for name in ("mpd_ibias", "mpd_bnc", "mpd_bt", "minv_n"):
         devices[name] = Device(N, POWER_DOWN_WIDTH, POWER_DOWN_LENGTH)
-    for name in ("mpd_bp", "mpd_bpc", "mpd_bpr"):
+    for name in ("mpd_cmc", "mpd_vbias", "mpd_bpc", "mpd_bpr"):
         devices[name] = Device(P, POWER_DOWN_WIDTH, POWER_DOWN_LENGTH)
     devices["minv_p"] = Device(P, 2 * POWER_DOWN_WIDTH, POWER_DOWN_LENGTH)
 
-    # phase inverters, latch gates and the Cr switches
+    # phase inverters, latch gates, the Cr switches and Cc's plate switches
     devices["inv_n"] = Device(N, INVERTER_WIDTH, 0.15)
     devices["inv_p"] = Device(P, 2 * INVERTER_WIDTH, 0.15)
     devices["logic_n"] = Device(N, POWER_DOWN_WIDTH, 0.15)
     devices["logic_p"] = Device(P, 2 * POWER_DOWN_WIDTH, 0.15)
     devices["cr_n"] = Device(NL, POWER_DOWN_WIDTH, 0.15)
     devices["cr_p"] = Device(PL, 2 * POWER_DOWN_WIDTH, 0.35)
+    devices["plate_n"] = Device(NL, PLATE_WIDTH, 0.15)
+    devices["plate_p"] = Device(PL, 2 * PLATE_WIDTH, 0.35)
 
     cr = CR_RATIO * cc
     # swapped plates give a gain of 2 Cs/Cf
@@ -369,7 +346,7 @@ def draft(tail, lengths, cascode_gm_id, cf, ccm, sizing_table, spec, branch_rati
                   choices={"lengths": dict(lengths), "cascode_gm_id": cascode_gm_id,
                            "branch_ratio": branch_ratio, "source_gm_id": source_gm_id,
                            "sink_gm_id": sink_gm_id},
-                  cmfb_pair=cmfb_pair, wake_ratio=wake_ratio)
+                  vbias_feed=vbias_feed, tail_chain=tail_chain)
 
 
 def choices_of(design):
@@ -383,12 +360,11 @@ def choices_of(design):
         "source_gm_id": design.choices["source_gm_id"],
         "sink_gm_id": design.choices["sink_gm_id"],
         "load_um": lengths["load"],
-        "cmfb_pair_ua": design.cmfb_pair * 1e6,
         "ccm_ff": design.ccm * 1e15,
         "cc_ff": design.cc * 1e15,
-        "wake_ratio": design.wake_ratio,
+        "vbias_feed": design.vbias_feed,
+        "tail_chain": design.tail_chain,
         "cf_ff": design.cf * 1e15,
-        "mct_trim": design.choices.get("mct_trim", 1.0),
     }
 
 
@@ -398,7 +374,8 @@ def choices_of(design):
 CELLS = ("input_pair", "fc_ota", "sc_cmfb", "cds_sw")
 CELL_MEMBERS = {
     "input_pair": ("m1", "m2", "mt"),
-    "sc_cmfb":    ("cr_n", "cr_p", "preset_n", "preset_p", "dummy_n", "dummy_p"),
+    "sc_cmfb":    ("cr_n", "cr_p", "plate_n", "plate_p", "preset_n", "preset_p", "dummy_n",
+                   "dummy_p"),
     "cds_sw":     ("switch_n", "switch_p", "short_n", "short_p", "inv_n", "inv_p",
                    "logic_n", "logic_p"),
 }
@@ -442,11 +419,10 @@ def _snapped(device, multiple=1, finger_min=FINGER_MIN):
 # Mirrors share one finger width with their reference device, so every
 # ratio is a finger count and every finger sits in the same model bin.
 FAMILIES = (
-    ("mb0",  ("m9", "m10", "mbn1", "mbn2", "mwa")),
-    ("mpb0", ("mpb1", "mpb2", "mpb3", "mpva")),
-    ("md",   ("m3", "m4", "mdx", "mda")),
+    ("mb0",  ("m9", "m10", "mbn1", "mbn2", "mbvb")),
+    ("mpb0", ("mpb1", "mpb3")),
+    ("m3",   ("m4", "mvb")),
     ("mt",   ("mbt",)),
-    ("mbcm", ("mva",)),
 )
 
 
@@ -484,6 +460,20 @@ def switch_width(tables, spec, cs, taus, default_tau):
     return gate_width(tables, spec, levels, limit, with_vocm=True)
 
 
+def gate_conductance(table, level, vdd):
+    """Conductance per um of nfet_01v8_lvt width of a transmission gate
+    whose pfet is twice as wide, at a level between the rails."""
+    conductance = 0.0
+    # beyond the swept body bias a device is taken as off
+    if level <= table.vsb[-1] and vdd - level > 0:
+        conductance += table.point(NL, 0.15, table.vds[0], level,
+                                   vgs=min(vdd - level, table.vgs[-1])).gds_per_um
+    if vdd - level <= table.vsb[-1] and level > 0:
+        conductance += 2 * table.point(PL, 0.35, table.vds[0], vdd - level,
+                                       vgs=min(level, table.vgs[-1])).gds_per_um
+    return conductance
+
+
 def gate_width(tables, spec, levels, limit, with_vocm=False):
     """Least nfet_01v8_lvt width of a transmission gate (pfet twice as wide)
     whose resistance stays under `limit(corner)` at every level and table."""
@@ -499,14 +489,7 @@ def gate_width(tables, spec, levels, limit, with_vocm=False):
                 raise Infeasible("input_range", level,
                                  f"level {level:g} V is outside the {vdd:g} V supply of corner "
                                  f"{corner['name']}")
-            conductance = 0.0
-            # beyond the swept body bias a device is taken as off
-            if level <= table.vsb[-1] and vdd - level > 0:
-                conductance += table.point(NL, 0.15, table.vds[0], level,
-                                           vgs=min(vdd - level, table.vgs[-1])).gds_per_um
-            if vdd - level <= table.vsb[-1] and level > 0:
-                conductance += 2 * table.point(PL, 0.35, table.vds[0], vdd - level,
-                                               vgs=min(level, table.vgs[-1])).gds_per_um
+            conductance = gate_conductance(table, level, vdd)
             if conductance <= 0:
                 raise Infeasible("input_range", level,
                                  f"no switch conducts at {level:g} V at corner {corner['name']}")
@@ -521,20 +504,13 @@ def gate_pair(width):
             _snapped(Device(PL, 2 * width, 0.35), finger_min=0.42))
 
 
-def add_switches(design, tables, spec, switch, mismatch):
-    """Transmission gates of the phase network and the presets.
-
-    The output presets carry the source-sink mismatch current while the
-    common-mode loop is open, so they are sized for PRESET_ERROR at vocm;
-    the cmc preset must settle the whole cmc node within CMC_PRESET_TAU."""
+def add_switches(design, switch, preset):
+    """Transmission gates of the phase network and the cmc preset, by the
+    nfet width of each; the output short is as wide as the phase switches,
+    and each preset switch has a half-size dummy."""
     devices = dict(design.devices)
     devices["switch_n"], devices["switch_p"] = gate_pair(switch)
-    vocm = [spec.input_range.vocm_v]
-    short = gate_width(tables, spec, vocm, lambda corner: PRESET_ERROR / mismatch)
-    devices["short_n"], devices["short_p"] = gate_pair(short)
-    cmc_node = 2 * design.cc + design.ccm + 2 * design.cr + CMC_GATE_ESTIMATE
-    levels = [lambda vdd: CMC_LEVEL_FRACTION * vdd]
-    preset = gate_width(tables, spec, levels, lambda corner: CMC_PRESET_TAU / cmc_node)
+    devices["short_n"], devices["short_p"] = gate_pair(switch)
     devices["preset_n"], devices["preset_p"] = gate_pair(preset)
     devices["dummy_n"], devices["dummy_p"] = gate_pair(preset / 2)
     return replace(design, devices=devices)

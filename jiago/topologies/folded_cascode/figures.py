@@ -6,11 +6,12 @@ import cmath
 import math
 from dataclasses import replace
 
+from jiago import mismatch
 from jiago.topologies.folded_cascode.bias import operating_point
-from jiago.topologies.folded_cascode.design import (BOLTZMANN, EPSILON, GAMMA, JUNCTION_F_PER_UM,
-                                                     N, NON_OVERLAP_S, OVERLAP_F_PER_UM, P,
-                                                     PHI1_S, SATURATION_MARGIN,
-                                                     WAKE_SETTLE, corner_of)
+from jiago.topologies.folded_cascode.design import (BOLTZMANN, CM_ERROR_SIGMAS, EPSILON, GAMMA,
+                                                     JUNCTION_F_PER_UM, NL, N, NON_OVERLAP_S,
+                                                     OVERLAP_F_PER_UM, P, PHI1_S, PL,
+                                                     WAKE_SETTLE, corner_of, gate_conductance)
 
 
 # ---------------------------------------------------------------------------
@@ -56,11 +57,10 @@ def figures(design, table, spec, ccm=None):
     def per(name, quantity):
         return getattr(p[name], quantity) * width[name]
 
-    gm = {name: per(name, "gm_per_um") for name in ("m1", "mt", "m3", "m5", "m7", "m9", "mca")}
-    gds = {name: per(name, "gds_per_um") for name in ("m1", "mt", "m3", "m5", "m7", "m9", "mca")}
+    gm = {name: per(name, "gm_per_um") for name in ("m1", "mt", "m3", "m5", "m7", "m9", "mvb")}
+    gds = {name: per(name, "gds_per_um") for name in ("m1", "mt", "m3", "m5", "m7", "m9")}
     gmb = {name: per(name, "gmbs_per_um") for name in ("m5", "m7")}
     ro = {name: 1.0 / value for name, value in gds.items()}
-    gm_diode = per("md", "gm_per_um")
 
     # output resistance and gain
     lower_fold = 1.0 / (gds["m3"] + gds["m1"])
@@ -111,30 +111,21 @@ def figures(design, table, spec, ccm=None):
     settle_input_step = _settling(spec.step_v * spec.closed_loop_gain / 2,
                                   loop_ugf_input_step, tail / (2 * c_out_input_step))
 
-    # common-mode loop in both phases
-    c_gate = per("mca", "cgg_per_um") + OVERLAP_F_PER_UM * width["mca"]
-    c_bp = (2 * (per("m3", "cgg_per_um") + OVERLAP_F_PER_UM * width["m3"])
-            + per("md", "cgg_per_um") + (OVERLAP_F_PER_UM + 2 * JUNCTION_F_PER_UM) * width["md"]
-            + JUNCTION_F_PER_UM * width["mcb"])
-    bp_pole = gm_diode / (2 * math.pi * c_bp)
-    mirror = gm["m3"] / gm_diode
-    common_mode = {}
-    for phase, switched in (("phi1", 0.0), ("phi2", 2 * design.cr)):
-        divider = (2 * design.cc + switched) / (2 * design.cc + switched + ccm + c_gate)
-        load = c_out if phase == "phi2" else c_load + design.cf + design.cc + c_parasitic
+    # common-mode loop in its three states
+    c_gate = 2 * (per("m3", "cgg_per_um") + OVERLAP_F_PER_UM * width["m3"])
+    loads = {"preset": c_load + design.cf + c_parasitic,
+             "phi1": c_load + design.cf + design.cc + c_parasitic,
+             "phi2": c_out + design.cr}
+    common_mode = common_mode_states(design, table, bias, gm["m3"], rout, fold_pole, c_gate,
+                                     loads, ccm)
+    worst = worst_phase({phase: common_mode[phase] for phase in ("phi1", "phi2")})
 
-        def cm_loop(frequency, divider=divider, load=load):
-            dominant = 1.0 / (2 * math.pi * rout * load)
-            return (divider * gm["mca"] / 2 * mirror * rout * _pole(frequency, dominant)
-                    * _pole(frequency, bp_pole) * _pole(frequency, fold_pole))
+    # output common-mode error: systematic, random and after the first phi2
+    cm_sigma = cm_error_sigma(design, bias)
+    first_phi2 = first_phi2_error(design, table, bias, cm_sigma)
 
-        crossover, margin = _margin(cm_loop)
-        common_mode[phase] = {"divider": divider, "ugf_hz": crossover or 0.0, "pm_deg": margin,
-                              "dc_gain_db": 20 * math.log10(abs(cm_loop(1.0)))}
-    worst = worst_phase(common_mode)
-
-    # wake from the rise of en, with the assists on
-    wake = wake_time(design, bias, per, c_bp, c_gate, ccm)
+    # wake from the rise of en to a settled preset
+    wake = wake_time(design, bias, per, loads["preset"], common_mode["preset"])
     slot = wake + PHI1_S + NON_OVERLAP_S + settle
 
     # noise of one CDS sample, differential
@@ -155,6 +146,10 @@ def figures(design, table, spec, ccm=None):
         "cmfb": common_mode,
         "cmfb_pm_deg": common_mode[worst]["pm_deg"],
         "cmfb_phase": worst,
+        "cmfb_pm_preset_deg": common_mode["preset"]["pm_deg"],
+        "cm_sigma_v": cm_sigma,
+        "cm_worst_v": abs(bias.currents["cm_error"]) + CM_ERROR_SIGMAS * cm_sigma,
+        "first_phi2_v": first_phi2,
         "noise_v": math.sqrt(sampled + amplified),
         "settle_s": settle,
         "settle_input_step_s": settle_input_step,
@@ -166,59 +161,142 @@ def figures(design, table, spec, ccm=None):
                            - spec.step_v * spec.closed_loop_gain / 2),
         "idd_off_a": leakage(design, table, spec),
         "c_out_f": c_out, "c_in_f": cin, "beta": beta,
-        "fold_pole_hz": fold_pole, "cascode_pole_hz": cascode_pole, "bp_pole_hz": bp_pole,
+        "fold_pole_hz": fold_pole, "cascode_pole_hz": cascode_pole,
         "saturation": bias.saturation, "voltages": bias.voltages,
     }
 
 
-def wake_time(design, bias, per, c_bp, c_gate, ccm):
-    """Time from the rise of en until bp and the preset pair vbcm and cmc
-    sit within WAKE_SETTLE of their levels.
+def common_mode_states(design, table, bias, gm_source, rout, fold_pole, c_gate, loads, ccm):
+    """Crossover, margin and sense ratio of the common-mode loop in the
+    preset, phi1 and phi2 states, for one side of the symmetric circuit.
 
-    The reference charges the gates on ibias, the bpr mirror then charges
-    the PMOS gates on bpr, the vbcm assist's among them, and bp and vbcm
-    follow. bp starts at vdd and vbcm at vss, each slewed by its diode
-    current and that of its assist, wake_ratio times larger. The cmc preset
-    joins cmc to vbcm, so the whole cmc node is charged with vbcm. Slews of
-    a chain add up, and the slowest settling of the chain is added once.
+    In the preset each output reaches cmc through its preset switch, whose
+    resistance and half of the cmc node make a pole inside the loop. In
+    phi1 and phi2 the outputs sense cmc through Cc, and Cr joins it in phi2."""
+    vdd = bias.corner["vdd"]
+    level = bias.voltages["preset"]
+    resistance = 1.0 / (gate_conductance(table, level, vdd)
+                        * design.devices["preset_n"].width) if "preset_n" in design.devices \
+        else 0.0
+    plates = 2 * design.cc
+    switches = JUNCTION_F_PER_UM * sum(design.devices[name].width for name in SWITCHES_ON_CMC
+                                       if name in design.devices)
+    c_cmc = c_gate + plates + ccm + switches
+    states = {}
+    for state, sensed in (("preset", None), ("phi1", plates), ("phi2", plates + 2 * design.cr)):
+        load = loads[state]
+
+        def loop(frequency, sensed=sensed, load=load):
+            s = 2j * math.pi * frequency
+            if sensed is None:
+                half = c_cmc / 2
+                branch = s * half / (1 + s * resistance * half)
+                output = 1.0 / (1.0 / rout + s * load + branch)
+                sense = 1.0 / (1 + s * resistance * half)
+            else:
+                output = 1.0 / (1.0 / rout + s * load)
+                sense = sensed / (sensed + c_cmc - plates)
+            return gm_source * output * sense * _pole(frequency, fold_pole)
+
+        crossover, margin = _margin(loop)
+        states[state] = {"divider": abs(loop(1.0)) / (gm_source * rout),
+                         "ugf_hz": crossover or 0.0, "pm_deg": margin,
+                         "dc_gain_db": 20 * math.log10(abs(loop(1.0)))}
+    states["preset"]["switch_ohm"] = resistance
+    states["preset"]["cmc_f"] = c_cmc
+    return states
+
+
+# Switch junctions that load cmc: the preset switches and their dummies,
+# and the Cr switches on cmc
+SWITCHES_ON_CMC = ("preset_n", "preset_p", "dummy_n", "dummy_p", "cr_n", "cr_p")
+
+
+def cm_error_sigma(design, bias):
+    """Standard deviation of the output common-mode error cmc - vbias from
+    the kit's mismatch, in V.
+
+    The sources must carry what the sinks and the tail take, so the random
+    currents of the sinks, of the tail's reference chain and of the sources
+    themselves move the cmc that balances them by their sum over the
+    sources' gm. vbias moves with its diode and its feed. The reference
+    diode mb0 feeds both sides alike and cancels to first order."""
+    points = bias.points
+    currents = bias.currents
+
+    def relative(name):
+        part = design.devices[name]
+        point = points[name]
+        return mismatch.current_sigma(part.model, part.finger_width, part.length, part.fingers,
+                                      point.gm_per_um / point.id_per_um)
+
+    tail_chain = math.sqrt(sum(relative(name) ** 2 for name in TAIL_CHAIN))
+    gm_sources = 2 * points["m3"].gm_per_um * design.devices["m3"].width
+    needed = math.sqrt(2 * (currents["sink"] * relative("m9")) ** 2
+                       + (currents["tail"] * tail_chain) ** 2
+                       + 2 * (currents["branch"] * relative("m3")) ** 2) / gm_sources
+    gm_diode = points["mvb"].gm_per_um * design.devices["mvb"].width
+    vbias = currents["vbias"] * math.hypot(relative("mbvb"), relative("mvb")) / gm_diode
+    return math.hypot(needed, vbias)
+
+
+# Devices between the reference and the tail current
+TAIL_CHAIN = ("mbn1", "mpb0", "mpb3", "mbt", "mt")
+
+
+def first_phi2_error(design, table, bias, cm_sigma):
+    """Output common-mode error at the end of the first phi2 after enable,
+    in V: the part of the preset switches' charge that their dummies leave,
+    over the capacitance that senses cmc, plus the share Cr / (Cc + Cr) of
+    the static error that the first charge transfer brings."""
+    vdd = bias.corner["vdd"]
+    level = bias.voltages["preset"]
+    charge = 0.0
+    for name, model, overdrive in (("preset_n", NL, vdd - level), ("preset_p", PL, level)):
+        if name not in design.devices:
+            continue
+        length = 0.15 if model == NL else 0.35
+        point = table.point(model, length, table.vds[0], min(level if model == NL
+                                                             else vdd - level, table.vsb[-1]),
+                            vgs=min(overdrive, table.vgs[-1]))
+        charge += point.cgg_per_um * design.devices[name].width * max(0.0, overdrive - point.vth)
+    injected = 2 * INJECTION_RESIDUAL * charge / 2
+    static = abs(bias.currents["cm_error"]) + CM_ERROR_SIGMAS * cm_sigma
+    return (injected / (2 * design.cc + 2 * design.cr)
+            + design.cr / (design.cc + design.cr) * static)
+
+
+# The dummies take back the half of each preset switch's channel that an
+# even split would leave on cmc; the split is uneven because the outputs
+# are driven and cmc is not, so a tenth of that half is taken as left over.
+INJECTION_RESIDUAL = 0.1
+
+
+def wake_time(design, bias, per, c_side, preset):
+    """Time from the rise of en until the outputs and cmc sit within
+    WAKE_SETTLE of the preset level.
+
+    The reference charges the gates on ibias, then the sinks pull both
+    outputs and cmc down from vdd, where the power-down switch left cmc,
+    to the preset level, and the preset loop settles at its crossover.
     A gate swung up from off holds about GATE_SLEW_SHARE of the charge that
-    its strong-inversion cgg would give, which the slews take into account."""
-    ratio = 1 + design.wake_ratio
+    its strong-inversion cgg would give, which the slew takes into account."""
     voltages, currents = bias.voltages, bias.currents
     settle = math.log(1 / WAKE_SETTLE)
     width = {name: part.width for name, part in design.devices.items()}
-
-    def node(reference, gates, swing, current):
-        point = bias.points[reference]
-        capacitance = sum(width[name] for name in gates) * (point.cgg_per_um + OVERLAP_F_PER_UM)
-        gm = point.gm_per_um * width[reference]
-        return GATE_SLEW_SHARE * capacitance * swing / current, capacitance / gm * settle
-
-    bn_slew, bn_settle = node("mb0", BN_GATES, voltages["bn"], currents["reference"])
-    bpr_slew, bpr_settle = node("mpb0", BPR_GATES, voltages["vdd"] - voltages["bpr"],
-                                currents["pref"])
-
-    c_bp_node = c_bp + design.wake_ratio * per("md", "cgg_per_um")
-    gm_bp = ratio * per("md", "gm_per_um")
-    bp_slew = (GATE_SLEW_SHARE * c_bp_node * (voltages["vdd"] - voltages["bp"])
-               / (ratio * currents["md"]))
-    bp_settle = c_bp_node / gm_bp * settle
-
-    diode_gate = per("mbcm", "cgg_per_um")
-    c_vbcm_node = (ccm + 2 * design.cc + 2 * design.cr + c_gate + per("mca", "cgg_per_um")
-                   + ratio * diode_gate)
-    gm_vbcm = ratio * per("mbcm", "gm_per_um")
-    vbcm_slew = c_vbcm_node * voltages["vbcm"] / (ratio * currents["vbcm"])
-    vbcm_settle = c_vbcm_node / gm_vbcm * settle
-
-    bp_chain = bn_slew + bp_slew + max(bn_settle, bp_settle)
-    vbcm_chain = bn_slew + bpr_slew + vbcm_slew + max(bn_settle, bpr_settle, vbcm_settle)
-    return max(bp_chain, vbcm_chain)
+    point = bias.points["mb0"]
+    capacitance = sum(width[name] for name in BN_GATES) * (point.cgg_per_um + OVERLAP_F_PER_UM)
+    bn_slew = GATE_SLEW_SHARE * capacitance * voltages["bn"] / currents["reference"]
+    bn_settle = capacitance / (point.gm_per_um * width["mb0"]) * settle
+    swing = voltages["vdd"] - voltages["preset"]
+    node = 2 * c_side + preset["cmc_f"]
+    out_slew = node * swing / (2 * currents["sink"])
+    preset_settle = settle / (2 * math.pi * preset["ugf_hz"]) if preset["ugf_hz"] else math.inf
+    return bn_slew + out_slew + max(bn_settle, preset_settle)
 
 
-# Gates on the two reference nodes while the assists run
-BN_GATES = ("mb0", "m9", "m10", "mbn1", "mbn2", "mct", "mwa")
-BPR_GATES = ("mpb0", "mpb1", "mpb2", "mpb3", "mpva")
+# Gates on the reference node while the block wakes
+BN_GATES = ("mb0", "m9", "m10", "mbn1", "mbn2", "mbvb")
 GATE_SLEW_SHARE = 0.5
 
 

@@ -7,14 +7,17 @@ from dataclasses import dataclass, replace
 
 from jiago.lookup import LookupRangeError
 from jiago.spec import SpecError
-from jiago.topologies.folded_cascode.bias import balance
+from jiago.topologies.folded_cascode.bias import balance, operating_point
 from jiago.topologies.folded_cascode.design import (CASCODE_GM_IDS, CCM_LIMIT, CCM_STEP, CF_LIMIT,
-                                                     CF_MIN, CF_START, CF_STEP, LOAD_LENGTHS,
-                                                     MISMATCH_SHARE, SATURATION_MARGIN, TAIL_START,
-                                                     TAIL_STEP, Design, Infeasible, Targets,
+                                                     CF_MIN, CF_START, CF_STEP, CM_ERROR_LIMIT,
+                                                     CM_ERROR_SIGMAS,
+                                                     LOAD_LENGTHS, PRESET_WIDTHS,
+                                                     SATURATION_MARGIN, TAIL_CHAINS, TAIL_START,
+                                                     TAIL_STEP,
+                                                     VBIAS_FEEDS, Design, Infeasible, Targets,
                                                      add_switches, draft, snap_design,
                                                      switch_width)
-from jiago.topologies.folded_cascode.figures import figures, tail_halved
+from jiago.topologies.folded_cascode.figures import cm_error_sigma, figures, tail_halved
 
 
 # ---------------------------------------------------------------------------
@@ -154,35 +157,92 @@ def size(spec, tables, crossing_tables=()):
             break
         cf += CF_STEP
 
+    # the tail's reference chain and the vbias feed: the least supply whose
+    # static common-mode error, systematic plus three sigma of the kit's
+    # mismatch, stays within its limit at every corner; candidates are taken
+    # in the order of their estimated supply, so the first that holds wins
+    widened = {chain: redraft(design, reference, spec, tail_chain=chain) for chain in TAIL_CHAINS}
+    order = sorted(((replace(widened[chain], vbias_feed=feed).supply_current(), chain, feed)
+                    for chain in TAIL_CHAINS for feed in VBIAS_FEEDS))
+    worst_error, chosen = math.inf, None
+    for estimate, chain, feed in order:
+        if estimate > targets.idd_a:
+            break
+        try:
+            trial = balance(widened[chain], tables, spec, feed)
+            error = max(_static_error(trial, table, spec) for table in tables.values())
+        except LookupRangeError:
+            continue
+        worst_error = min(worst_error, error)
+        if error <= CM_ERROR_LIMIT:
+            chosen = trial
+            break
+    if chosen is None:
+        raise Infeasible("cmfb_margin", worst_error,
+                         f"the static output common-mode error is {worst_error * 1e3:.1f} mV at "
+                         f"best with three sigma of mismatch within the budget, "
+                         f"{CM_ERROR_LIMIT * 1e3:.0f} mV allowed")
+    design = chosen
+
+    # Ccm only where a clocked state needs it, since it slows the preset loop
+    for steps in range(int(round(CCM_LIMIT / CCM_STEP)) + 1):
+        trial = choose_preset(replace(design, ccm=round(steps * CCM_STEP, 18)), tables, spec,
+                              targets)
+        margins = _state_margins(evaluate(trial))
+        if min(margins.values()) >= targets.cmfb_pm_deg:
+            design = trial
+            break
+        if margins["preset"] < targets.cmfb_pm_deg:
+            raise Infeasible("cmfb_margin", margins["preset"],
+                             f"the preset state keeps {margins['preset']:.1f} deg with Ccm = "
+                             f"{steps * CCM_STEP * 1e15:.0f} fF at the widest preset switch, "
+                             f"{targets.cmfb_pm_deg:.1f} deg needed")
+    else:
+        raise Infeasible("cmfb_margin", min(margins.values()),
+                         f"{min(margins.values()):.1f} deg with Ccm up to "
+                         f"{CCM_LIMIT * 1e12:.1f} pF, {targets.cmfb_pm_deg:.1f} deg needed")
+    return complete(design, tables, spec, crossing_tables)
+
+
+def _static_error(design, table, spec):
+    """Systematic output common-mode error plus three sigma of mismatch."""
+    bias = operating_point(design, table, spec)
+    return abs(bias.currents["cm_error"]) + CM_ERROR_SIGMAS * cm_error_sigma(design, bias)
+
+
+def redraft(design, reference, spec, **changes):
+    """The design drafted again from its own choices with some changed."""
+    choices = design.choices
+    keywords = {"branch_ratio": choices["branch_ratio"], "cc": design.cc,
+                "vbias_feed": design.vbias_feed, "tail_chain": design.tail_chain}
+    keywords.update(changes)
     try:
-        design = balance(design, reference, spec)
+        raw = draft(design.tail, choices["lengths"], choices["cascode_gm_id"], design.cf,
+                    design.ccm, reference, spec, **keywords)
     except LookupRangeError as error:
         raise Infeasible("headroom", None, f"no bias point at the sizing corner ({error})")
+    return snap_design(raw)
 
-    # common-mode compensation from the worse clock phase; the margin rises
-    # with Ccm, so the least passing number of steps is found by bisection
-    def cmfb_margin(steps):
-        return _worst(evaluate(design, steps * CCM_STEP), "cmfb_pm_deg", "min")
 
-    most = int(round(CCM_LIMIT / CCM_STEP))
-    if cmfb_margin(0) >= targets.cmfb_pm_deg:
-        steps = 0
-    else:
-        best_margin = cmfb_margin(most)
-        if _short(best_margin, targets.cmfb_pm_deg, "min"):
-            raise Infeasible("cmfb_margin", best_margin,
-                             f"{best_margin:.1f} deg with Ccm up to {CCM_LIMIT * 1e12:.1f} pF, "
-                             f"{targets.cmfb_pm_deg:.1f} deg needed")
-        low, high = 0, most
-        while high - low > 1:
-            middle = (low + high) // 2
-            if cmfb_margin(middle) >= targets.cmfb_pm_deg:
-                high = middle
-            else:
-                low = middle
-        steps = high
-    design = replace(design, ccm=round(steps * CCM_STEP, 18))
-    return complete(design, tables, spec, crossing_tables)
+def _state_margins(predictions):
+    """Worst-corner margin of each common-mode loop state."""
+    states = next(iter(predictions.values()))["cmfb"]
+    return {state: min(values["cmfb"][state]["pm_deg"] for values in predictions.values())
+            for state in states}
+
+
+def choose_preset(design, tables, spec, targets):
+    """The least preset switch width that keeps the preset state's margin
+    at its target at every corner, or the widest where none does. The
+    common-mode row cmfb_pm and the project's own row for the preset state
+    have the same limit, so one target serves both."""
+    for width in PRESET_WIDTHS:
+        trial = add_switches(design, design.devices.get("switch_n", design.devices["cr_n"]).width,
+                             width)
+        predictions = _at_corners(trial, tables, spec)
+        if _state_margins(predictions)["preset"] >= targets.cmfb_pm_deg:
+            return trial
+    return trial
 
 
 def complete(design, tables, spec, crossing_tables=()):
@@ -200,7 +260,10 @@ def complete(design, tables, spec, crossing_tables=()):
     taus = {name: 1.0 / (2 * math.pi * values["loop_ugf_hz"]) for name, values in predictions.items()}
     every_table = list(tables.values()) + list(crossing_tables)
     switch = switch_width(every_table, spec, design.cs, taus, taus[sizing_corner(spec).name])
-    design = add_switches(design, every_table, spec, switch, MISMATCH_SHARE * design.branch)
+    if "preset_n" not in design.devices:
+        design = choose_preset(design, tables, spec, Targets.from_spec(spec))
+    design = add_switches(design, switch, design.devices["preset_n"].width)
+    predictions = evaluate(design)
     return Result(design=design, targets=Targets.from_spec(spec), predictions=predictions,
                   tail_halved=evaluate(tail_halved(design)),
                   without_ccm=evaluate(design, 0.0),
@@ -307,7 +370,9 @@ def _bias_problem(predictions, spec):
                               f"or the tail's replica with {entry * 1e3:.0f} mV above saturation "
                               f"at corner {name}")
         room = min(saturation["m5"], saturation["m7"]) - swing
-        others = min(saturation[device] for device in ("m3", "m9", "mct"))
+        # the preset holds the outputs near vdd - 1 V, so the NMOS
+        # cascode must keep its margin there too
+        others = min(saturation[device] for device in ("m3", "m9", "m7_preset"))
         if room < SATURATION_MARGIN or others < SATURATION_MARGIN:
             return Infeasible("headroom", values["voltages"]["vdd"],
                               f"a swing of {swing:g} V a side leaves "
