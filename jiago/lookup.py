@@ -2,6 +2,7 @@
 # lookup.py
 # Interpolation in the gm/ID tables
 # ===========================================================================
+import bisect
 import math
 from dataclasses import dataclass
 from itertools import product
@@ -48,10 +49,10 @@ class OperatingPoint:
 
 
 def _bracket(grid, value, name, context):
-    grid = np.asarray(grid, dtype=float)
+    """Grid indices and weights around a value; grid is a list of floats."""
     if not grid[0] - EDGE <= value <= grid[-1] + EDGE:
         raise LookupRangeError(f"{name} = {value:g} is outside {grid[0]:g} to {grid[-1]:g}{context}")
-    upper = int(np.searchsorted(grid, value - EDGE))
+    upper = bisect.bisect_left(grid, value - EDGE)
     if upper == 0 or abs(grid[upper] - value) <= EDGE:
         return [(upper, 1.0)]
     lower = upper - 1
@@ -60,8 +61,8 @@ def _bracket(grid, value, name, context):
 
 
 def _at_vgs(vgs_grid, columns, vgs):
-    """Every quantity of one slice at a gate voltage."""
-    upper = int(np.clip(np.searchsorted(vgs_grid, vgs), 1, len(vgs_grid) - 1))
+    """Every quantity of one slice at a gate voltage; vgs_grid is a list."""
+    upper = min(max(bisect.bisect_left(vgs_grid, vgs), 1), len(vgs_grid) - 1)
     lower = upper - 1
     weight = (vgs - vgs_grid[lower]) / (vgs_grid[upper] - vgs_grid[lower])
     weight = min(max(weight, 0.0), 1.0)
@@ -87,6 +88,11 @@ class Tables:
         self.vsb = np.asarray(self.meta["vsb"], dtype=float)
         self.width = float(self.meta["finger_width"])
         self._current_cache = {}
+        self._slice_cache = {}
+        self._density_cache = {}
+        self._grids = {"vgs": self.vgs.tolist(), "vds": self.vds.tolist(),
+                       "vsb": self.vsb.tolist()}
+        self._lengths = {}
 
     @classmethod
     def load(cls, path):
@@ -112,28 +118,24 @@ class Tables:
         VDS and VSB are magnitudes, so a PMOS is asked with positive values."""
         if sum(value is not None for value in (gm_id, vgs, id_per_um)) != 1:
             raise ValueError("give exactly one of gm_id, vgs and id_per_um")
-        entry = self._device(device)
         context = f" for {device} at corner {self.corner}"
-        length_at = _bracket(entry["lengths"], length, "L", context)
-        vds_at = _bracket(self.vds, vds, "VDS", context)
-        vsb_at = _bracket(self.vsb, vsb, "VSB", context)
+        length_at = _bracket(self._length_grid(device), length, "L", context)
+        vds_at = _bracket(self._grids["vds"], vds, "VDS", context)
+        vsb_at = _bracket(self._grids["vsb"], vsb, "VSB", context)
         if vgs is not None:
-            _bracket(self.vgs, vgs, "VGS", context)
+            _bracket(self._grids["vgs"], vgs, "VGS", context)
 
         total = {}
         for (li, lw), (si, sw), (di, dw) in product(length_at, vsb_at, vds_at):
-            columns = {quantity: self.arrays[f"{device}/{quantity}"][li, si, di, :].astype(float)
-                       for quantity in tables.QUANTITIES}
-            where = (f" for {device} at L = {entry['lengths'][li]:g} um, "
-                     f"VDS = {self.vds[di]:g} V, VSB = {self.vsb[si]:g} V, "
-                     f"corner {self.corner}")
+            columns = self._columns(device, li, si, di)
+            key = (device, li, si, di)
             if gm_id is not None:
-                slice_vgs = self._vgs_at_gm_id(columns, gm_id, where)
+                slice_vgs = self._vgs_at_gm_id(columns, gm_id, key)
             elif id_per_um is not None:
-                slice_vgs = self._vgs_at_density(columns, id_per_um, where)
+                slice_vgs = self._vgs_at_density(key, columns["id"], id_per_um)
             else:
                 slice_vgs = vgs
-            values = _at_vgs(self.vgs, columns, slice_vgs)
+            values = _at_vgs(self._grids["vgs"], columns, slice_vgs)
             weight = lw * sw * dw
             for key, value in values.items():
                 total[key] = total.get(key, 0.0) + weight * value
@@ -148,6 +150,20 @@ class Tables:
             cgd_per_um=total["cgd"] / width, cdd_per_um=total["cdd"] / width,
             vth=total["vth"], vdsat=total["vdsat"])
 
+    def _length_grid(self, device):
+        if device not in self._lengths:
+            self._lengths[device] = [float(value) for value in self._device(device)["lengths"]]
+        return self._lengths[device]
+
+    def _columns(self, device, li, si, di):
+        """Every quantity of one swept slice as float64, kept once."""
+        key = (device, li, si, di)
+        if key not in self._slice_cache:
+            self._slice_cache[key] = {
+                quantity: self.arrays[f"{device}/{quantity}"][li, si, di, :].astype(float)
+                for quantity in tables.QUANTITIES}
+        return self._slice_cache[key]
+
     # -----------------------------------------------------------------------
     # Current-only lookups
     # -----------------------------------------------------------------------
@@ -158,54 +174,60 @@ class Tables:
         return self._current_cache[device]
 
     def _slices(self, device, length, vds, vsb):
-        entry = self._device(device)
         context = f" for {device} at corner {self.corner}"
-        length_at = _bracket(entry["lengths"], length, "L", context)
-        vds_at = _bracket(self.vds, vds, "VDS", context)
-        vsb_at = _bracket(self.vsb, vsb, "VSB", context)
+        length_at = _bracket(self._length_grid(device), length, "L", context)
+        vds_at = _bracket(self._grids["vds"], vds, "VDS", context)
+        vsb_at = _bracket(self._grids["vsb"], vsb, "VSB", context)
         currents = self._currents(device)
         for (li, lw), (si, sw), (di, dw) in product(length_at, vsb_at, vds_at):
-            where = (f" for {device} at L = {entry['lengths'][li]:g} um, "
-                     f"VDS = {self.vds[di]:g} V, VSB = {self.vsb[si]:g} V, "
-                     f"corner {self.corner}")
-            yield lw * sw * dw, currents[li, si, di, :], where
+            yield lw * sw * dw, (device, li, si, di), currents[li, si, di, :]
 
     def density(self, device, length, vds, vsb, vgs):
         """Drain current per um at a gate voltage; the same interpolation as
         `point`, on the current alone."""
-        _bracket(self.vgs, vgs, "VGS", f" for {device} at corner {self.corner}")
+        _bracket(self._grids["vgs"], vgs, "VGS", f" for {device} at corner {self.corner}")
         total = 0.0
-        for weight, current, _ in self._slices(device, length, vds, vsb):
-            total += weight * _at_vgs(self.vgs, {"id": current}, vgs)["id"]
+        for weight, _, current in self._slices(device, length, vds, vsb):
+            total += weight * _at_vgs(self._grids["vgs"], {"id": current}, vgs)["id"]
         return total / self.width
 
     def gate(self, device, length, vds, vsb, id_per_um):
         """Gate voltage at a current density; the same interpolation as
         `point`, on the current alone."""
         total = 0.0
-        for weight, current, where in self._slices(device, length, vds, vsb):
-            total += weight * self._vgs_at_density({"id": current}, id_per_um, where)
+        for weight, key, current in self._slices(device, length, vds, vsb):
+            total += weight * self._vgs_at_density(key, current, id_per_um)
         return total
 
-    def _vgs_at_density(self, columns, id_per_um, where):
-        current = np.maximum.accumulate(columns["id"] / self.width)
-        low, high = float(current[0]), float(current[-1])
+    def _where(self, key):
+        """Words for the swept slice of a lookup key, for errors."""
+        device, li, si, di = key
+        return (f" for {device} at L = {self._device(device)['lengths'][li]:g} um, "
+                f"VDS = {self.vds[di]:g} V, VSB = {self.vsb[si]:g} V, corner {self.corner}")
+
+    def _vgs_at_density(self, key, slice_current, id_per_um):
+        if key not in self._density_cache:
+            current = np.maximum.accumulate(slice_current / self.width)
+            self._density_cache[key] = (float(current[0]), float(current[-1]),
+                                        np.log(np.maximum(current, 1e-30)))
+        low, high, log_current = self._density_cache[key]
         if not low <= id_per_um <= high or id_per_um <= 0:
             raise LookupRangeError(f"ID/W = {id_per_um:.4g} A/um is outside {low:.3g} to "
-                                   f"{high:.3g}{where}")
-        return float(np.interp(np.log(id_per_um), np.log(np.maximum(current, 1e-30)), self.vgs))
+                                   f"{high:.3g}{self._where(key)}")
+        return float(np.interp(np.log(id_per_um), log_current, self.vgs))
 
-    def _vgs_at_gm_id(self, columns, gm_id, where):
+    def _vgs_at_gm_id(self, columns, gm_id, key):
         current = columns["id"]
         with np.errstate(divide="ignore", invalid="ignore"):
             ratio = np.where(current > 0, columns["gm"] / current, np.nan)
         if np.all(np.isnan(ratio)):
-            raise LookupRangeError(f"no conducting point{where}")
+            raise LookupRangeError(f"no conducting point{self._where(key)}")
         peak = int(np.nanargmax(ratio))
         branch = np.minimum.accumulate(np.nan_to_num(ratio[peak:], nan=0.0))
         gate = self.vgs[peak:]
         low, high = float(branch[-1]), float(branch[0])
         if not low - EDGE <= gm_id <= high + EDGE:
-            raise LookupRangeError(f"gm/ID = {gm_id:g} is outside {low:.3g} to {high:.3g}{where}")
+            raise LookupRangeError(f"gm/ID = {gm_id:g} is outside {low:.3g} to {high:.3g}"
+                                   f"{self._where(key)}")
         # the branch falls with VGS, so interpolate on the reversed arrays
         return float(np.interp(gm_id, branch[::-1], gate[::-1]))

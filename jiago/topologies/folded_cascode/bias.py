@@ -182,30 +182,48 @@ def balance(design, tables, spec, feed=None):
     least at the worst corner, for a feed of `feed` reference copies (the
     design's own by default). The diode keeps the sources' finger and the
     feed the reference's, so only counts change."""
-    feed = design.vbias_feed if feed is None else feed
+    design = with_feed(design, tables, spec, design.vbias_feed if feed is None else feed)
     unit = design.devices["m3"].finger_width
+    tried = {}
+
+    def worst(fingers):
+        if fingers not in tried:
+            devices = dict(design.devices)
+            devices["mvb"] = replace(devices["mvb"], width=round(unit * fingers, 4),
+                                     fingers=fingers)
+            trial = replace(design, devices=devices)
+            try:
+                error = max(abs(operating_point(trial, table, spec).currents["cm_error"])
+                            for table in tables.values())
+            except LookupRangeError:
+                error = math.inf
+            tried[fingers] = (error, trial)
+        return tried[fingers][0]
+
+    fingers = design.devices["mvb"].fingers
+    for _ in range(4 * fingers):
+        step = min((step for step in (-1, 1) if fingers + step >= 1),
+                   key=lambda step: worst(fingers + step))
+        if worst(fingers + step) >= worst(fingers):
+            break
+        fingers += step
+    if not math.isfinite(worst(fingers)):
+        raise BalanceError(f"no vbias diode balances the sources with a feed of "
+                           f"{design.vbias_feed}")
+    return tried[fingers][1]
+
+
+def with_feed(design, tables, spec, feed):
+    """The design with a vbias feed of `feed` reference copies and a diode
+    of the sources' finger at about their density, not yet balanced."""
     devices = dict(design.devices)
     devices["mbvb"] = replace(devices["mbvb"], fingers=feed,
                               width=round(design.devices["mb0"].finger_width * feed, 4))
     design = replace(design, devices=devices, vbias_feed=feed)
-
-    # the diode carries about feed x IBIAS at the sources' density
     table = next(iter(tables.values()))
     per_finger = (operating_point(design, table, spec).currents["branch"]
                   / design.devices["m3"].fingers)
-    centre = feed * IBIAS / per_finger
-    best = None
-    for fingers in range(max(1, math.floor(0.7 * centre)), math.ceil(1.3 * centre) + 1):
-        devices = dict(design.devices)
-        devices["mvb"] = replace(devices["mvb"], width=round(unit * fingers, 4), fingers=fingers)
-        trial = replace(design, devices=devices)
-        try:
-            error = max(abs(operating_point(trial, table, spec).currents["cm_error"])
-                        for table in tables.values())
-        except LookupRangeError:
-            continue
-        if best is None or error < best[0]:
-            best = (error, trial)
-    if best is None:
-        raise BalanceError(f"no vbias diode balances the sources with a feed of {feed}")
-    return best[1]
+    fingers = max(1, round(feed * IBIAS / per_finger))
+    unit = design.devices["m3"].finger_width
+    devices["mvb"] = replace(devices["mvb"], width=round(unit * fingers, 4), fingers=fingers)
+    return replace(design, devices=devices)

@@ -22,7 +22,7 @@ def _crossover(gain_of):
     low, high = 1e3, 1e11
     if abs(gain_of(low)) < 1:
         return None
-    for _ in range(200):
+    for _ in range(60):
         middle = math.sqrt(low * high)
         if abs(gain_of(middle)) > 1:
             low = middle

@@ -7,7 +7,7 @@ from dataclasses import dataclass, replace
 
 from jiago.lookup import LookupRangeError
 from jiago.spec import SpecError
-from jiago.topologies.folded_cascode.bias import balance, operating_point
+from jiago.topologies.folded_cascode.bias import balance, operating_point, with_feed
 from jiago.topologies.folded_cascode.design import (CASCODE_GM_IDS, CCM_LIMIT, CCM_STEP, CF_LIMIT,
                                                      CF_MIN, CF_START, CF_STEP, CM_ERROR_LIMIT,
                                                      CM_ERROR_SIGMAS,
@@ -168,6 +168,17 @@ def size(spec, tables, crossing_tables=()):
     for estimate, chain, feed in order:
         if estimate > targets.idd_a:
             break
+        # the random part hardly moves with the diode's count, so a feed
+        # that fails on it alone is passed over before it is balanced
+        try:
+            unbalanced = with_feed(widened[chain], tables, spec, feed)
+            sigma = max(cm_error_sigma(unbalanced, operating_point(unbalanced, table, spec))
+                        for table in tables.values())
+        except LookupRangeError:
+            continue
+        if CM_ERROR_SIGMAS * sigma > CM_ERROR_LIMIT:
+            worst_error = min(worst_error, CM_ERROR_SIGMAS * sigma)
+            continue
         try:
             trial = balance(widened[chain], tables, spec, feed)
             error = max(_static_error(trial, table, spec) for table in tables.values())
