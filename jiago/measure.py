@@ -80,7 +80,7 @@ def read_wrdata(path, count, complex_values=False):
 # ---------------------------------------------------------------------------
 # Loop gain
 # ---------------------------------------------------------------------------
-def return_ratio(voltage_run, current_run):
+def return_ratio(voltage_run, current_run, injected_at="fwd"):
     """Loop gain T from a double-injection probe, positive for negative feedback.
 
     The bench cuts the loop between fwd (driven by the loop) and ret (driving
@@ -104,7 +104,18 @@ def return_ratio(voltage_run, current_run):
     -0.5 and iinj_p and iinj_n at ac +0.5 and -0.5, and pass
     fwd = v(fwd_p) - v(fwd_n), ret = v(ret_p) - v(ret_n) and
     i = i(vinj_p) - i(vinj_n).
+
+    For a common-mode probe on two identical sides, drive both vinj at ac 1
+    and both iinj at ac 0.5, in phase, and pass the averages of fwd and ret
+    and the sum of the probe currents (common_mode).
+
+    With injected_at="ret" the current run's source is `iinj 0 ret`. vinj
+    joins fwd and ret, so every node voltage is the same as with the
+    current into fwd, and vinj carries the unit current more: i - 1 of
+    that run stands for the i above.
     """
+    if injected_at not in ("fwd", "ret"):
+        raise MeasureError(f"injected_at {injected_at!r} is neither 'fwd' nor 'ret'")
     arrays = {}
     for run_name, run in (("voltage run", voltage_run), ("current run", current_run)):
         for key in ("fwd", "ret", "i"):
@@ -121,7 +132,7 @@ def return_ratio(voltage_run, current_run):
 
     f = arrays["voltage run", "fwd"]
     r = arrays["voltage run", "ret"]
-    i = arrays["current run", "i"]
+    i = arrays["current run", "i"] - (1 if injected_at == "ret" else 0)
 
     # A swapped pair of runs or a wrong ac level gives a plausible but wrong
     # T, so the vinj drop seen in each run is compared with 1 and 0.
@@ -138,6 +149,27 @@ def return_ratio(voltage_run, current_run):
     if np.any(denominator == 0):
         raise MeasureError("return ratio is singular (r - i*(r - f) = 0)")
     return (i * r - f * (1 + i)) / denominator
+
+
+def single_ended(vectors):
+    """fwd, ret and i of a probe run written as v(fwd) v(ret) i(vinj)."""
+    fwd, ret, current = vectors
+    return {"fwd": fwd, "ret": ret, "i": current}
+
+
+def differential(vectors):
+    """fwd, ret and i of a balanced probe run written as v(fwd_p) v(fwd_n)
+    v(ret_p) v(ret_n) i(vinj_p) i(vinj_n): differences."""
+    fwd_p, fwd_n, ret_p, ret_n, current_p, current_n = vectors
+    return {"fwd": fwd_p - fwd_n, "ret": ret_p - ret_n, "i": current_p - current_n}
+
+
+def common_mode(vectors):
+    """fwd, ret and i of a common-mode probe run in the column order of
+    differential: the voltages averaged and the currents summed."""
+    fwd_p, fwd_n, ret_p, ret_n, current_p, current_n = vectors
+    return {"fwd": 0.5 * (fwd_p + fwd_n), "ret": 0.5 * (ret_p + ret_n),
+            "i": current_p + current_n}
 
 
 def phase_margin(frequency, loop_gain):
@@ -179,12 +211,12 @@ def phase_margin(frequency, loop_gain):
 
 
 def worst_of_phases(margins):
-    """Phase name and margin of the least margin."""
+    """Name and margin of the least margin, of phases or of cuts."""
     if not margins:
         raise MeasureError("no phases given")
     for phase, margin in margins.items():
         if not np.isfinite(margin):
-            raise MeasureError(f"phase {phase}: margin {margin} is not finite")
+            raise MeasureError(f"{phase}: margin {margin} is not finite")
     return min(margins.items(), key=lambda item: item[1])
 
 

@@ -16,6 +16,7 @@ from jiago.measure import MeasureError
 from jiago.spice.run import failure_indices
 
 STATIC_LIMIT_MV = 10.0
+PIN_MARGIN_V    = 0.1
 NANOSECOND      = 1e-9
 ECHOED          = re.compile(r"^\s*([a-z_][a-z0-9_]*)\s*=\s*(\S+)\s*$")
 
@@ -86,39 +87,43 @@ class Run:
         return measure.read_wrdata(self.folder / f"{stem}.txt", count, complex_values=True)
 
 
-def static_state(run, suffix=""):
-    """The static operating point must sit within 10 mV of its intended outputs
-    with the preset open."""
-    for name in (f"out_cm_err_mv{suffix}", f"out_diff_mv{suffix}"):
+def static_state(run, suffix="", preset=False):
+    """The preset pin must be as the state sets it, high in the preset state
+    and low in the others, and the static operating point within 10 mV of
+    its intended outputs. In the preset state the outputs sit at the preset
+    level by design, so only their difference is held."""
+    pin = run.value(f"preset{suffix}")
+    if preset:
+        supply = run.value(f"supply_v{suffix}")
+        if pin < supply - PIN_MARGIN_V:
+            raise MeasureError(f"preset{suffix} = {pin:.4g} V is not high on a {supply:.4g} V "
+                               "supply, so the preset is not set")
+    elif pin > PIN_MARGIN_V:
+        raise MeasureError(f"preset{suffix} is not low, so the preset is not open")
+
+    names = [f"out_diff_mv{suffix}"]
+    if not preset:
+        names.insert(0, f"out_cm_err_mv{suffix}")
+    for name in names:
         value = run.value(name)
         if abs(value) > STATIC_LIMIT_MV:
             raise StaticOff(f"{name} = {value:.4g}, more than {STATIC_LIMIT_MV:g} mV off")
-    if run.value(f"preset{suffix}") > 0.1:
-        raise MeasureError(f"preset{suffix} is not low, so the preset is not open")
 
 
 # ---------------------------------------------------------------------------
 # Small-signal benches
 # ---------------------------------------------------------------------------
-def probe_runs(run, stem, ends):
-    """Voltage and current runs of a probe; ends are the (p, n) column pairs
-    of fwd, ret and the probe current, or single columns."""
+def probe_runs(run, stem, count, reading, injected_at="fwd"):
+    """Loop gain from the voltage and current runs of a probe, each written
+    as count complex vectors; reading gives fwd, ret and i of one run."""
     runs = []
     for kind in ("voltage", "current"):
-        columns = sum(len(pair) for pair in ends)
-        frequency, vectors = run.ac(f"{stem}_{kind}", columns)
-        picked, index = {}, 0
-        for key, pair in zip(("fwd", "ret", "i"), ends):
-            if len(pair) == 2:
-                picked[key] = vectors[index] - vectors[index + 1]
-            else:
-                picked[key] = vectors[index]
-            index += len(pair)
-        runs.append((frequency, picked))
+        frequency, vectors = run.ac(f"{stem}_{kind}", count)
+        runs.append((frequency, reading(vectors)))
     (frequency, voltage), (other, current) = runs
     if frequency.shape != other.shape or np.any(frequency != other):
         raise MeasureError(f"{stem}: the two runs have different frequencies")
-    return frequency, measure.return_ratio(voltage, current)
+    return frequency, measure.return_ratio(voltage, current, injected_at)
 
 
 def missed_all(names, fault):
@@ -138,33 +143,64 @@ def ac_figures(run):
 def loop_figures(run):
     try:
         static_state(run)
-        frequency, loop_gain = probe_runs(run, "loop", (("p", "n"), ("p", "n"), ("p", "n")))
+        frequency, loop_gain = probe_runs(run, "loop", 6, measure.differential)
         margin, crossover = measure.phase_margin(frequency, loop_gain)
     except CIRCUIT_FAULTS as fault:
         return missed_all(("pm_deg", "ugf_mhz"), fault)
     return {"pm_deg": margin, "ugf_mhz": crossover / 1e6}
 
 
-def cmloop_figures(run):
+# States of the common-mode loop, and its cuts: the probe's vector count,
+# reading and the side its current goes into
+CM_STATES = ("preset", "phi1", "phi2")
+CM_PHASES = ("phi1", "phi2")
+CM_CUTS   = {"cmc": (3, measure.single_ended, "fwd"),
+             "out": (6, measure.common_mode,  "ret")}
+
+
+def cmloop_state(run, state):
+    """Figures of one state at both cuts and at the lower of the two; the
+    state has no figure of its own where either cut has none."""
+    names = (f"pm_{state}_deg", f"ugf_{state}_mhz")
+    cut_names = {cut: (f"pm_{state}_{cut}_deg", f"ugf_{state}_{cut}_mhz") for cut in CM_CUTS}
+    try:
+        static_state(run, f"_{state}", preset=state == "preset")
+    except StaticOff as fault:
+        return missed_all([name for pair in cut_names.values() for name in pair] + list(names),
+                          fault)
+
     figures, margins, faults = {}, {}, []
-    for phase in ("phi1", "phi2"):
+    for cut, (count, reading, injected_at) in CM_CUTS.items():
         try:
-            static_state(run, f"_{phase}")
-            frequency, loop_gain = probe_runs(run, f"cmloop_{phase}", (("c",), ("c",), ("c",)))
+            frequency, loop_gain = probe_runs(run, f"cmloop_{state}_{cut}", count, reading,
+                                              injected_at)
             margin, crossover = measure.phase_margin(frequency, loop_gain)
         except CIRCUIT_FAULTS as fault:
-            faults.append(f"{phase}: {fault}")
-            figures |= missed_all((f"pm_{phase}_deg", f"ugf_{phase}_mhz"), fault)
+            faults.append(f"{cut} cut: {fault}")
+            figures |= missed_all(cut_names[cut], fault)
             continue
-        margins[phase] = margin
-        figures[f"pm_{phase}_deg"] = margin
-        figures[f"ugf_{phase}_mhz"] = crossover / 1e6
+        margins[cut] = margin
+        figures |= dict(zip(cut_names[cut], (margin, crossover / 1e6)))
     if faults:
-        return figures | missed_all(("pm_deg", "ugf_mhz"), "; ".join(faults))
+        return figures | missed_all(names, "; ".join(faults))
+
+    lower, margin = measure.worst_of_phases(margins)
+    return figures | dict(zip(names, (margin, figures[cut_names[lower][1]])))
+
+
+def cmloop_figures(run):
+    """Common-mode margins of the preset, phi1 and phi2 states; pm_deg is
+    the worst of phi1 and phi2, pm_preset_deg the preset state's own."""
+    figures = {}
+    for state in CM_STATES:
+        figures |= cmloop_state(run, state)
+
+    margins = {phase: figures[f"pm_{phase}_deg"] for phase in CM_PHASES}
+    if missing := [f"{phase}: {margin.reason}" for phase, margin in margins.items()
+                   if isinstance(margin, Missed)]:
+        return figures | missed_all(("pm_deg", "ugf_mhz"), "; ".join(missing))
     worst, margin = measure.worst_of_phases(margins)
-    figures["pm_deg"] = margin
-    figures["ugf_mhz"] = figures[f"ugf_{worst}_mhz"]
-    return figures
+    return figures | {"pm_deg": margin, "ugf_mhz": figures[f"ugf_{worst}_mhz"]}
 
 
 # ---------------------------------------------------------------------------
@@ -217,20 +253,27 @@ def supply_energy_pj(time, supply, current, start, end):
     return float(np.trapezoid(power, grid)) * 1e12
 
 
-def wake_figures(run):
-    time, (outp, outn, vocm, cmc, vbcm, preset, supply, current) = run.transient("wake", 8)
-    difference, common = outp - outn, 0.5 * (outp + outn) - vocm
-    edge, end = (run.value(name) * NANOSECOND for name in ("phase_start_ns", "phase_end_ns"))
-    reference = measure.settled_value(time, difference, *settled_window(
-        *(run.value(name) * NANOSECOND for name in ("reference_start_ns", "reference_end_ns"))))
-    settle = settling_ns(time, difference, edge, end, reference, run.value("ideal_diff_v"))
+def release_time(time, preset):
+    """Time where the preset net first falls through half of its highest value."""
     high = float(np.max(preset))
     falls = np.flatnonzero((preset[:-1] >= 0.5 * high) & (preset[1:] < 0.5 * high))
     if high <= 0 or falls.size == 0:
         raise MeasureError("wake: the preset never falls, so there is no release")
     k = falls[0]
-    release = time[k] + (0.5 * high - preset[k]) / (preset[k + 1] - preset[k]) * (
-        time[k + 1] - time[k])
+    return float(time[k] + (0.5 * high - preset[k]) / (preset[k + 1] - preset[k])
+                 * (time[k + 1] - time[k]))
+
+
+def wake_figures(run):
+    time, (outp, outn, vocm, vcmi, inputs, cmc, _, tail, preset, supply, current) = \
+        run.transient("wake", 11)
+    difference, common = outp - outn, 0.5 * (outp + outn) - vocm
+    edge, end = (run.value(name) * NANOSECOND for name in ("phase_start_ns", "phase_end_ns"))
+    reference_start, reference_end = (run.value(name) * NANOSECOND
+                                      for name in ("reference_start_ns", "reference_end_ns"))
+    reference = measure.settled_value(time, difference, *settled_window(reference_start,
+                                                                        reference_end))
+    settle = settling_ns(time, difference, edge, end, reference, run.value("ideal_diff_v"))
     en_rise = run.value("en_rise_ns")
     if isinstance(settle, Missed):
         t_wake = energy = settle
@@ -238,11 +281,25 @@ def wake_figures(run):
         t_wake = edge / NANOSECOND + settle - en_rise
         energy = supply_energy_pj(time, supply, current, en_rise * NANOSECOND,
                                   (en_rise + t_wake) * NANOSECOND)
-    return {"t_wake_ns": t_wake,
-            "energy_pj": energy,
-            "release_ns": release / NANOSECOND - en_rise,
-            "cmc_err_mv": abs(float(np.interp(release, time, cmc - vbcm))) * 1e3,
-            "vocm_err_mv": abs(float(np.interp(release, time, common))) * 1e3}
+
+    # Levels at the latch clear
+    release = release_time(time, preset)
+
+    def at_release(value):
+        return float(np.interp(release, time, value))
+
+    if not time[0] <= reference_end <= time[-1]:
+        raise MeasureError(f"wake: data cover {time[0]:.6g} to {time[-1]:.6g} s, not the end "
+                           f"of the reference phase at {reference_end:.6g} s")
+    balance = float(np.interp(reference_end, time, cmc))
+    return {"t_wake_ns":   t_wake,
+            "energy_pj":   energy,
+            "release_ns":  release / NANOSECOND - en_rise,
+            "cmc_v":       at_release(cmc),
+            "cmc_err_mv":  abs(at_release(cmc) - balance) * 1e3,
+            "vocm_err_mv": abs(at_release(common)) * 1e3,
+            "vcmi_err_mv": abs(at_release(inputs - vcmi)) * 1e3,
+            "tail_vds_v":  at_release(tail)}
 
 
 def op_figures(run):

@@ -31,10 +31,9 @@ def hand_margin():
     return 180 - math.degrees(math.atan(crossover / F1_HZ) + math.atan(crossover / F2_HZ))
 
 
-def probe(cases, folder, name, count, replace=None):
+def probe(cases, folder, name, count, replace=()):
     text = (cases / "measure" / f"{name}.sp").read_text()
-    if replace:
-        old, new = replace
+    for old, new in replace:
         assert old in text
         text = text.replace(old, new)
     run.run(text, folder)
@@ -46,18 +45,9 @@ def probe(cases, folder, name, count, replace=None):
     return frequency, {"voltage_run": voltage_run, "current_run": current_run}
 
 
-def single_ended(vectors):
-    fwd, ret, current = vectors
-    return {"fwd": fwd, "ret": ret, "i": current}
-
-
-def differential(vectors):
-    fwd_p, fwd_n, ret_p, ret_n, current_p, current_n = vectors
-    return {"fwd": fwd_p - fwd_n, "ret": ret_p - ret_n, "i": current_p - current_n}
-
-
-def loop_gain(runs, reduce=single_ended):
-    return measure.return_ratio(reduce(runs["voltage_run"]), reduce(runs["current_run"]))
+def loop_gain(runs, reading=measure.single_ended, injected_at="fwd"):
+    return measure.return_ratio(reading(runs["voltage_run"]), reading(runs["current_run"]),
+                                injected_at)
 
 
 # ---------------------------------------------------------------------------
@@ -77,22 +67,41 @@ def test_two_pole_loop_margin(cases, tmp_path):
 
 def test_inverted_loop_is_unstable(cases, tmp_path):
     frequency, runs = probe(cases, tmp_path, "two_pole_loop", 3,
-                            (".param feedback_sign = 1", ".param feedback_sign = -1"))
+                            [(".param feedback_sign = 1", ".param feedback_sign = -1")])
     with pytest.raises(Unstable, match="positive feedback"):
         measure.phase_margin(frequency, loop_gain(runs))
 
 
 def test_differential_loop_margin(cases, tmp_path):
     frequency, runs = probe(cases, tmp_path, "two_pole_loop_differential", 6)
-    margin, _ = measure.phase_margin(frequency, loop_gain(runs, differential))
+    margin, _ = measure.phase_margin(frequency, loop_gain(runs, measure.differential))
     assert margin == pytest.approx(hand_margin(), abs=1)
+
+
+# The deck puts the probe current into the ret side, as the cmloop bench does
+# at the OTA outputs; moved to the fwd side it must read the same.
+@pytest.mark.parametrize("injected_at", ["ret", "fwd"])
+def test_common_mode_loop_margin(cases, tmp_path, injected_at):
+    moved = [(f"iinj{side} 0    ret{side}", f"iinj{side} 0    fwd{side}") for side in "pn"]
+    frequency, runs = probe(cases, tmp_path, "two_pole_loop_common_mode", 6,
+                            moved if injected_at == "fwd" else ())
+    margin, crossover = measure.phase_margin(
+        frequency, loop_gain(runs, measure.common_mode, injected_at))
+    assert margin == pytest.approx(hand_margin(), abs=1)
+    assert crossover == pytest.approx(876.05e3, rel=0.01)
+
+
+def test_injected_at_unknown_side(cases, tmp_path):
+    _, runs = probe(cases, tmp_path, "two_pole_loop", 3)
+    with pytest.raises(MeasureError, match="neither"):
+        loop_gain(runs, injected_at="gate")
 
 
 def test_swapped_runs(cases, tmp_path):
     _, runs = probe(cases, tmp_path, "two_pole_loop", 3)
     with pytest.raises(MeasureError, match="voltage run"):
-        measure.return_ratio(single_ended(runs["current_run"]),
-                             single_ended(runs["voltage_run"]))
+        measure.return_ratio(measure.single_ended(runs["current_run"]),
+                             measure.single_ended(runs["voltage_run"]))
 
 
 # ---------------------------------------------------------------------------

@@ -12,8 +12,9 @@ import tomllib
 import numpy as np
 import pytest
 
-from jiago import measure, post
+from jiago import bench, measure, post
 from jiago.measure import MeasureError
+from jiago.spice import run as ngspice
 
 NANOSECOND  = 1e-9
 VOCM        = 0.9
@@ -137,6 +138,37 @@ def test_static_state_without_preset(tmp_path):
         post.static_state(post.Run(write_log(tmp_path, **values)))
 
 
+PRESET_QUIET = {"out_cm_v": 0.56, "out_diff_mv": 0.3, "preset": 1.8, "supply_v": 1.8}
+
+
+@pytest.mark.parametrize("name, value", [
+    ("out_cm_v",    0.3),
+    ("out_diff_mv", -9.9),
+    ("preset",      1.75),
+])
+def test_preset_state_passes(tmp_path, name, value):
+    run = post.Run(write_log(tmp_path, **{**PRESET_QUIET, name: value}))
+    post.static_state(run, preset=True)
+
+
+@pytest.mark.parametrize("name, value, reason", [
+    ("out_diff_mv", 10.1, "out_diff_mv = 10.1, more than 10 mV off"),
+    ("preset",      0.0,  "preset = 0 V is not high on a 1.8 V supply"),
+    ("preset",      1.65, "preset = 1.65 V is not high"),
+])
+def test_preset_state_fails(tmp_path, name, value, reason):
+    run = post.Run(write_log(tmp_path, **{**PRESET_QUIET, name: value}))
+    with pytest.raises(MeasureError, match=reason):
+        post.static_state(run, preset=True)
+
+
+def test_preset_state_without_supply(tmp_path):
+    values = dict(PRESET_QUIET)
+    del values["supply_v"]
+    with pytest.raises(MeasureError, match="no line 'supply_v = number'"):
+        post.static_state(post.Run(write_log(tmp_path, **values)), preset=True)
+
+
 def test_static_state_of_phase(tmp_path):
     run = post.Run(write_log(tmp_path, **QUIET, **suffixed({**QUIET, "preset": 1.8}, "_phi2")))
     post.static_state(run)
@@ -222,11 +254,19 @@ def unilateral_runs(loop_gain, source_ohm=1e3, load_ohm=1e3):
     return voltage, {"fwd": -current * load_ohm, "ret": -current * load_ohm, "i": current}
 
 
-def write_probe(folder, stem, loop_gain, differential):
+def write_probe(folder, stem, loop_gain, reading="single_ended"):
+    """Voltage and current runs of a probe in the column order of its
+    reading. The common-mode probe puts its current into the ret side, as
+    the cmloop bench does at the OTA outputs, so vinj carries it too."""
     for kind, run in zip(("voltage", "current"), unilateral_runs(loop_gain)):
-        vectors = [run[key] for key in ("fwd", "ret", "i")]
-        if differential:
-            vectors = [half for vector in vectors for half in (vector / 2, -vector / 2)]
+        fwd, ret, current = (run[key] for key in ("fwd", "ret", "i"))
+        if reading == "differential":
+            vectors = [half for vector in (fwd, ret, current) for half in (vector / 2, -vector / 2)]
+        elif reading == "common_mode":
+            through = current + (1 if kind == "current" else 0)
+            vectors = [fwd, fwd, ret, ret, through / 2, through / 2]
+        else:
+            vectors = [fwd, ret, current]
         write_wrdata(folder / f"{stem}_{kind}.txt", FREQUENCY, vectors, complex_values=True)
 
 
@@ -239,7 +279,7 @@ def test_probe_vectors_give_loop_gain():
 
 def test_differential_loop_margin(tmp_path):
     write_log(tmp_path, **QUIET)
-    write_probe(tmp_path, "loop", two_pole_loop(2e6), differential=True)
+    write_probe(tmp_path, "loop", two_pole_loop(2e6), "differential")
     crossover, margin = hand_margin(2e6)
     figures = figures_of("loop", tmp_path)
     assert figures["pm_deg"] == pytest.approx(margin, abs=0.5)
@@ -248,7 +288,7 @@ def test_differential_loop_margin(tmp_path):
 
 def test_positive_feedback_loop(tmp_path, capsys):
     write_log(tmp_path, **QUIET)
-    write_probe(tmp_path, "loop", two_pole_loop(2e6, sign=-1), differential=True)
+    write_probe(tmp_path, "loop", two_pole_loop(2e6, sign=-1), "differential")
     assert post.main(["loop", str(tmp_path)]) == 0
     out = capsys.readouterr().out
     assert "pm_deg" not in printed_figures(out)
@@ -257,7 +297,7 @@ def test_positive_feedback_loop(tmp_path, capsys):
 
 def test_loop_runs_at_different_frequencies(tmp_path):
     write_log(tmp_path, **QUIET)
-    write_probe(tmp_path, "loop", two_pole_loop(2e6), differential=True)
+    write_probe(tmp_path, "loop", two_pole_loop(2e6), "differential")
     path = tmp_path / "loop_voltage.txt"
     frequency, vectors = measure.read_wrdata(path, 6, complex_values=True)
     write_wrdata(path, 1.01 * frequency, vectors, complex_values=True)
@@ -265,37 +305,164 @@ def test_loop_runs_at_different_frequencies(tmp_path):
         figures_of("loop", tmp_path)
 
 
-@pytest.mark.parametrize("poles_hz, worst", [
-    ({"phi1": 1e6, "phi2": 4e6}, "phi1"),
-    ({"phi1": 4e6, "phi2": 1e6}, "phi2"),
+# ---------------------------------------------------------------------------
+# Common-mode loop
+# ---------------------------------------------------------------------------
+CM_STATES  = ("preset", "phi1", "phi2")
+CM_CUTS    = {"cmc": "single_ended", "out": "common_mode"}
+CM_POLE_HZ = 4e6
+CM_LOG     = {**suffixed(PRESET_QUIET, "_preset"),
+              **suffixed({**QUIET, "supply_v": 1.8}, "_phi1"),
+              **suffixed({**QUIET, "supply_v": 1.8}, "_phi2")}
+
+
+def write_cmloop(cases, folder, log=None, **gains):
+    """A cmloop run folder: the log of cmloop_run.sp unless log is given,
+    and a loop gain at every state and cut, keyed state_cut, two_pole_loop
+    with its second pole at 4 MHz unless given."""
+    folder.mkdir(parents=True, exist_ok=True)
+    if log is None:
+        shutil.copy(cases / "post" / "cmloop_run.out", folder / "run.log")
+    else:
+        write_log(folder, **log)
+    for state in CM_STATES:
+        for cut, reading in CM_CUTS.items():
+            gain = gains.get(f"{state}_{cut}", two_pole_loop(CM_POLE_HZ))
+            write_probe(folder, f"cmloop_{state}_{cut}", gain, reading)
+    return folder
+
+
+def three_pole_loop(gain):
+    """A/(1 + jf/1 MHz)^3, past zero margin for A above 8."""
+    return gain / (1 + 1j * FREQUENCY / 1e6) ** 3
+
+
+def test_common_mode_run_log(cases, tmp_path):
+    # ngspice-45 output of cmloop_run.sp
+    run = post.Run(write_cmloop(cases, tmp_path))
+    assert run.value("out_cm_v_preset") == pytest.approx(0.56005)
+    assert "out_cm_err_mv_preset" not in run.echoed
+    for state in CM_STATES:
+        post.static_state(run, f"_{state}", preset=state == "preset")
+
+
+@pytest.mark.parametrize("state", CM_STATES)
+@pytest.mark.parametrize("poles_hz, lower", [
+    ({"cmc": 1e6, "out": 2e6}, "cmc"),
+    ({"cmc": 2e6, "out": 1e6}, "out"),
 ])
-def test_common_mode_loop_worst_phase(tmp_path, poles_hz, worst):
-    write_log(tmp_path, **suffixed(QUIET, "_phi1"), **suffixed(QUIET, "_phi2"))
-    for phase, pole_hz in poles_hz.items():
-        write_probe(tmp_path, f"cmloop_{phase}", two_pole_loop(pole_hz), differential=False)
-    figures = figures_of("cmloop", tmp_path)
+def test_common_mode_state_takes_lower_cut(cases, tmp_path, state, poles_hz, lower):
+    gains = {f"{state}_{cut}": two_pole_loop(pole_hz) for cut, pole_hz in poles_hz.items()}
+    figures = figures_of("cmloop", write_cmloop(cases, tmp_path, **gains))
 
-    for phase, pole_hz in poles_hz.items():
+    for cut, pole_hz in poles_hz.items():
         crossover, margin = hand_margin(pole_hz)
-        assert figures[f"pm_{phase}_deg"] == pytest.approx(margin, abs=0.5)
-        assert figures[f"ugf_{phase}_mhz"] == pytest.approx(crossover / 1e6, rel=0.01)
+        assert figures[f"pm_{state}_{cut}_deg"] == pytest.approx(margin, abs=0.5)
+        assert figures[f"ugf_{state}_{cut}_mhz"] == pytest.approx(crossover / 1e6, rel=0.01)
 
-    crossover, margin = hand_margin(poles_hz[worst])
+    assert figures[f"pm_{state}_deg"] == figures[f"pm_{state}_{lower}_deg"]
+    assert figures[f"ugf_{state}_mhz"] == figures[f"ugf_{state}_{lower}_mhz"]
+    assert figures[f"pm_{state}_deg"] == pytest.approx(hand_margin(1e6)[1], abs=0.5)
+
+
+# The preset state has the least margin of all and must not set pm_deg.
+@pytest.mark.parametrize("gains, worst", [
+    ({"phi1_out": 1e6, "phi2_cmc": 2e6}, "phi1"),
+    ({"phi1_cmc": 2e6, "phi2_out": 1e6}, "phi2"),
+])
+def test_common_mode_loop_worst_phase(cases, tmp_path, gains, worst):
+    gains = {key: two_pole_loop(pole_hz) for key, pole_hz in gains.items()}
+    folder = write_cmloop(cases, tmp_path, preset_out=two_pole_loop(0.5e6), **gains)
+    figures = figures_of("cmloop", folder)
+
+    crossover, margin = hand_margin(1e6)
     assert figures["pm_deg"] == pytest.approx(margin, abs=0.5)
+    assert figures["pm_deg"] == figures[f"pm_{worst}_deg"]
     assert figures["ugf_mhz"] == figures[f"ugf_{worst}_mhz"]
     assert figures["ugf_mhz"] == pytest.approx(crossover / 1e6, rel=0.01)
+    assert figures["pm_preset_deg"] == pytest.approx(hand_margin(0.5e6)[1], abs=0.5)
+    assert figures["pm_preset_deg"] < figures["pm_deg"]
 
 
-def test_common_mode_loop_with_positive_feedback(tmp_path, capsys):
-    write_log(tmp_path, **suffixed(QUIET, "_phi1"), **suffixed(QUIET, "_phi2"))
-    write_probe(tmp_path, "cmloop_phi1", two_pole_loop(4e6), differential=False)
-    write_probe(tmp_path, "cmloop_phi2", two_pole_loop(4e6, sign=-1), differential=False)
+@pytest.mark.parametrize("fault, missed, kept, reason", [
+    pytest.param({"phi2_out": two_pole_loop(4e6, sign=-1)}, "pm_deg", "pm_preset_deg",
+                 "phi2: out cut: positive feedback", id="phi2 inverted at the output cut"),
+    pytest.param({"phi1_cmc": three_pole_loop(8.1)}, "pm_deg", "pm_preset_deg",
+                 "phi1: cmc cut: phase margin", id="phi1 past zero margin at the cmc cut"),
+    pytest.param({"log": {**CM_LOG, "out_cm_err_mv_phi1": 10.1}}, "pm_deg", "pm_preset_deg",
+                 "phi1: out_cm_err_mv_phi1 = 10.1, more than 10 mV off",
+                 id="phi1 static state off"),
+    pytest.param({"preset_cmc": two_pole_loop(4e6, sign=-1)}, "pm_preset_deg", "pm_deg",
+                 "cmc cut: positive feedback", id="preset inverted at the cmc cut"),
+    pytest.param({"preset_out": three_pole_loop(8.1)}, "pm_preset_deg", "pm_deg",
+                 "out cut: phase margin", id="preset past zero margin at the output cut"),
+    pytest.param({"log": {**CM_LOG, "out_diff_mv_preset": -10.1}}, "pm_preset_deg", "pm_deg",
+                 "out_diff_mv_preset = -10.1, more than 10 mV off",
+                 id="preset static state off"),
+])
+def test_common_mode_state_without_figure(cases, tmp_path, capsys, fault, missed, kept, reason):
+    write_cmloop(cases, tmp_path, **fault)
     assert post.main(["cmloop", str(tmp_path)]) == 0
     out = capsys.readouterr().out
     figures = printed_figures(out)
-    assert figures["pm_phi1_deg"] == pytest.approx(hand_margin(4e6)[1], abs=0.5)
-    assert "pm_phi2_deg" not in figures and "pm_deg" not in figures
-    assert "phi2: positive feedback" in not_given(out, "pm_deg")[0]
+    assert missed not in figures
+    assert reason in not_given(out, missed)[0]
+    if missed == "pm_deg":
+        assert "ugf_mhz" not in figures and not_given(out, "ugf_mhz")
+    assert figures[kept] == pytest.approx(hand_margin(CM_POLE_HZ)[1], abs=0.5)
+
+
+def test_common_mode_cut_kept_beside_a_missed_one(cases, tmp_path, capsys):
+    write_cmloop(cases, tmp_path, phi2_out=two_pole_loop(4e6, sign=-1))
+    assert post.main(["cmloop", str(tmp_path)]) == 0
+    figures = printed_figures(capsys.readouterr().out)
+    assert figures["pm_phi2_cmc_deg"] == pytest.approx(hand_margin(CM_POLE_HZ)[1], abs=0.5)
+    assert "pm_phi2_out_deg" not in figures and "pm_phi2_deg" not in figures
+
+
+def garble(path):
+    lines = path.read_text().splitlines()
+    lines[7] = lines[7].replace("e", "x", 1)
+    path.write_text("\n".join(lines) + "\n")
+
+
+def drop_columns(path):
+    frequency, vectors = measure.read_wrdata(path, 6, complex_values=True)
+    write_wrdata(path, frequency, vectors[:3], complex_values=True)
+
+
+def swap_runs(path):
+    other = path.with_name(path.name.replace("voltage", "current"))
+    text = path.read_text()
+    path.write_text(other.read_text())
+    other.write_text(text)
+
+
+@pytest.mark.parametrize("spoil, file, reason", [
+    (lambda path: path.unlink(), "cmloop_phi1_out_current.txt", "file not found"),
+    (garble,                     "cmloop_preset_cmc_voltage.txt", "line 8: non-numeric"),
+    (drop_columns,               "cmloop_phi2_out_voltage.txt",
+     "9 columns where 6 complex vectors give 18"),
+    (swap_runs,                  "cmloop_preset_out_voltage.txt", "voltage run"),
+])
+def test_common_mode_files_fail(cases, tmp_path, capsys, spoil, file, reason):
+    write_cmloop(cases, tmp_path)
+    spoil(tmp_path / file)
+    assert post.main(["cmloop", str(tmp_path)]) == 1
+    assert reason in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("change, reason", [
+    ({"preset_preset": 0.0},      "preset_preset = 0 V is not high"),
+    ({"preset_phi2": 1.8},        "preset_phi2 is not low"),
+    ({"out_diff_mv_phi1": "abc"}, "out_diff_mv_phi1 = abc is not a number"),
+    ({"supply_v_preset": None},   "no line 'supply_v_preset = number'"),
+])
+def test_common_mode_log_fails(cases, tmp_path, capsys, change, reason):
+    log = {name: value for name, value in {**CM_LOG, **change}.items() if value is not None}
+    write_cmloop(cases, tmp_path, log=log)
+    assert post.main(["cmloop", str(tmp_path)]) == 1
+    assert reason in capsys.readouterr().err
 
 
 # ---------------------------------------------------------------------------
@@ -389,36 +556,48 @@ def test_clipped_big_step(tmp_path, capsys):
 # ---------------------------------------------------------------------------
 WAKE = {"ideal_diff_v": 0.5, "en_rise_ns": 10, "phase_start_ns": 40, "phase_end_ns": 140,
         "reference_start_ns": 160, "reference_end_ns": 260}
-VBCM = 0.6
-SUPPLY_V = 1.8
-IDLE_A   = 500e-6
-ASSIST_A = 2e-3
+WAKE_VECTORS = 11
+CURRENT      = 10
+PRESET       = 8
+VCMI         = 1.0
+BALANCE_V    = 0.6
+VBIAS        = 0.62
+TAIL_V       = 0.245
+SUPPLY_V     = 1.8
+IDLE_A       = 500e-6
+PULSE_A      = 2e-3
 
 
 def supply_current(time):
-    """i(vdd): 500 uA drawn, plus the 2 mA assist pulse from 12 to 14 ns.
-    ngspice counts a drawn current as negative. The pulse edges ramp over
-    0.1 ns centred on 12 and 14 ns, from sample to sample, so that the
-    trapezoid rule sees an area of exactly 2 mA x 2 ns."""
+    """i(vdd): 500 uA drawn, plus a 2 mA pulse from 12 to 14 ns. ngspice
+    counts a drawn current as negative. The pulse edges ramp over 0.1 ns
+    centred on 12 and 14 ns, from sample to sample, so that the trapezoid
+    rule sees an area of exactly 2 mA x 2 ns."""
     edges = np.array([11.95, 12.05, 13.95, 14.05]) * NANOSECOND
-    return -IDLE_A - np.interp(time, edges, [0, ASSIST_A, ASSIST_A, 0])
+    return -IDLE_A - np.interp(time, edges, [0, PULSE_A, PULSE_A, 0])
 
 
 def write_wake(folder):
     """en rises at 10 ns and the preset falls through 0.9 V at 30 ns. From
-    en, cmc - vbcm decays from -12 mV with 10 ns and the common mode from
-    +8 mV with 5 ns. The first phase steps to 0.4996 V from 40 ns, which is
-    also the level of the reference phase. The supply sits at 1.8 V and
-    draws supply_current."""
+    en, cmc decays to its 0.6 V balance from 12 mV below with 10 ns, the
+    output common mode from +8 mV with 5 ns, the OTA input common mode from
+    5 mV above vcmi with 20 ns and the tail node rises to 0.245 V from
+    0.1 V below with 10 ns. The first phase steps to 0.4996 V from 40 ns,
+    which is also the level of the reference phase. The supply sits at
+    1.8 V and draws supply_current."""
     write_log(folder, **WAKE)
     time = transient_time(261)
     since_en = np.clip(time - 10 * NANOSECOND, 0, None)
+
+    def settling(start, tau_ns):
+        return start * np.exp(-since_en / (tau_ns * NANOSECOND))
+
     preset = np.interp(time, [0, 29 * NANOSECOND, 31 * NANOSECOND, time[-1]], [1.8, 1.8, 0, 0])
-    cmc = VBCM - 12e-3 * np.exp(-since_en / (10 * NANOSECOND))
-    common = 8e-3 * np.exp(-since_en / (5 * NANOSECOND))
     difference = first_order(time, 40 * NANOSECOND, REFERENCE_V)
-    write_outputs(folder / "wake.txt", time, difference, common,
-                  extra=(cmc, np.full_like(time, VBCM), preset,
+    write_outputs(folder / "wake.txt", time, difference, settling(8e-3, 5),
+                  extra=(np.full_like(time, VCMI), VCMI + settling(5e-3, 20),
+                         BALANCE_V + settling(-12e-3, 10), np.full_like(time, VBIAS),
+                         TAIL_V + settling(-0.1, 10), preset,
                          np.full_like(time, SUPPLY_V), supply_current(time)))
     return folder
 
@@ -426,14 +605,28 @@ def write_wake(folder):
 def test_wake_figures(tmp_path):
     figures = figures_of("wake", write_wake(tmp_path))
 
-    # release 30 - 10 ns; errors 20 ns after en
+    # release 30 - 10 ns; levels 20 ns after en
     assert figures["release_ns"] == pytest.approx(20, abs=1e-6)
+    assert figures["cmc_v"] == pytest.approx(BALANCE_V - 12e-3 * math.exp(-2), rel=1e-6)
     assert figures["cmc_err_mv"] == pytest.approx(12 * math.exp(-2), rel=1e-4)
     assert figures["vocm_err_mv"] == pytest.approx(8 * math.exp(-4), rel=1e-4)
+    assert figures["vcmi_err_mv"] == pytest.approx(5 * math.exp(-1), rel=1e-4)
+    assert figures["tail_vds_v"] == pytest.approx(TAIL_V - 0.1 * math.exp(-2), rel=1e-6)
 
     # 0.4996*exp(-t/tau) reaches the band 1e-3*0.5 at tau*ln(999.2)
     settle_ns = TAU * math.log(999.2) / NANOSECOND
     assert figures["t_wake_ns"] == pytest.approx(40 + settle_ns - 10, abs=0.01)
+
+
+def test_wake_balance_is_cmc_at_the_end_of_the_reference_phase(tmp_path):
+    # cmc 3 mV higher from 250 ns on moves the balance, not the level at release
+    write_wake(tmp_path)
+    time, vectors = measure.read_wrdata(tmp_path / "wake.txt", WAKE_VECTORS)
+    vectors[5] = vectors[5] + np.where(time >= 250 * NANOSECOND, 3e-3, 0.0)
+    write_wrdata(tmp_path / "wake.txt", time, vectors)
+    figures = figures_of("wake", tmp_path)
+    assert figures["cmc_v"] == pytest.approx(BALANCE_V - 12e-3 * math.exp(-2), rel=1e-6)
+    assert figures["cmc_err_mv"] == pytest.approx(3 + 12 * math.exp(-2), rel=1e-4)
 
 
 def wake_energy_pj(t_wake_ns):
@@ -453,8 +646,8 @@ def test_wake_energy_starts_at_en(tmp_path):
     # Nothing is drawn before en at 10 ns. A window from 0 ns to t_wake would
     # then leave out the last 10 ns of draw: 1.8 V x 500 uA x 10 ns = 9 pJ.
     write_wake(tmp_path)
-    time, vectors = measure.read_wrdata(tmp_path / "wake.txt", 8)
-    vectors[7] = np.where(time < 10 * NANOSECOND, 0.0, vectors[7])
+    time, vectors = measure.read_wrdata(tmp_path / "wake.txt", WAKE_VECTORS)
+    vectors[CURRENT] = np.where(time < 10 * NANOSECOND, 0.0, vectors[CURRENT])
     write_wrdata(tmp_path / "wake.txt", time, vectors)
     figures = figures_of("wake", tmp_path)
     assert figures["energy_pj"] == pytest.approx(wake_energy_pj(figures["t_wake_ns"]), rel=1e-3)
@@ -462,20 +655,57 @@ def test_wake_energy_starts_at_en(tmp_path):
 
 def test_wake_without_release(tmp_path, capsys):
     write_wake(tmp_path)
-    time, vectors = measure.read_wrdata(tmp_path / "wake.txt", 8)
-    vectors[5] = np.full_like(time, 1.8)
+    time, vectors = measure.read_wrdata(tmp_path / "wake.txt", WAKE_VECTORS)
+    vectors[PRESET] = np.full_like(time, 1.8)
     write_wrdata(tmp_path / "wake.txt", time, vectors)
     assert post.main(["wake", str(tmp_path)]) == 1
     assert "never falls" in capsys.readouterr().err
 
 
 def test_wake_without_supply_current(tmp_path, capsys):
-    # A wake.txt of 7 vectors, i(vdd) missing, has 14 columns, not 16
+    # A wake.txt of 10 vectors, i(vdd) missing, has 20 columns, not 22
     write_wake(tmp_path)
-    time, vectors = measure.read_wrdata(tmp_path / "wake.txt", 8)
-    write_wrdata(tmp_path / "wake.txt", time, vectors[:7])
+    time, vectors = measure.read_wrdata(tmp_path / "wake.txt", WAKE_VECTORS)
+    write_wrdata(tmp_path / "wake.txt", time, vectors[:CURRENT])
     assert post.main(["wake", str(tmp_path)]) == 1
-    assert "14 columns where 8 real vectors give 16" in capsys.readouterr().err
+    assert "20 columns where 11 real vectors give 22" in capsys.readouterr().err
+
+
+def test_wake_data_end_before_reference_end(tmp_path, capsys):
+    write_wake(tmp_path)
+    write_log(tmp_path, **{**WAKE, "reference_end_ns": 261.5})
+    assert post.main(["wake", str(tmp_path)]) == 1
+    assert "not the end of the reference phase" in capsys.readouterr().err
+
+
+@pytest.fixture(scope="module")
+def wake_run(cases, tmp_path_factory):
+    folder = tmp_path_factory.mktemp("wake_run")
+    ngspice.run((cases / "post" / "wake_run.sp").read_text(), folder)
+    return post.Run(folder, f"{ngspice.BENCH}.out")
+
+
+def test_wake_run_writes_as_the_bench(cases, design_spec):
+    deck = bench.render_signoff_bench("wake", design_spec)
+    written = re.findall(r"(?m)^wrdata .*$", deck)
+    assert len(written) == 1
+    assert written[0] in (cases / "post" / "wake_run.sp").read_text()
+
+
+def test_wake_run_figures(wake_run):
+    # wake_run.sp: release at 30 ns; there cmc is half way from 0.5 V to its
+    # 0.6 V balance, the outputs sit at 0.56 V and the OTA inputs at 1.004 V
+    # and 0.998 V. The output difference stays at 0, so the first phase is
+    # settled at its edge, and 0.5 mA is drawn from 1.8 V over 30 ns.
+    figures = post.wake_figures(wake_run)
+    assert figures["release_ns"] == pytest.approx(20, abs=0.01)
+    assert figures["cmc_v"] == pytest.approx(0.55, abs=1e-6)
+    assert figures["cmc_err_mv"] == pytest.approx(50, abs=1e-3)
+    assert figures["vocm_err_mv"] == pytest.approx(340, abs=1e-3)
+    assert figures["vcmi_err_mv"] == pytest.approx(1, abs=1e-3)
+    assert figures["tail_vds_v"] == pytest.approx(0.245, abs=1e-6)
+    assert figures["t_wake_ns"] == pytest.approx(30, abs=1e-6)
+    assert figures["energy_pj"] == pytest.approx(1.8 * 0.5e-3 * 30e-9 * 1e12, rel=1e-6)
 
 
 # ---------------------------------------------------------------------------
