@@ -238,19 +238,24 @@ def bigstep_figures(run):
     return figures
 
 
+def time_integral(time, value, start, end):
+    """Integral of a sampled waveform between two times, trapezoidal on the
+    samples with the ends interpolated."""
+    if not start < end:
+        raise MeasureError(f"window {start:.4g} s to {end:.4g} s ends before it starts")
+    if not time[0] <= start < end <= time[-1]:
+        raise MeasureError(f"window {start:.4g} s to {end:.4g} s is outside the run, "
+                           f"{time[0]:.4g} s to {time[-1]:.4g} s")
+    inside = (time > start) & (time < end)
+    grid = np.concatenate(([start], time[inside], [end]))
+    return float(np.trapezoid(np.interp(grid, time, value), grid))
+
+
 def supply_energy_pj(time, supply, current, start, end):
     """Energy drawn from the supply between two times, in pJ; ngspice gives
     the current into the source's positive pin, so a drawn current is
     negative."""
-    if not start < end:
-        raise MeasureError(f"energy window {start:.4g} s to {end:.4g} s ends before it starts")
-    if not time[0] <= start < end <= time[-1]:
-        raise MeasureError(f"energy window {start:.4g} s to {end:.4g} s is outside the run, "
-                           f"{time[0]:.4g} s to {time[-1]:.4g} s")
-    inside = (time > start) & (time < end)
-    grid = np.concatenate(([start], time[inside], [end]))
-    power = np.interp(grid, time, -supply * current)
-    return float(np.trapezoid(power, grid)) * 1e12
+    return time_integral(time, -supply * current, start, end) * 1e12
 
 
 def release_time(time, preset):
@@ -292,7 +297,14 @@ def wake_figures(run):
         raise MeasureError(f"wake: data cover {time[0]:.6g} to {time[-1]:.6g} s, not the end "
                            f"of the reference phase at {reference_end:.6g} s")
     balance = float(np.interp(reference_end, time, cmc))
+
+    # supply current of the settled amplifier, over the reference phase's
+    # settled window; the reference is fed from vdd, so i(vdd) counts it
+    start, stop = settled_window(reference_start, reference_end)
+    settled = time_integral(time, -current, start, stop) / (stop - start)
     return {"t_wake_ns":   t_wake,
+            "energy_pj":   energy,
+            "idd_settled_ua": settled * 1e6,
             "energy_pj":   energy,
             "release_ns":  release / NANOSECOND - en_rise,
             "cmc_v":       at_release(cmc),

@@ -706,6 +706,7 @@ def test_wake_run_figures(wake_run):
     assert figures["tail_vds_v"] == pytest.approx(0.245, abs=1e-6)
     assert figures["t_wake_ns"] == pytest.approx(30, abs=1e-6)
     assert figures["energy_pj"] == pytest.approx(1.8 * 0.5e-3 * 30e-9 * 1e12, rel=1e-6)
+    assert figures["idd_settled_ua"] == pytest.approx(500, rel=1e-6)
 
 
 # ---------------------------------------------------------------------------
@@ -732,8 +733,17 @@ def test_energy_over_whole_run():
     pytest.param(6 * NANOSECOND, 4 * NANOSECOND, id="ends before it starts"),
 ])
 def test_energy_window_refused(start, end):
-    with pytest.raises(MeasureError, match="energy window"):
+    with pytest.raises(MeasureError, match="window"):
         energy_of(start, end)
+
+
+def test_time_integral_weighs_uneven_steps():
+    """A ramp sampled densely on its first half: the integral of t from 0
+    to 1 is 0.5, while the mean of the samples would read about 0.27."""
+    time = np.concatenate((np.linspace(0, 0.5, 101), [0.75, 1.0]))
+    assert post.time_integral(time, time, 0.0, 1.0) == pytest.approx(0.5, rel=1e-9)
+    assert post.time_integral(time, time, 0.25, 0.875) == pytest.approx(
+        (0.875 ** 2 - 0.25 ** 2) / 2, rel=1e-9)
 
 
 # ---------------------------------------------------------------------------
