@@ -13,8 +13,10 @@ block, ``cds_amp`` for the transient benches and ``cds_amp_probe`` for the
 small-signal ones. No cell but ``input_pair`` is drawn yet, so signoff runs
 the benches on the schematic netlists and judges each row as
 ``ROW/schematic``. The figures below come from ``signoff run
-signoff/cds_amp.toml`` of 2026-12-21 on the committed sizing (unchanged since
-commit 41b4446) and are the seed of the datasheet.
+signoff/cds_amp.toml`` of 2026-12-21 on the committed sizing with the
+redrawn common-mode loop (commit ec19393, four cores) and are the seed of the
+datasheet. The common-mode loop and its runs are described in *cds_amp
+common-mode loop*.
 
 
 1 Figures against the predictions
@@ -27,52 +29,44 @@ that gave no figure, and ``--`` a row with no prediction.
 .. include:: figures_table.rst
 
 The gain agrees with the prediction within 0.8 dB, the unity-gain frequency
-within 3.4% and the settling time within 15%. The differential margin is
+within 3.5% and the settling time within 18%. The differential margin is
 11 deg to 13 deg higher than predicted; the cause has not been analysed. The
-supply current is 19% above the prediction because the ``op`` bench averages
-over a slot that begins with the 200 ns bias wait, during which the wake
-assists of ``bp`` and ``vbcm`` draw current, while the prediction counts the
-settled branches only. The ``wake`` figure holds the bench's fixed 200 ns
-wait and 50 ns phi1, where the prediction starts phi1 as soon as the bias has
-settled. The gated supply current is 1.5 to 2 times the predicted leakage,
-still three decades under its limit; the cause has not been analysed.
+common-mode margin of the preset state agrees within 3 deg, while the
+clocked states read 5 deg to 8 deg under the prediction, which leaves out
+the second common-mode path that the output cut breaks. The supply current
+over the slot is 8% to 9% under the settled current that the sizing
+predicts, because the slot begins with the 200 ns bias wait. The ``wake``
+figure holds the bench's fixed 200 ns wait and 50 ns phi1, where the
+prediction starts phi1 as soon as the preset has settled. The gated supply
+current is 12.8 nA to 23.0 nA, about 13 times the predicted leakage and two
+decades under its limit; the cause has not been analysed.
 
-Three rows are missed on the schematic and stay on the pending list:
+One binding row is missed on the schematic and stays on the pending list:
+``settle_input_step``. The 1.0 V output ends 0.52% short of twice the
+settled value of the 0.5 V step at ss_hot, outside the 0.1% band, so no
+settling time is given there. At tt and ff_cold it settles in 26.3 ns and
+20.7 ns, with slew rates of 93.4 V/us and 100.2 V/us. The output stacks lose
+gain at 0.5 V a side (*cds_amp first sizing*, section 4). The table keeps no
+value for the row at any corner while one corner fails.
 
-* ``vocm_first`` and ``vocm_first_corners``. At the end of the first phi2
-  the output common mode is 52.2 mV (tt), 12.6 mV (ss_hot) and 104.8 mV
-  (ff_cold) from vocm, and 22.0 mV to 338.7 mV over the 20 mismatch samples
-  at tt. Those netlists gave every array of m units the mismatch of one unit
-  (see the design review, finding 21); with that mended, a signoff run of
-  2026-12-21 on eight cores gave 24.4 mV to 311.0 mV. In the ``wake`` run at tt, ``cmc`` stays within 0.02 mV of vbcm
-  through the preset, and after release the output common mode falls to
-  -52 mV while ``cmc`` settles 3.6 mV below vbcm. The charge on the
-  floating ``cmc`` multiplies the offset that the CMFB pair needs by about
-  15 (design review, finding 21).
-* ``settle_input_step``. The 1.0 V output ends 0.11% (tt) and 0.59%
-  (ss_hot) short of twice the settled value of the 0.5 V step, outside the
-  0.1% band, so no settling time is given. At ff_cold it settles in 20.3 ns
-  with a final error of 0.021% and a slew rate of 100.4 V/us. The output
-  stacks lose gain at 0.5 V a side (*cds_amp first sizing*, section 4), and
-  at tt the low output common mode of the first phi2 takes outn 52 mV
-  nearer vss.
+The own rows ``vocm_first`` and ``vocm_first_corners`` are met: the output
+common mode at the end of the first phi2 is 1.42 mV, 1.55 mV and 2.16 mV
+from vocm, and 0.10 mV to 3.01 mV over the 20 mismatch samples at tt.
 
-The stretch row ``loop_ugf`` is missed with 55.0 MHz to 74.5 MHz, since the
+The stretch row ``loop_ugf`` is missed with 54.5 MHz to 73.8 MHz, since the
 gain-2 loop crosses near 0.45 times the OTA's unity-gain frequency. The
 static output common mode of the ``ac``, ``loop`` and ``cmloop`` benches is
--3.8 mV (tt), +0.2 mV (ss_hot) and -7.7 mV (ff_cold) from vocm.
+-0.66 mV (tt), -0.18 mV (ss_hot) and -1.33 mV (ff_cold) from vocm.
 
 
 
 1.1 Stretch rows of the swing, mc and noise benches
 ---------------------------------------------------
 
-The figures below come from a ``signoff run signoff/cds_amp.toml`` on eight
-cores on 2026-12-21, after the netlists were mended to give each array of m
-units the mismatch of m units (design review, finding 21). The 1000-sample
-statistics come from ``python3 -m jiago.mc --samples 1000`` on six cores the
-same day (173 s). The noise figures come from ``signoff sim
-signoff/cds_amp.toml noise --schematic`` the same day.
+The figures below come from the same ``signoff run signoff/cds_amp.toml``
+(commit ec19393, four cores). The 1000-sample statistics of the first
+version, from ``python3 -m jiago.mc --samples 1000``, have not been run
+again on the redrawn loop.
 
 .. list-table::
    :header-rows: 1
@@ -83,29 +77,22 @@ signoff/cds_amp.toml noise --schematic`` the same day.
      - Schematic figure
    * - ``swing``
      - at least 1.4 V
-     - Met: 2.165 V (tt), 1.682 V (ss_hot), 2.483 V (ff_cold).
+     - Met: 2.217 V (tt), 1.701 V (ss_hot), 2.699 V (ff_cold).
    * - ``offset``
      - sigma at most 2 mV over 40 samples
-     - Missed. 17 of the 40 samples give no figure, because their static
-       output common mode sits more than 10 mV off (up to 26 mV); the
-       common-mode pair's one-unit devices dominate (finding 21). Over the
-       other 23, the sigma is 3.3 mV. Over 1000 samples, 622 give a figure,
-       with a mean of 0.02 mV and a sigma of 3.21 mV.
+     - Missed. Every sample gives a figure; the sigma is 3.23 mV, from
+       -5.08 mV to +7.62 mV.
    * - ``cmrr``
      - at least 60 dB at 1 kHz, every sample
-     - Missed. The same 17 samples give no figure; the other 23 give
-       55.7 dB at worst. Over 1000 samples, 622 give a figure: 53.0 dB at
-       worst, mean 70.0 dB.
+     - Missed: 55.6 dB at worst, 5 of the 40 samples under 60 dB.
    * - ``psrr``
      - at least 50 dB at 960 kHz, every sample
-     - The same 17 samples give no figure; the other 23 give 63.9 dB at
-       worst. Over 1000 samples, 622 give a figure: 59.4 dB at worst, mean
-       76.5 dB.
+     - Met: 63.3 dB at worst.
    * - ``noise``
      - at most 300 uV
-     - Missed: 372.9 uV (tt), 400.5 uV (ss_hot), 350.1 uV (ff_cold). The
-       amplify phase gives 335.0 uV, 357.9 uV and 316.9 uV of it, and the
-       charge sampled at the end of reset 163.8 uV, 179.8 uV and 148.8 uV.
+     - Missed: 370.5 uV (tt), 395.7 uV (ss_hot), 348.4 uV (ff_cold). The
+       amplify phase gives 334.7 uV, 358.4 uV and 316.4 uV of it, and the
+       charge sampled at the end of reset 158.8 uV, 167.7 uV and 145.9 uV.
 
 The swing bench samples one level on both plates in phi1 and then, in a
 10 us phi2, moves vres from 0.1 V above vss to 0.1 V below vdd while vsig
@@ -116,8 +103,7 @@ against the output level is the same. The span is where the incremental
 gain stays within 1% of its value at zero input difference. A sweep whose
 band reaches either end gives no figure, since the true span is then
 unknown. A ramp twice as long moved the figure by 0.002% at tt and 0.008% at
-ss_hot, in a trial on the working tree. During the ramp the output common
-mode sat 53 mV low at tt, as in every first phi2 (finding 21).
+ss_hot, in a trial on the working tree of the first version.
 
 The mc bench holds ``cds_amp_probe`` in phi2 with the preset open, as the ac
 bench does. The offset is read from the servo that nulls the differential
@@ -168,8 +154,8 @@ On two cores (``taskset -c 0,1 signoff sim signoff/cds_amp.toml BENCH
 2 Planted faults
 ================
 
-Both faults of the specification that need no layout are planted by signoff
-in a copy of the project and caught.
+The one fault of the specification that needs no layout and can be planted
+is caught.
 
 .. list-table::
    :header-rows: 1
@@ -178,16 +164,18 @@ in a copy of the project and caught.
    * - Fault
      - Row
      - Result
-   * - ``ccm_removed``
-     - ``cmfb_pm``
-     - 8.6 deg to 10.0 deg without Ccm, against 11.9 deg predicted.
    * - ``tail_halved``
      - ``ugf``
-     - The halved tail moves the static output common mode 15 mV to 26 mV
-       from vocm, so the ``ac`` bench gives no figure and the row fails. The
-       unity-gain frequency computed from the waveforms of the same faulted
-       runs is 82.1 MHz, 69.4 MHz and 95.2 MHz, against 80.5 MHz, 69.8 MHz
-       and 91.6 MHz predicted.
+     - The halved tail moves the static output common mode 15.5 mV to
+       19.5 mV from vocm, so the ``ac`` bench gives no figure and the row
+       fails on that bound. The unity-gain frequency computed from the
+       waveforms of the same faulted runs is 81.4 MHz, 68.9 MHz and
+       94.3 MHz, against 80.5 MHz, 69.8 MHz and 91.6 MHz predicted, so the
+       row would fail on it as well (``signoff run --only faults`` on
+       commit ec19393).
+
+The fault that removes Ccm cannot be planted, because the redrawn loop needs
+no Ccm (*cds_amp common-mode loop*, section 3).
 
 
 3 Benches
@@ -204,10 +192,13 @@ gives no figure. ``bigstep`` first runs the 0.25 V step and then the 0.5 V
 step, and judges the second against twice the first's settled value, so a
 clipped or compressed output shows as unsettled.
 
-The static benches hold ``cds_amp_probe`` in phi2 (and, for ``cmloop``, in
-phi1 too) with the preset pin low. ``cmc`` returns through 10 MOhm to a
-source at vbcm plus the output common-mode error, the charge law of the
-switched capacitors at DC. The OTA inputs return through 1e12 H inductors to
+The static benches hold ``cds_amp_probe`` in phi2 with the preset pin low;
+``cmloop`` also holds it in phi1 and with the preset set, and ``noise`` in
+phi1. ``cmc`` returns through 10 MOhm to a source at ``vbias`` plus the
+output common-mode error, the charge law of the switched capacitors at DC;
+with the preset set the source follows the outputs, which the preset
+switches tie to ``cmc``. The OTA-output cut is closed by 0 V sources except
+where cmloop probes it. The OTA inputs return through 1e12 H inductors to
 vcmi plus a servo that holds the differential output at zero and is filtered
 far below 1 Hz. A trial with 1 TOhm there let the off switches' leakage lift
 the inputs 276 mV at ff_cold, and an inductor at ``cmc`` let Newton
@@ -218,7 +209,10 @@ gives no figure.
 The loop gain comes from a double-injection probe with two AC runs, a
 voltage source in the cut and a current source into its driven side,
 combined by Middlebrook's formula. The differential probe drives both cuts
-in antiphase and uses the differences. The probe's tests include an ideal
+in antiphase and uses the differences. The common-mode probe at the output
+cut drives both sides in phase and uses the mean voltage and the summed
+current; on an ideal loop of two identical halves it reads 61.23 deg against
+61.24 deg in closed form. The probe's tests include an ideal
 two-pole loop whose closed-form margin is 61.24 deg, measured at 61.23 deg,
 and a positive-feedback loop that is reported as unstable.
 

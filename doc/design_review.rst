@@ -16,15 +16,20 @@ them in small ngspice decks on the SKY130 models, and they recomputed its
 budgets. Ten faults were found, each with a failing case, and the architecture
 was changed for every one of them. A second round after the first sizing found
 nine more (section 3), a first transient trial of the whole schematic found
-two more (section 4), and the signoff benches found another two (section 5).
+two more (section 4), the signoff benches found another two (section 5), and
+the review of the redrawn common-mode loop and its first runs found eight
+(section 6).
 Sections of the architecture are cited as the architecture now stands.
 
 Schematic netlists of every cell (``input_pair``, ``fc_ota``, ``sc_cmfb``,
 ``cds_sw``, ``cds_amp`` and ``cds_amp_probe``) are rendered from Jinja2
 templates by ``make netlist``. ``cds_amp_probe`` is ``cds_amp`` with the
 differential loop cut at the OTA gates (xinp to ginp, xinn to ginn), the
-common-mode loop cut at the MCa gate (xcmc to gcmc) and the preset latch cut at
-its output (xpreset to preset).
+common-mode loop cut at the gates of the sources (xcmc to gcmc), both loops
+cut at the OTA outputs (youtp to outp, youtn to outn) and the preset latch
+cut at its output (xpreset to preset). Findings 1 to 23 describe the first
+common-mode loop (a CMFB pair driving a PMOS diode on ``bp``), which section
+6 replaces.
 
 The signoff benches (op, ac, loop, cmloop, step, bigstep and wake) are
 ngspice decks rendered from Jinja2 templates by ``make benches`` and run by
@@ -566,7 +571,9 @@ first phi1. The two faults below were found, and the second is still open.
        the one-unit devices of the loop (MCa, MCb and md) dominate, as
        suspected below.
      - high
-     - Still open. A ``vbcm`` made by a replica of the balanced
+     - Closed by the redrawn loop of section 6, where the figures of the
+       new circuit are given. What follows is the record of the first loop.
+       A ``vbcm`` made by a replica of the balanced
        common-mode loop, a smaller ratio of Ccm to Cc, or a larger
        common-mode pair that needs no Ccm would each reduce it. Each
        changes the architecture, section 2.2, so it is put to a design
@@ -622,8 +629,9 @@ first phi1. The two faults below were found, and the second is still open.
        of section 2.2. They stay printed as unmet with their best figures
        until the architecture changes.
      - Rows vocm_first and vocm_first_corners on the step bench (written,
-       run in CI), which fail on the schematic and are listed in
-       ``signoff/pending``.
+       run in CI). With the redrawn loop both are met on the schematic:
+       0.10 mV to 3.01 mV over the 20 samples at tt, and 1.42 mV, 1.55 mV
+       and 2.16 mV at the three corners.
 
 
 5 Findings of the signoff benches
@@ -668,6 +676,10 @@ The findings are listed below in the form of section 1.
        point that ends inside the 0.1% band at ss_hot. Its least final
        error there was 0.219% (evaluation 59), so the row stays printed as
        unmet with that figure (*cds_amp refinement*).
+       With the redrawn common-mode loop of section 6 the output common
+       mode no longer sits low in the first phi2. The bigstep bench then
+       settled in 26.3 ns at tt and 20.7 ns at ff_cold, while ss_hot still
+       ended 0.52% short, so the row stays unmet on the schematic.
      - Bigstep bench, row settle_input_step (written, run in CI), which
        fails on the schematic and is listed in ``signoff/pending``.
    * - 23
@@ -685,3 +697,150 @@ The findings are listed below in the form of section 1.
        when the output common mode or the differential output is more than
        10 mV off (written, run in CI). In the first signoff run on the
        schematic both benches gave margins at every corner.
+
+
+6 Third round: the common-mode loop redrawn
+===========================================
+
+Finding 21 left the first common-mode loop short of its own rows, so the
+loop was redrawn and the change went through the same review. Two
+intermediate fixes (a pair steering a fraction of the sources, and a direct
+drive of a fraction with the rest on a fixed bias) were each put to one
+reviewer who had no part in them, and an independent probe of the schematic
+benches was added. The findings below are those of that round, in the
+project's own terms. The architecture, section 2.2, now drives the whole
+sources from ``cmc``, makes ``vbias`` with a PMOS diode at the sources'
+density, and holds the balance charge with a preset that ties ``cmc`` to the
+OTA outputs while the OTA inputs are held at ``vcmi``. Finding 31 was found
+by the project's own runs of the new circuit.
+
+Unless a row names another run, the figures below come from ``signoff sim
+signoff/cds_amp.toml BENCH --schematic`` on the sizing of commit 87fe304
+(2026-12-21), in the order tt, ss_hot and ff_cold, with nominal devices.
+The predicted figures are those of ``jiago size`` for the same sizing
+(``designs/cds_amp/predictions.toml``).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 8 30 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 24
+     - With the loop closed, the circuit that drives ``cmc`` must supply the
+       imbalance current delta between the sources and the sinks plus the
+       tail, so ``cmc`` settles delta / G from its reference. A pair on a
+       fraction f of the sources has G = f x 1.65 mS, and the preset state
+       limits f to about 0.29. The systematic delta of 6.1 uA (tt) and
+       12.2 uA (ff_cold) then gives 12.7 mV and 25 mV of output error with
+       nominal devices, against the 20 mV of vocm_first.
+     - high
+     - The sources are driven directly from ``cmc`` (G of 3.6 mS to 4.5 mS
+       in the sizing), the bias branches are sized for matching, and the
+       sizing holds the systematic error plus three sigma of the kit's
+       mismatch within 10 mV at every corner (``jiago/mismatch.py``). The
+       committed sizing widens the tail's reference chain twice and feeds
+       the ``vbias`` diode with ten copies of the reference. It predicts
+       +0.3 mV, +1.1 mV and -0.3 mV of systematic error and 3.0 mV sigma.
+     - The step bench gave 1.42 mV, 1.55 mV and 2.16 mV at the end of the
+       first phi2 (vocm_first_corners), and 0.10 mV to 3.01 mV over the 20
+       mismatch samples at tt (vocm_first), both in CI. The mc bench's 40
+       samples held their static output common mode between -6.7 mV and
+       +5.3 mV (sigma 2.64 mV), so every sample gives offset, CMRR and PSRR.
+   * - 25
+     - A wake assist of a lean bias diode must be switched off when ``cmc``
+       freezes. That steps the fixed current (sigma 29 uA in a kit mismatch
+       run, k = 4), which the frozen loop turns into an output error. With
+       only the feed switched, the fixed part falls to 1 / (1 + k) and the
+       outputs go to vss. The block has no time reference between en and
+       phi1 that could end an assist earlier.
+     - high
+     - No fixed part and no assist. The whole sources sit on ``cmc``, which
+       the OTA itself drives during the preset.
+     - The netlist tests hold that ``cmc`` is the gate of M3 and M4. The
+       wake bench prints ``cmc`` at the latch clear: 2.33 mV, 2.15 mV and
+       2.33 mV from the level it holds at the end of the second slot.
+   * - 26
+     - With every phase low the OTA inputs float and Cf sits in series
+       with them, so the output node falls from about 1.45 pF to 1.1 pF and
+       the loop gain of the wake rises 1.32 times over the preset state.
+     - medium
+     - The OTA inputs are held at ``vcmi`` through the whole preset (finding
+       28), so the wake is the preset state. Its margin is predicted by the
+       sizing and measured by cmloop as the project's row cmfb_pm_preset.
+     - cmloop in the preset state: 61.0 deg, 57.7 deg and 63.1 deg, against
+       62.0 deg, 56.4 deg and 65.5 deg predicted. The project's row
+       cmfb_pm_preset holds it to at least 45 deg in CI.
+   * - 27
+     - A common-mode cut at one gate misses the second common-mode path
+       through Cf, the input common mode, the pair, the tail and the fold
+       nodes. An independent probe that cut both OTA outputs gave 55.6 deg,
+       56.6 deg and 55.2 deg in phi2 where the cut at the MCa gate gave
+       60.5 deg, 62.6 deg and 59.5 deg on the first loop.
+     - medium
+     - cmloop measures every state at the ``cmc`` cut and at the OTA-output
+       cut, and takes the lower. ``cds_amp_probe`` gains the output cut
+       (youtp to outp, youtn to outn).
+     - cmloop at both cuts. In phi2 the output cut reads about 2 deg under
+       the ``cmc`` cut (81.87 deg against 83.76 deg at tt); in the preset
+       and phi1 states the two agree within 0.1 deg. Post tests pick the
+       lower cut and the worse clocked state in both orders, and a state
+       with no figure gives no figure for its row.
+   * - 28
+     - The latch spans the wake, while the OTA inputs float and follow the
+       outputs through Cf. At ss/85 C the outputs sit at the preset level
+       (0.56 V), the inputs fall from 1.0 V to 0.77 V, the tail's VDS from
+       0.245 V to 0.085 V and its current from 121 uA to 71 uA. The charge
+       frozen at the latch clear is then wrong by about 50 uA / G, 24 mV to
+       30 mV at the first phi2.
+     - high
+     - The OTA-side reset switches are driven by phi1e or the latch, so the
+       inputs sit at ``vcmi`` through the wake.
+     - The wake bench prints, at the latch clear, the OTA input common mode
+       (0.56 mV, 0.47 mV and 0.37 mV from ``vcmi``) and the tail's VDS
+       (0.253 V, 0.261 V and 0.248 V). ``tests/test_wake.py`` runs the wake
+       at tt with the tail current saved and holds the input common mode
+       within 20 mV of ``vcmi`` and the tail current within 10% of its
+       settled value from 50 ns after en to the first phi1 (3.8 mV and 2.0%
+       in its run).
+   * - 29
+     - Holding three sigma of delta / G within 10 mV needs bias diodes at
+       their copies' density of 961 uA at f = 0.3, 346 uA at f = 0.5 and
+       176 uA at f = 0.7, against 700 uA of supply.
+     - high
+     - f = 1, and the sizing chooses the width of the tail's reference chain
+       and of the ``vbias`` feed with the least supply that keeps the
+       static error within 10 mV, its currents counted in the budget.
+     - The op bench gave 484.1 uA, 481.2 uA and 486.8 uA over the slot (the
+       idd row), and the wake bench 534.4 uA, 531.5 uA and 538.5 uA with
+       the amplifier settled, against 530 uA, 528 uA and 534 uA predicted.
+   * - 30
+     - In the preset the output node reaches ``cmc`` through the preset
+       switches, which puts a pole inside a loop of unity sense ratio. With
+       1 um lvt switches the pole sits near 195 MHz against a 235 MHz
+       crossover, about 36 deg.
+     - medium
+     - The sizing picks the least preset switch that keeps the preset
+       state's margin at its target at every corner, with the switch
+       resistance in the predicted loop, and gives each switch a half-size
+       dummy driven in antiphase. The committed sizing has 2 um lvt
+       switches (764 ohm, 1362 ohm and 460 ohm predicted).
+     - cmloop in the preset state, row cmfb_pm_preset (figures under
+       finding 26).
+   * - 31
+     - The new OTA-side reset takes phi1e or the preset through a NOR. In
+       the first run of the new netlist the NOR's minimum-size output drove
+       the PMOS gates of both reset switches (50 um each) directly, so at
+       ss_hot they opened several nanoseconds after phi1e fell, when phi1
+       was already opening the input switches. Bottom-plate sampling was
+       lost, and the step bench's differential output ended 2.23% above
+       2 x (vres - vsig) at ss_hot (0.14% at tt).
+     - medium
+     - Two inverters of the phase drivers' size follow the NOR, and the
+       phase switches are driven four inverters deep, so the reset opens
+       first. The same run then gave 0.12%, 0.18% and 0.14%.
+     - Step bench, whose gain error is printed at every corner (CI). The
+       netlist tests hold the drive of the reset switches.

@@ -21,11 +21,14 @@ that committed sizing, unless a section says otherwise.
 
 All bias comes from the 10 uA ``ibias`` reference. The reference diode
 ``mb0`` sets the gate of the NMOS sinks and of the NMOS mirrors that feed the
-PMOS reference diode ``mpb0`` and the PMOS cascode diode ``mbpc``. The PMOS
-mirrors from ``bpr`` feed the NMOS cascode diode ``mbnc``, the ``vbcm`` diode
-``mbcm`` and the tail branch. The tail ``mt`` has its own one-finger diode
+PMOS reference diode ``mpb0``, the PMOS cascode diode ``mbpc`` and the
+``vbias`` diode ``mvb``. The PMOS mirrors from ``bpr`` feed the NMOS cascode
+diode ``mbnc`` and the tail branch. The tail ``mt`` has its own diode
 ``mbt``, whose drain is held at the tail's VDS by ``mr``, a copy of the input
-device at the pair's density with its gate on ``vcmi``.
+device at the pair's density with its gate on ``vcmi``. The ``bpr`` leg and
+the tail's diode are two units wide, and ``mvb`` is fed by ten copies of the
+reference, so that the static output common-mode error stays within 10 mV
+with three sigma of mismatch (*cds_amp common-mode loop*).
 
 The operating point is solved from this network at every corner. Each
 mirror takes the gate voltage of its diode and its own VDS and VSB, the
@@ -33,9 +36,9 @@ sinks sit under the NMOS cascodes, and the common-mode loop sets each PMOS
 source to half the tail current plus one sink. Mirrors share one finger
 width with their reference device, so every ratio is a finger count and
 every finger sits in the same model bin. Diodes are at least 2 um wide,
-because narrow devices stray from the 5 um tables. The tail of the
-common-mode pair is trimmed at the sizing corner so that each half carries
-exactly what ``md`` needs with ``cmc`` at ``vbcm``.
+because narrow devices stray from the 5 um tables. The ``vbias`` diode keeps
+the sources' finger, and its finger count is the one that leaves the least
+systematic difference between ``cmc`` and ``vbias`` over the corners.
 
 The solved branch currents are listed below.
 
@@ -58,26 +61,29 @@ The solved branch currents are listed below.
      - 106.5
      - 108.0
      - 105.0
-   * - Common-mode pair (uA)
-     - 9.4
-     - 9.5
-     - 9.2
-   * - Bias branches without the reference (uA)
-     - 68.4
-     - 67.0
-     - 70.1
+   * - ``vbias`` diode (uA)
+     - 99.6
+     - 98.5
+     - 101.1
+   * - Bias branches without the reference, ``vbias`` included (uA)
+     - 168.4
+     - 166.0
+     - 171.5
    * - Supply, reference included (uA)
-     - 439.7
-     - 438.7
-     - 442.3
-   * - Output common-mode offset (mV)
-     - -3.9
-     - +0.1
-     - -7.4
+     - 530.4
+     - 528.2
+     - 534.4
+   * - Output common-mode offset, systematic (mV)
+     - +0.3
+     - +1.1
+     - -0.3
 
 
 2 Predictions against ngspice
 =============================
+
+The figures below are those of ``make check-prediction`` on the sizing of
+commit 87fe304 with the redrawn common-mode loop (2026-12-21).
 
 ``make check-prediction`` renders ``cds_amp_probe`` from the sizing, holds it
 in phi2 with the preset open, and runs an operating point, an open-loop AC
@@ -97,45 +103,45 @@ three corners is given below.
      - Figure
      - Worst ratio
    * - gm of m1
-     - 1.006
+     - 1.007
      - ro of m1
      - 0.897
    * - gm of mt
      - 1.028
      - ro of mt
-     - 1.057
+     - 1.067
    * - gm of m3
-     - 1.009
+     - 1.003
      - ro of m3
-     - 1.069
+     - 1.075
    * - gm of m5
      - 0.990
      - ro of m5
-     - 1.010
+     - 1.067
    * - gm of m7
      - 0.994
      - ro of m7
-     - 0.970
+     - 0.967
    * - gm of m9
      - 0.996
      - ro of m9
      - 0.762
-   * - gm of mca
-     - 0.998
-     - ro of mca
-     - 0.888
+   * - gm of mvb
+     - 1.007
+     - Unity-gain frequency
+     - 1.035
    * - Tail current
      - 0.998
-     - Unity-gain frequency
-     - 0.967
-   * - Source current
-     - 0.991
      - Slew rate
-     - 0.933
-   * - Sink current
-     - 0.985
+     - 0.946
+   * - Source current
+     - 0.990
      - Output common mode
-     - -7.6 mV
+     - -1.3 mV
+   * - Sink current
+     - 0.984
+     -
+     -
 
 The largest error is the output resistance of the sinks. A direct ngspice
 run of the sink at its operating point gave 17% less gds with 2.5 um fingers
@@ -178,22 +184,24 @@ trial. With the 1.6 pF on ``cmc`` the 10 MOhm path has its pole near 10 kHz.
 3 Wake
 ======
 
-The sizing predicts the wake from the rise of en until ``bp``, ``vbcm`` and
-``cmc`` sit within 0.1% of their levels, with the assists on. The reference
-first charges the gates on ``ibias``, the ``bpr`` mirror then charges the
-PMOS gates on ``bpr``, and ``bp`` and ``vbcm`` follow. The predicted wake is
-67 ns at tt and 68 ns at ss_hot, and ``jiago size`` adds phi1, the
-non-overlap and the settling of the first phi2 to it (136 ns at tt).
+The sizing predicts the wake from the rise of en until the outputs and
+``cmc`` sit within 0.1% of the preset level. The reference first charges the
+gates on ``ibias``, then the sinks pull both outputs and ``cmc`` down from
+vdd, where the power-down switch left ``cmc``, and the preset loop settles
+at its crossover. The predicted wake is 45 ns at tt, and ``jiago size`` adds
+phi1, the non-overlap and the settling of the first phi2 to it (113 ns at
+tt).
 
-A transient of the ``cds_amp`` schematic from en low, with every phase held
-low, settled the three nodes within 1 mV in 67.0 ns at tt against the
-predicted 67.4 ns (``tests/test_wake.py``, which holds the ratio between
-0.67 and 1.5).
+A transient of the ``cds_amp`` schematic at tt (``tests/test_wake.py``)
+settled the outputs and ``cmc`` in 68.3 ns, a ratio of 0.665 against the
+test's floor of 0.67, so the test is a listed miss. The outputs fall past
+the preset level to about 0.30 V 50 ns after en and recover by 70 ns, and
+the prediction leaves that undershoot out.
 
-The output common-mode offset that the bias network leaves is checked the
-same way. With the charge-balance law at ``cmc``, the prediction bench put
-the output common mode 3.8 mV below ``vocm`` at tt against the predicted
-3.9 mV.
+The output common-mode offset that the bias network leaves is checked by
+the prediction bench with the charge-balance law at ``cmc``: -0.7 mV,
+-0.2 mV and -1.3 mV from ``vocm``, against +0.3 mV, +1.1 mV and -0.3 mV
+predicted.
 
 
 4 Output swing of the input step

@@ -15,11 +15,12 @@ ROWS = (
     ("ugf",                "MHz", "ugf_mhz"),
     ("pm",                 "deg", "pm_deg"),
     ("cmfb_pm",            "deg", "cmfb_pm_deg"),
+    ("cmfb_pm_preset",     "deg", "cmfb_pm_preset_deg"),
     ("settle",             "ns",  "settle_ns"),
     ("settle_input_step",  "ns",  "settle_input_step_ns"),
     ("idd",                "uA",  "idd_ua"),
     ("idd_off",            "uA",  "idd_off_ua"),
-    ("vocm_first_corners", "mV",  None),
+    ("vocm_first_corners", "mV",  "first_phi2_mv"),
     ("loop_ugf",           "MHz", "loop_ugf_mhz"),
     ("wake",               "ns",  "t_wake_ns"),
 )

@@ -72,11 +72,23 @@ of its diode and its own VDS and VSB, so no branch current is assumed. It
 predicts each binding row from that operating point and refuses a design
 whose sources, sinks, tail or bias replicas sit within 50 mV of saturation.
 It holds every binding row with a 20% margin (a gain in dB by the linear
-ratio), sizes the common-mode compensation capacitor from the worse clock
-phase, and writes the committed, generated files
+ratio) and writes the committed, generated files
 `designs/cds_amp/sizing.toml` and `designs/cds_amp/predictions.toml`. It
 also predicts the design with the tail width halved and the common-mode
-margin without Ccm, which are two of the planted faults.
+margins without Ccm, which are two of the planted faults.
+
+The common-mode loop is sized last. The PMOS sources are driven from `cmc`
+directly, and the switched capacitors compare the output common mode with
+`vbias`, a PMOS diode at the sources' density. The sizing widens the tail's
+reference chain and the feed of the `vbias` diode until the static output
+common-mode error, systematic plus three sigma of the kit's own mismatch
+coefficients (`jiago/mismatch.py`), stays within 10 mV at every corner, and
+takes the least supply that does. It then sizes the preset switches, which
+tie `cmc` to the outputs while the block wakes, from the pole they make
+inside that loop, and adds Ccm only where a clocked state needs it. It
+predicts the margin of each loop state (preset, phi1 and phi2), the
+saturation margin with the outputs at the preset level, and the output
+common-mode error at the end of the first phi2.
 
 A specification that the topology cannot meet stops with a named
 infeasibility, exit code 3 and no file written. The names are listed below.
@@ -89,7 +101,7 @@ infeasibility, exit code 3 and no file written. The names are listed below.
 | current_budget | the UGF target is not reached within the current budget |
 | phase_margin | no cascode bias keeps the loop phase margin at its target |
 | settling | slewing and linear settling exceed the target within the budget |
-| cmfb_margin | no Ccm up to 2 pF brings the common-mode margin to its target |
+| cmfb_margin | no bias width within the budget holds the static common-mode error within 10 mV, or no preset switch and Ccm give all three loop states their margin |
 
 Cs and Cf are the least that keep the noise of one CDS sample (the charge
 sampled at the end of reset plus the amplify-phase noise) within its row, so
@@ -122,15 +134,14 @@ look-ups `Tables.gate` and `Tables.density` are not exact inverses, by up to
 `make refine` runs `jiago refine specs/cds_amp.toml --topology
 folded_cascode`, then the prediction check. The refinement starts from the
 committed sizing, whose `[choices]` table holds what the design was built
-from. It searches ten of those choices with scipy's Nelder-Mead, in scaled
+from. It searches eight of those choices with scipy's Nelder-Mead, in scaled
 units and within fixed bounds: the tail current, the source-to-tail ratio,
-the gm/ID of the cascodes, sources and sinks, the load length, the CMFB pair
-current, Ccm, Cc and the wake-assist ratio. Each point is rebuilt with the
-sizer's own draft, grid snapping, balance and switch sizing. The tail of the
-common-mode pair is then trimmed by two static runs at every corner, so that
-the static output common-mode error is centred over the corners. Last, the
-seven signoff bench decks run on the schematic netlists at the three corners,
-in parallel, one ngspice thread and one folder a run.
+the gm/ID of the cascodes, sources and sinks, the load length, Ccm and Cc.
+The width of the tail's reference chain, the `vbias` feed and Cf are kept.
+Each point is rebuilt with the sizer's own draft, grid snapping, `vbias`
+balance and switch sizing, and the seven signoff bench decks then run on the
+schematic netlists at the three corners, in parallel, one ngspice thread and
+one folder a run.
 
 The objective is the energy of one CDS sample at ss_hot: the supply energy
 from the rise of en to the settled first phi2, which the wake bench
@@ -163,15 +174,15 @@ cells are listed below.
 | Cell | Contents |
 |---|---|
 | `input_pair` | M1, M2 and the tail MT |
-| `fc_ota` | sources, cascodes, sinks, the bias network from `ibias`, the tail's own diode with its replica, the common-mode pair with `md`, the wake assists of `bp` and `vbcm`, power-down switches |
-| `sc_cmfb` | Cc, Cr and Ccm as `cap_mim_m3_1` units, the Cr switches, the `cmc` preset with its half-size dummy |
+| `fc_ota` | sources on `cmc`, cascodes, sinks, the bias network from `ibias`, the tail's own diode with its replica, the `vbias` diode and its feed, power-down switches |
+| `sc_cmfb` | Cc, Cr (and Ccm where the sizing holds one) as `cap_mim_m3_1` units, the switches of Cc's plates and of Cr, the preset switches from `cmc` to the outputs with their half-size dummies |
 | `cds_sw` | Cs and Cf units, the lvt transmission gates, the output short and presets, the phase inverters and the preset latch |
 | `cds_amp` | the block with the ports of the architecture, section 1.2 |
-| `cds_amp_probe` | `cds_amp` with the loops cut at pins (`xinp`/`ginp`, `xinn`/`ginn`, `xcmc`/`gcmc`) and the preset latch cut (`xpreset`/`preset`) |
+| `cds_amp_probe` | `cds_amp` with the loops cut at pins (`xinp`/`ginp`, `xinn`/`ginn`, `xcmc`/`gcmc`, `youtp`/`outp`, `youtn`/`outn`) and the preset latch cut (`xpreset`/`preset`) |
 
 `make check-prediction` holds `cds_amp_probe` in phi2 with the preset open
 and runs ngspice at the three corners, one run folder and one thread each.
-It compares gm and ro of m1, mt, m3, m5, m7, m9 and mca, the tail, source and
+It compares gm and ro of m1, mt, m3, m5, m7 and m9, gm of mvb, the tail, source and
 sink currents, the unity-gain frequency with the gain-2 loading and the slew
 rate with `predictions.toml`, and fails when any lies more than 25% off or
 when the output common mode is more than 10 mV from `vocm`. The results are
@@ -191,10 +202,10 @@ measurement code (`jiago/measure.py`). The benches are listed below.
 | `op` | `cds_amp`, 10 us gated, one slot of 50 ns phases | `idd_ua` (from the rise of en to the end of phi2), `idd_off_ua`, `idd_peak_ua` |
 | `ac` | `cds_amp_probe`, phi2, preset open | `gain_db`, `ugf_mhz` |
 | `loop` | `cds_amp_probe`, phi2, double-injection probe at the OTA gates | `pm_deg`, `ugf_mhz` |
-| `cmloop` | `cds_amp_probe`, phi1 and phi2, probe at the MCa gate | `pm_deg` (worst phase), `pm_phi1_deg`, `pm_phi2_deg` |
+| `cmloop` | `cds_amp_probe`, preset, phi1 and phi2 states, probe at the `cmc` cut and at the OTA-output cut | `pm_deg` (worse of phi1 and phi2), `pm_preset_deg`, and each state's figure at each cut, the lower cut taken |
 | `step` | `cds_amp`, 10 us gated, then phi1 and a 250 ns phi2, 0.25 V in | `settle_ns`, `gain_err_pct`, `vocm_err_mv` |
 | `bigstep` | `cds_amp`, the step and then 0.5 V in | `settle_ns` against twice the step's value, `final_err_pct`, `slew_vus` |
-| `wake` | `cds_amp`, two slots after enable | `t_wake_ns`; `energy_pj`, the supply energy from the rise of en to the settled first phi2; `cmc_err_mv` and `vocm_err_mv` at preset release |
+| `wake` | `cds_amp`, two slots after enable | `t_wake_ns`; `energy_pj`, the supply energy from the rise of en to the settled first phi2; `idd_settled_ua`, the supply current in the settled second phi2; at the latch clear `cmc_v`, `cmc_err_mv` (from the level `cmc` holds at the end of the second slot), `vcmi_err_mv` (the OTA input common mode), `tail_vds_v` and `vocm_err_mv` (the preset level's distance from vocm, large by design) |
 | `swing` | `cds_amp`, one phi1 and a 10 us phi2 in which vres rises and vsig falls, each from 0.1 V of one rail to 0.1 V of the other | `vpp_diff`, the differential output span over which the incremental gain stays within 1% of its value at zero input difference |
 | `mc` | `cds_amp_probe`, phi2, preset open, once per mismatch sample | `offset_mv` (input-referred, from the servo), `cmrr_db` at 1 kHz and `psrr_db` at 960 kHz from three AC runs, one stimulus each |
 | `noise` | `cds_amp_probe`, phi1 and phi2, both loops closed at their cuts | `vn_out_uvrms`, the power sum of `vn_sampled_uvrms` (the charge frozen when phi1e opens, referred to the output) and `vn_amplify_uvrms` (phi2), each integrated from 1 kHz to 10 GHz |
