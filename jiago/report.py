@@ -78,20 +78,20 @@ def table(spec, predictions):
 # ---------------------------------------------------------------------------
 # Generated files
 # ---------------------------------------------------------------------------
-def _toml_value(value):
+def _toml_value(value, digits=6):
     if isinstance(value, str):
         return f'"{value}"'
     if isinstance(value, bool):
         return "true" if value else "false"
     if isinstance(value, int):
         return str(value)
-    return format(value, ".6g")
+    return format(value, f".{digits}g")
 
 
-def _table(name, entries):
+def _table(name, entries, digits=6):
     width = max(len(key) for key in entries)
     lines = [f"[{name}]"]
-    lines += [f"{key:<{width}} = {_toml_value(value)}" for key, value in entries.items()]
+    lines += [f"{key:<{width}} = {_toml_value(value, digits)}" for key, value in entries.items()]
     return "\n".join(lines)
 
 
@@ -118,9 +118,10 @@ def sizing_text(result, command):
         "cs_ff": round(design.cs * 1e15, 1), "cf_ff": round(design.cf * 1e15, 1),
         "cc_ff": round(design.cc * 1e15, 1), "cr_ff": round(design.cr * 1e15, 1),
         "ccm_ff": round(design.ccm * 1e15, 1)}))
-    # the choices that the design is built from, read back by jiago refine
-    blocks.append(_table("choices", {name: _significant(value)
-                                     for name, value in choices_of(design).items()}))
+    # The choices are written to 12 digits, because jiago refine rebuilds
+    # the devices from them and a finger on a 5 nm rounding edge can snap the
+    # other way from a six-digit tail current.
+    blocks.append(_table("choices", choices_of(design), digits=12))
     # currents solved from the bias network at the sizing corner
     solved = result.predictions[result.sizing_corner]
     blocks.append(_table("currents", {

@@ -66,12 +66,12 @@ def test_bias_is_inside_its_bound(simulated):
 # DC path at a fixed level
 # ---------------------------------------------------------------------------
 def test_fixed_level_at_cmc_fails_the_bound(deck, repository, tmp_path):
-    """cmc held at vbcm instead of the charge-balance law leaves the common
+    """cmc held at vbias instead of the charge-balance law leaves the common
     mode loop open at DC, and the output common mode runs away."""
     lines = deck.splitlines()
     law = [index for index, line in enumerate(lines) if line.startswith("bcmlaw ")]
     assert len(law) == 1
-    lines[law[0]] = "bcmlaw cmlaw 0 v = v(xdut.vbcm)"
+    lines[law[0]] = "bcmlaw cmlaw 0 v = v(xdut.vbias)"
     fixed = "\n".join(lines) + "\n"
 
     predictions = repository / "designs" / "cds_amp" / "predictions.toml"
@@ -94,7 +94,7 @@ def test_law_at_cmc_passes_the_bound(deck, repository, tmp_path):
 # ---------------------------------------------------------------------------
 def test_common_mode_offset_against_simulation(simulated, repository):
     """With the charge-balance law at cmc, the output common mode sits off
-    vocm by exactly the cmc - vbcm that the bias network needs."""
+    vocm by exactly the cmc - vbias that the bias network needs."""
     with (repository / "designs" / "cds_amp" / "predictions.toml").open("rb") as handle:
         predicted_mv = tomllib.load(handle)["nominal"][CORNER]["cm_error_mv"]
     offset_mv = (simulated["out_cm_v"] - simulated["vocm_v"]) * 1e3

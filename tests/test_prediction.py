@@ -128,14 +128,20 @@ def test_predictions_read(predicted):
     assert sorted(predicted) == sorted(CORNERS)
     assert list(predicted["tt"]) == list(COMPARED)
     assert predicted["ss_hot"]["gm_m1_us"] == 1089.34
-    assert predicted["ff_cold"]["ro_mca_kohm"] == 412.5
+    assert predicted["ff_cold"]["gm_mvb_us"] == 1287.07
+
+
+def test_vbias_diode_compared_by_its_gm_alone():
+    assert "gm_mvb_us" in COMPARED
+    assert "ro_mvb_kohm" not in COMPARED
+    assert not [figure for figure in COMPARED if "mca" in figure]
 
 
 @pytest.mark.parametrize("name, words", [
     ("prediction_absent.toml",        ["not found"]),
     ("prediction_garbled.toml",       ["not valid TOML"]),
     ("prediction_no_nominal.toml",    ["no [nominal] table"]),
-    ("prediction_lacks_figure.toml",  ["ss_hot", "ro_mca_kohm"]),
+    ("prediction_lacks_figure.toml",  ["ss_hot", "gm_mvb_us"]),
     ("prediction_not_number.toml",    ["tt", "gm_m1_us", "'n/a'"]),
     ("prediction_negative.toml",      ["tt", "ugf_mhz"]),
 ])
@@ -155,6 +161,7 @@ def test_bench_output_read(cases):
     text = (cases / "prediction_bench.out").read_text()
     figures = parse_figures(text, COMPARED + BIAS_FIGURES)
     assert figures["gm_m1_us"] == 1234.0
+    assert figures["gm_mvb_us"] == 1137.52
     assert figures["ugf_mhz"] == 139.795
     assert figures["slew_v_per_us"] == 49.6163
     assert figures["out_diff_mv"] == -0.32
@@ -186,7 +193,7 @@ def test_repeated_figure_with_one_value():
 # Check end to end
 # ---------------------------------------------------------------------------
 def test_check_within_tolerance(cases, predicted, tmp_path, capsys):
-    scale = {("ugf_mhz", "tt"): 1.24, ("gm_mca_us", "ss_hot"): 0.76, ("sink_ua", "ff_cold"): 1.1}
+    scale = {("ugf_mhz", "tt"): 1.24, ("gm_mvb_us", "ss_hot"): 0.76, ("sink_ua", "ff_cold"): 1.1}
     bias = {"ss_hot": {"out_cm_v": VOCM - 0.009, "out_diff_mv": 9.9}}
     render = echo_render(simulated_from(predicted, scale, bias))
     status = prediction.main(render, CORNERS, cases / "prediction_nominal.toml", tmp_path)

@@ -9,13 +9,14 @@ import tomllib
 
 import pytest
 
-from jiago import cli, post, refine, spec
+from jiago import cli, post, refine, sizing, spec
 from jiago.refine import Constraint, Evaluation, RefineError
 from jiago.measure import MeasureError
 from jiago.refine_command import start_of
 
 CORNERS = ("tt", "ss_hot", "ff_cold")
-
+CHOICES = ("tail_ua", "branch_ratio", "cascode_gm_id", "source_gm_id", "sink_gm_id", "load_um",
+           "ccm_ff", "cc_ff", "vbias_feed", "tail_chain", "cf_ff")
 
 @pytest.fixture(scope="module")
 def tables(repository, design_spec):
@@ -53,9 +54,17 @@ def test_gain_is_judged_as_a_linear_ratio():
 
 def test_every_binding_row_has_its_margin(design_spec):
     rules = {rule.name: rule for rule in refine.constraints(design_spec)}
+    assert set(rules) == {"gain", "ugf", "pm", "cmfb_pm_preset", "cmfb_pm_phi1", "cmfb_pm_phi2",
+                          "settle", "settle_input_step", "bigstep_final", "idd", "idd_off",
+                          "vocm_first"}
     assert rules["ugf"].target == pytest.approx(120)
     assert rules["pm"].target == pytest.approx(72)
     assert rules["cmfb_pm_phi1"].target == rules["cmfb_pm_phi2"].target == pytest.approx(54)
+    assert rules["cmfb_pm_preset"].target == pytest.approx(54)
+    assert rules["cmfb_pm_preset"].bound == "min"
+    for state in ("preset", "phi1", "phi2"):
+        rule = rules[f"cmfb_pm_{state}"]
+        assert (rule.bench, rule.figure) == ("cmloop", f"pm_{state}_deg")
     assert rules["settle"].target == rules["settle_input_step"].target == pytest.approx(50 / 1.2)
     assert rules["idd"].target == pytest.approx(700 / 1.2)
     assert rules["idd_off"].target == pytest.approx(1 / 1.2)
@@ -68,6 +77,15 @@ def test_vocm_first_is_the_signoff_row(repository):
         rows = {row["name"]: row for row in tomllib.load(handle)["spec"]}
     assert rows["vocm_first"]["max"] == refine.VOCM_FIRST_MV
     assert rows["vocm_first"]["figure"] == "step.vocm_err_mv"
+
+
+def test_preset_margin_is_the_signoff_row(repository, design_spec):
+    with open(repository / "signoff" / "cds_amp.toml", "rb") as handle:
+        rows = {row["name"]: row for row in tomllib.load(handle)["spec"]}
+    rule = next(rule for rule in refine.constraints(design_spec, margin=1.0)
+                if rule.name == "cmfb_pm_preset")
+    assert rows["cmfb_pm_preset"]["figure"] == f"{rule.bench}.{rule.figure}"
+    assert rows["cmfb_pm_preset"]["min"] == pytest.approx(rule.target)
 
 
 # ---------------------------------------------------------------------------
@@ -184,7 +202,7 @@ def test_equal_objectives_pick_the_first_in_both_orders():
 # Search
 # ---------------------------------------------------------------------------
 START = {variable.name: (variable.low + variable.high) / 2 for variable in refine.VARIABLES}
-START.update(cf_ff=450.0, mct_trim=1.0)
+START.update(cf_ff=450.0, tail_chain=2.0, vbias_feed=10.0)
 
 
 def bowl(index, choices):
@@ -241,12 +259,30 @@ def garbled(tmp_path, default_sizing_path, old, new):
     return path
 
 
+def with_choice(tmp_path, default_sizing_path, name, value):
+    """The committed sizing with one [choices] entry set to value."""
+    head, rest = default_sizing_path.read_text().split("[choices]\n")
+    choices, tail = rest.split("\n[", 1)
+    changed, count = re.subn(rf"^{name} +=.*$", f"{name} = {value}", choices, flags=re.M)
+    assert count == 1
+    path = tmp_path / "sizing.toml"
+    path.write_text(head + "[choices]\n" + changed + "\n[" + tail)
+    return path
+
+
+def test_choices_are_the_new_set(default_sizing_path):
+    assert set(refine.NAMES) | set(refine.FIXED) == set(CHOICES)
+    assert set(sizing.load(default_sizing_path)["choices"]) == set(CHOICES)
+
+
 @pytest.mark.parametrize("old, new, message", [
     ("[choices]", "[chosen]", "no \\[choices\\] table"),
-    ("wake_ratio    = 9", "", "lacks"),
-    ("wake_ratio    = 9", 'wake_ratio    = "nine"', "not a positive number"),
-    ("wake_ratio    = 9", "wake_ratio    = 9\nspare = 1", "unknown"),
-    ("mct_trim      = 1", "mct_trim      = -1", "not a positive number"),
+    ("vbias_feed    = 10\n", "", "lacks \\['vbias_feed'\\]"),
+    ("cc_ff         = 50", 'cc_ff         = "fifty"', "not a positive number"),
+    ("vbias_feed    = 10", "vbias_feed    = 10\nspare = 1", "unknown \\['spare'\\]"),
+    ("tail_chain    = 2", "tail_chain    = -2", "not a positive number"),
+    ("ccm_ff        = 0", "ccm_ff        = -50", "ccm_ff = -50 is not a non-negative number"),
+    ("ccm_ff        = 0", 'ccm_ff        = "none"', "not a non-negative number"),
 ])
 def test_garbled_choices_fail(tmp_path, default_sizing_path, tables, design_spec, old, new,
                               message):
@@ -255,16 +291,33 @@ def test_garbled_choices_fail(tmp_path, default_sizing_path, tables, design_spec
         start_of(path, *tables[:1], design_spec, tables[1])
 
 
+@pytest.mark.parametrize("name", [name for name in CHOICES if name != "ccm_ff"])
+def test_zero_choice_fails(tmp_path, default_sizing_path, name):
+    path = with_choice(tmp_path, default_sizing_path, name, 0)
+    with pytest.raises(RefineError, match=rf"{name} = 0 is not a positive number"):
+        refine.read_choices(sizing.load(path), str(path))
+
+
+def test_ccm_may_be_zero(default_sizing_path):
+    table = sizing.load(default_sizing_path)
+    assert table["choices"]["ccm_ff"] == 0
+    choices = refine.read_choices(table, str(default_sizing_path))
+    assert choices["ccm_ff"] == 0.0
+    assert choices == {name: float(value) for name, value in table["choices"].items()}
+
+
 def test_devices_that_do_not_follow_their_choices_fail(tmp_path, default_sizing_path, tables,
                                                       design_spec):
-    path = garbled(tmp_path, default_sizing_path, "cmfb_pair_ua  = 10", "cmfb_pair_ua  = 20")
+    path = garbled(tmp_path, default_sizing_path, "vbias_feed    = 10", "vbias_feed    = 12")
     with pytest.raises(RefineError, match="do not follow"):
         start_of(path, *tables[:1], design_spec, tables[1])
 
 
 def test_committed_sizing_follows_its_choices(default_sizing_path, tables, design_spec):
     choices = start_of(default_sizing_path, *tables[:1], design_spec, tables[1])
-    assert choices["cmfb_pair_ua"] > 0
+    table = sizing.load(default_sizing_path)
+    assert choices == {name: float(value) for name, value in table["choices"].items()}
+    assert choices["ccm_ff"] == 0.0
 
 
 def test_garbled_sizing_fails_on_the_command_line(tmp_path, repository, capsys):
@@ -313,32 +366,3 @@ def test_three_evaluations(repository, default_sizing_path, tmp_path, capsys, pd
         assert set(written["choices"]) == set(refine.NAMES) | set(refine.FIXED)
     else:
         assert status == 3 and not (tmp_path / "out").exists()
-
-
-# ---------------------------------------------------------------------------
-# Trim of the common-mode pair's tail
-# ---------------------------------------------------------------------------
-def linear_centre(monkeypatch, centre_at):
-    """A design stands for its trim, and the static error centre follows
-    centre_at(trim)."""
-    monkeypatch.setattr(refine, "build", lambda choices, *rest: choices["mct_trim"])
-    monkeypatch.setattr(refine, "static_centre", lambda trim, *rest, **keywords: centre_at(trim))
-
-
-def test_trim_moves_to_the_zero_of_a_linear_error(monkeypatch, tmp_path):
-    # 6 mV at trim 1, falling 40 mV per unit of ln(trim): zero at e**0.15
-    linear_centre(monkeypatch, lambda trim: 6.0 - 40.0 * math.log(trim))
-    found = refine.trim({"mct_trim": 1.0}, None, None, tmp_path, "test")
-    assert found["mct_trim"] == pytest.approx(math.exp(0.15), abs=1e-4)
-
-
-def test_trim_is_kept_where_a_run_gives_no_figure(monkeypatch, tmp_path):
-    linear_centre(monkeypatch, lambda trim: None if trim > 1 else 6.0)
-    assert refine.trim({"mct_trim": 1.0}, None, None, tmp_path, "test") == {"mct_trim": 1.0}
-
-
-def test_trim_keeps_its_limits(monkeypatch, tmp_path):
-    linear_centre(monkeypatch, lambda trim: 100.0 - 1.0 * math.log(trim))
-    found = refine.trim({"mct_trim": 1.0}, None, None, tmp_path, "test")
-    assert found["mct_trim"] == refine.TRIM_LIMITS[1]
-

@@ -12,14 +12,13 @@ gm_m3_us      = 1854.61
 gm_m5_us      = 1383.69
 gm_m7_us      = 1379.15
 gm_m9_us      = 1336
-gm_mca_us     = 85.213
+gm_mvb_us     = 1137.52
 ro_m1_kohm    = 66.059
 ro_mt_kohm    = 18.461
 ro_m3_kohm    = 13.326
 ro_m5_kohm    = 81.432
 ro_m7_kohm    = 79.628
 ro_m9_kohm    = 14.912
-ro_mca_kohm   = 412.5
 tail_ua       = 160
 branch_ua     = 120
 sink_ua       = 40
