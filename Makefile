@@ -10,7 +10,7 @@ SPEC   ?= specs/cds_amp.toml
 
 TOPOLOGY ?= folded_cascode
 
-.PHONY: all venv install tables crossings size refine mc netlist benches layout check-prediction test signoff pending clean
+.PHONY: all venv install tables crossings size refine mc netlist benches layout check-prediction check-guard-ring test signoff pending clean
 
 all: install tables crossings netlist benches layout
 
@@ -81,6 +81,9 @@ layout:
 # ---------------------------------------------------------------------------
 check-prediction: install
 	$(PYTHON) -m jiago.cli check-prediction --sizing $(SIZING)
+
+check-guard-ring: layout
+	$(PYTHON) -m jiago.cli check-guard-ring --sizing $(SIZING) --gds build/gds
 
 test: install tables crossings
 	$(PYTHON) -m pytest -q

@@ -85,11 +85,18 @@ def main(argv=None):
                          help="default: predictions.toml beside the sizing file")
     checker.add_argument("--out", default="build/check_prediction")
 
+    rings = commands.add_parser("check-guard-ring",
+                                help="every drawn guard ring one closed loop, as wide as drawn")
+    rings.add_argument("--sizing", default=str(sizing.DEFAULT_SIZING))
+    rings.add_argument("--gds", default="build/gds", help="folder of the drawn CELL.gds files")
+
     arguments = parser.parse_args(argv)
     if arguments.command == "size":
         return _size(arguments)
     if arguments.command == "check-prediction":
         return _check_prediction(arguments)
+    if arguments.command == "check-guard-ring":
+        return _check_guard_ring(arguments)
     if arguments.command == "refine":
         from jiago import refine_command
         return refine_command.main(arguments)
@@ -203,6 +210,15 @@ def _check_prediction(arguments):
 
     predictions = arguments.predictions or Path(arguments.sizing).with_name("predictions.toml")
     return prediction.main(render, list(corners), predictions, Path(arguments.out) / "runs")
+
+
+def _check_guard_ring(arguments):
+    try:
+        from jiago.checks import guard_ring
+    except ImportError as error:
+        print(f"check-guard-ring: FAIL: {error}")
+        return 1
+    return guard_ring.main(arguments.sizing, arguments.gds)
 
 
 def _tables(arguments):

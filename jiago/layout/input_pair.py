@@ -10,6 +10,7 @@ d2, so every parasitic of one side has its twin on the other."""
 
 import gdstk
 
+from jiago import sizing
 from jiago.layout.layers import rule, snap
 from jiago.layout.primitives import (Drawing, LayoutError, cut, dummy_island, finger_row,
                                      guard_ring, row_length, strap_gap, strap_height,
@@ -23,6 +24,7 @@ CHANNEL_SPACE = 0.35
 RING_CLEARANCE = 0.60
 RING_WIDTH = 0.41
 RING_PITCH = 0.50
+RING_KIND = "p"
 
 
 def unit_pattern(fingers):
@@ -167,7 +169,7 @@ def input_pair(sizes, name="input_pair"):
     x0, y0, x1, y1 = _extent(cell)
     ring = guard_ring(drawing, (x0 - RING_CLEARANCE, y0 - RING_CLEARANCE,
                                 x1 + RING_CLEARANCE, y1 + RING_CLEARANCE),
-                      width=RING_WIDTH, pitch=RING_PITCH, kind="p")
+                      width=RING_WIDTH, pitch=RING_PITCH, kind=RING_KIND)
     ring_left = snap(ring.outer[0] + ring.width / 2)
     ring_right = snap(ring.outer[2] - ring.width / 2)
     for track_net, y in tracks.values():
@@ -203,6 +205,16 @@ def input_pair(sizes, name="input_pair"):
         "tracks": tracks,
     }
     return cell, placed
+
+
+def guard_rings(design, source="sizing"):
+    """The rings drawn from a loaded sizing, by cell, as the guard-ring
+    check reads them: name, kind, tap width, contact pitch and the box
+    (x0, y0, x1, y1) in um that the tap leaves clear."""
+    cell, placed = input_pair(sizing.input_pair(design, source=source))
+    ring = placed["ring"]
+    return {cell.name: [{"name": "guard", "kind": RING_KIND, "width": ring.width,
+                         "pitch": RING_PITCH, "guards": list(ring.inner)}]}
 
 
 def _tracks(drawing, row, nets, order, reach, column, key):

@@ -28,7 +28,7 @@ Every target runs `build/venv/bin/python`, and the system Python is never
 installed into. The machine must provide the SKY130 PDK under `$PDK_ROOT`
 (`sky130A`), Python 3.11 or later with its `venv` module, ngspice, Magic,
 Netgen, KLayout and the `signoff` command. Every Python package that jiago
-imports (numpy, scipy, jinja2, gdstk, matplotlib, pytest) is served by PyPI,
+imports (numpy, scipy, jinja2, gdstk, klayout, matplotlib, pytest) is served by PyPI,
 and `make` installs the versions pinned in `constraints.txt`. `make clean`
 removes `build/` and with it the virtual environment.
 
