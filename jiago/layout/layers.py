@@ -45,6 +45,7 @@ _DRAWING = [
     Layer("nsdm",   93, 44),
     Layer("psdm",   94, 20),
     Layer("npc",    95, 20),
+    Layer("lvtn",   125, 44),
 ]
 
 # ---------------------------------------------------------------------------
@@ -132,6 +133,27 @@ RULES = {
     "met3_width":              Rule("m3.1",       0.30),
     "met3_space":              Rule("m3.2",       0.30),
     "met3_over_via2":          Rule("m3.4",       0.065),
+    "met3_wide_space":         Rule("m3.3cd",     0.40),
+    "met3_area":               Rule("m3.6",       0.24),
+    # via3 and met4
+    "via3_size":               Rule("via3.1",     0.20),
+    "via3_space":              Rule("via3.2",     0.20),
+    "met3_over_via3":          Rule("via3.4",     0.06),
+    "met3_over_via3_one_way":  Rule("via3.5",     0.09),
+    "met4_width":              Rule("m4.1",       0.30),
+    "met4_space":              Rule("m4.2",       0.30),
+    "met4_over_via3":          Rule("m4.3",       0.065),
+    "met4_area":               Rule("m4.4a",      0.24),
+    "met4_wide_space":         Rule("m4.5ab",     0.40),
+    # MIM capacitor, cap_mim_m3_1
+    "capm_width":              Rule("capm.1",     1.00),
+    "capm_space":              Rule("capm.2a",    0.84),
+    "bottom_plate_space":      Rule("capm.2b",    1.20),
+    "met3_over_capm":          Rule("capm.3",     0.14),
+    "capm_over_via3":          Rule("capm.4",     0.14),
+    "capm_via3_space":         Rule("capm.5",     0.14),
+    "capm_via2_space":         Rule("capm.8",     0.14),
+    "capm_met3_space":         Rule("capm.11",    0.50),
     # implants
     "implant_width":           Rule("nsdm.2",     0.38),
     "implant_space":           Rule("nsdm.1",     0.38),
@@ -141,6 +163,14 @@ RULES = {
     "nwell_space":             Rule("nwell.2a",   1.27),
     "nwell_over_pdiff":        Rule("difftap.8",  0.18),
     "nwell_over_ntap":         Rule("difftap.10", 0.18),
+    "ndiff_nwell_space":       Rule("difftap.9",  0.34),
+    # low threshold implant
+    "lvtn_width":              Rule("lvtn.1a",    0.38),
+    "lvtn_space":              Rule("lvtn.2",     0.38),
+    "lvtn_gate_space":         Rule("lvtn.3a",    0.18),
+    "lvtn_gate_space_sd":      Rule("lvtn.3b",    0.235),
+    "lvtn_over_gate":          Rule("lvtn.4b",    0.18),
+    "nwell_over_lvtn":         Rule("lvtn.10",    0.38),
 }
 
 
