@@ -15,7 +15,7 @@ ROWS = (
     ("ugf",                "MHz", "ugf_mhz"),
     ("pm",                 "deg", "pm_deg"),
     ("cmfb_pm",            "deg", "cmfb_pm_deg"),
-    ("cmfb_pm_preset",     "deg", "cmfb_pm_preset_deg"),
+    ("cmfb_pm_preset",     "deg", "cmfb_preset_pm_deg"),
     ("settle",             "ns",  "settle_ns"),
     ("settle_input_step",  "ns",  "settle_input_step_ns"),
     ("idd",                "uA",  "idd_ua"),

@@ -160,7 +160,6 @@ def _figures(values):
     keep["cm_sigma_mv"] = round(values["cm_sigma_v"] * 1e3, 3)
     keep["cm_worst_mv"] = round(values["cm_worst_v"] * 1e3, 3)
     keep["first_phi2_mv"] = round(values["first_phi2_v"] * 1e3, 3)
-    keep["cmfb_pm_preset_deg"] = round(values["cmfb_pm_preset_deg"], 3)
     keep["preset_level_v"] = round(values["voltages"]["preset"], 4)
     keep["preset_switch_ohm"] = round(values["cmfb"]["preset"]["switch_ohm"], 1)
     for name in ("m7_preset", "m5_preset"):

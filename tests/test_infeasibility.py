@@ -11,6 +11,7 @@ from jiago import spec
 from jiago.lookup import Tables
 from jiago.topologies import folded_cascode
 from jiago.topologies.folded_cascode import Infeasible
+from jiago.topologies.folded_cascode.design import CM_ERROR_LIMIT
 
 CORNERS  = ("tt", "ss_hot", "ff_cold")
 CROSSING = "ss_cold"
@@ -36,10 +37,36 @@ def corner_tables(table_folder):
     return {name: Tables.load(table_folder / f"{name}.npz") for name in CORNERS + (CROSSING,)}
 
 
-def size(cases, corner_tables, case):
-    design_spec = spec.load(cases / f"{case}.toml")
-    tables = {name: corner_tables[name] for name in CORNERS}
-    return folded_cascode.size(design_spec, tables, [corner_tables[CROSSING]])
+@pytest.fixture(scope="session")
+def size(cases, corner_tables):
+    # Several tests read the same case, so each is sized once and its
+    # design or its Infeasible kept for the session.
+    outcomes = {}
+
+    def sized(case):
+        if case not in outcomes:
+            design_spec = spec.load(cases / f"{case}.toml")
+            tables = {name: corner_tables[name] for name in CORNERS}
+            try:
+                outcomes[case] = folded_cascode.size(design_spec, tables,
+                                                     [corner_tables[CROSSING]])
+            except Infeasible as error:
+                outcomes[case] = error
+        if isinstance(outcomes[case], Infeasible):
+            raise outcomes[case]
+        return outcomes[case]
+
+    return sized
+
+
+def limit(result, figure):
+    """Target and bound of a figure: a row's target, the cmfb_pm target for
+    the preset state, and the static error's own limit."""
+    if figure == "cm_worst_v":
+        return CM_ERROR_LIMIT, "max"
+    if figure == "cmfb_pm_preset_deg":
+        return result.targets.cmfb_pm_deg, "min"
+    return getattr(result.targets, figure), BOUNDS[figure]
 
 
 def jiago_size(repository, case_path, out, tables, topology="folded_cascode"):
@@ -62,13 +89,28 @@ def written(out):
     ("size_gain_past",        "dc_gain"),
     ("size_pm_past",          "phase_margin"),
     ("size_cmfb_past",        "cmfb_margin"),
+    ("size_cmfb_static_past", "cmfb_margin"),
     ("size_settle_past",      "settling"),
     ("size_input_range_past", "input_range"),
 ])
-def test_past_case_is_named(cases, corner_tables, case, name):
+def test_past_case_is_named(size, case, name):
     with pytest.raises(Infeasible) as error:
-        size(cases, corner_tables, case)
+        size(case)
     assert error.value.name == name, error.value.detail
+
+
+def test_preset_state_short_at_the_widest_switch_is_cmfb_margin(size):
+    with pytest.raises(Infeasible) as error:
+        size("size_cmfb_past")
+    assert "preset state" in error.value.detail
+    assert "widest preset switch" in error.value.detail
+
+
+def test_static_error_past_its_limit_is_cmfb_margin(size):
+    with pytest.raises(Infeasible) as error:
+        size("size_cmfb_static_past")
+    assert "static output common-mode error" in error.value.detail
+    assert error.value.figure > CM_ERROR_LIMIT
 
 
 # ---------------------------------------------------------------------------
@@ -81,25 +123,21 @@ GAIN_INSIDE = pytest.mark.xfail(
            "raised first")
 HEADROOM_INSIDE = pytest.mark.xfail(
     strict=True, raises=Infeasible,
-    reason="no design sizes just inside the headroom limit: above a swing of 0.40428 V the "
+    reason="no design sizes just inside the headroom limit: above a swing of 0.40407 V the "
            "cascode biases of the 0.5 um load that keep their 50 mV margin fall short of the "
            "UGF target within the budget, so current_budget is raised first")
 BUDGET_INSIDE = pytest.mark.xfail(
     strict=True, raises=Infeasible,
-    reason="no design sizes just inside the current budget limit: the 0.75 um load that "
-           "fits leaves the common-mode loop under its margin at the largest Ccm, so "
-           "cmfb_margin is raised first up to a budget of 532.01 uA")
+    reason="no design sizes just inside the current budget limit: the tail that fits leaves "
+           "too little of the budget for a tail chain and vbias feed that hold the static "
+           "output common-mode error within 10 mV, so cmfb_margin is raised first up to a "
+           "budget of 616.01 uA")
 PM_INSIDE = pytest.mark.xfail(
     strict=True, raises=Infeasible,
-    reason="no design sizes just inside the phase margin limit: above a row of 61.411 deg "
-           "the tail that keeps the phase margin at the noise row's Cf leaves the "
-           "common-mode loop under its margin at the largest Ccm, so cmfb_margin is "
-           "raised first")
-SETTLE_INSIDE = pytest.mark.xfail(
-    strict=True, raises=Infeasible,
-    reason="no design sizes just inside the settling limit: the tail current that settles in "
-           "time leaves the common-mode loop under its margin at the largest Ccm, so "
-           "cmfb_margin is raised first")
+    reason="no design sizes just inside the phase margin limit: the search meets 73.8 deg "
+           "with the first cut's tail chain, and every tail chain and vbias feed that holds "
+           "the static common-mode error within 10 mV moves the tail current enough to miss "
+           "a row again, so cmfb_margin is raised; the search does not retry a smaller tail")
 
 
 @pytest.mark.parametrize("case, figure", [
@@ -107,55 +145,61 @@ SETTLE_INSIDE = pytest.mark.xfail(
     pytest.param("size_budget_inside", None, marks=BUDGET_INSIDE),
     pytest.param("size_gain_inside", "gain_db", marks=GAIN_INSIDE),
     pytest.param("size_pm_inside", "pm_deg", marks=PM_INSIDE),
-    ("size_cmfb_inside",        "cmfb_pm_deg"),
-    pytest.param("size_settle_inside", "settle_s", marks=SETTLE_INSIDE),
+    ("size_cmfb_inside",        "cmfb_pm_preset_deg"),
+    ("size_cmfb_static_inside", "cm_worst_v"),
+    ("size_settle_inside",      "settle_s"),
     ("size_input_range_inside", None),
 ])
-def test_inside_case_sizes(cases, corner_tables, case, figure):
-    result = size(cases, corner_tables, case)
+def test_inside_case_sizes(size, case, figure):
+    result = size(case)
     assert result.design.supply_current() <= result.targets.idd_a
     if figure:
         values = [corner[figure] for corner in result.predictions.values()]
-        target = getattr(result.targets, figure)
-        if BOUNDS[figure] == "min":
+        target, bound = limit(result, figure)
+        if bound == "min":
             assert min(values) >= target
         else:
             assert max(values) <= target
 
 
-def test_gain_just_inside_is_no_longer_dc_gain(cases, corner_tables):
+def test_every_loop_state_of_the_cmfb_case_keeps_its_target(size):
+    result = size("size_cmfb_inside")
+    for values in result.predictions.values():
+        for state, figures in values["cmfb"].items():
+            assert figures["pm_deg"] >= result.targets.cmfb_pm_deg, state
+
+
+def test_gain_just_inside_is_no_longer_dc_gain(size):
     with pytest.raises(Infeasible) as error:
-        size(cases, corner_tables, "size_gain_inside")
+        size("size_gain_inside")
     assert error.value.name == "phase_margin", error.value.detail
 
 
 @pytest.mark.parametrize("case, name", [
     ("size_headroom_inside",    "current_budget"),
     ("size_budget_inside",      "cmfb_margin"),
-    ("size_pm_inside",          "cmfb_margin"),
-    ("size_settle_inside",      "cmfb_margin"),
 ])
-def test_case_beside_its_limit_names_what_fails_first(cases, corner_tables, case, name):
+def test_case_beside_its_limit_names_what_fails_first(size, case, name):
     with pytest.raises(Infeasible) as error:
-        size(cases, corner_tables, case)
+        size(case)
     assert error.value.name == name, error.value.detail
 
 
 # ---------------------------------------------------------------------------
 # Infeasibilities reached by other inputs
 # ---------------------------------------------------------------------------
-def test_lowered_supply_is_headroom(cases, corner_tables):
+def test_lowered_supply_is_headroom(size):
     try:
-        size(cases, corner_tables, "size_headroom_supply")
+        size("size_headroom_supply")
     except Infeasible as error:
         assert error.name == "headroom", error.detail
     else:
         raise AssertionError("a spec supply of 1.45 V was sized")
 
 
-def test_gain_lost_at_speed_is_phase_margin(cases, corner_tables):
+def test_gain_lost_at_speed_is_phase_margin(size):
     with pytest.raises(Infeasible) as error:
-        size(cases, corner_tables, "size_gain_at_speed")
+        size("size_gain_at_speed")
     assert error.value.name == "phase_margin", error.value.detail
 
 
@@ -164,16 +208,16 @@ def test_gain_lost_at_speed_is_phase_margin(cases, corner_tables):
     reason="no input common mode above the 1.62 V crossing supply reaches the switch check: "
            "above 1.5727 V the tail replica keeps less than its 50 mV saturation margin at "
            "ff_cold, so input_range is raised for the replica before the switches are sized")
-def test_input_above_crossing_supply_is_named_at_the_switches(cases, corner_tables):
+def test_input_above_crossing_supply_is_named_at_the_switches(size):
     with pytest.raises(Infeasible) as error:
-        size(cases, corner_tables, "size_input_range_crossing")
+        size("size_input_range_crossing")
     assert error.value.name == "input_range", error.value.detail
     assert "supply of corner ss_cold" in error.value.detail
 
 
-def test_input_above_crossing_supply_meets_the_replica_first(cases, corner_tables):
+def test_input_above_crossing_supply_meets_the_replica_first(size):
     with pytest.raises(Infeasible) as error:
-        size(cases, corner_tables, "size_input_range_crossing")
+        size("size_input_range_crossing")
     assert error.value.name == "input_range", error.value.detail
     assert "replica" in error.value.detail
 

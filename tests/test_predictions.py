@@ -9,12 +9,15 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+from jiago import mismatch
 from jiago import spec as spec_reader
 from jiago.lookup import Tables
 from jiago.tables import TableError
 from jiago.topologies import folded_cascode
 from jiago.topologies.folded_cascode import (_crossover, _margin, _settling, leakage,
                                               operating_point, tail_halved, worst_phase)
+from jiago.topologies.folded_cascode.design import (JUNCTION_F_PER_UM, PRESET_WIDTHS,
+                                                     add_switches)
 
 REPOSITORY = Path(__file__).resolve().parent.parent
 TABLES     = REPOSITORY / "build" / "tables"
@@ -28,6 +31,16 @@ GAMMA      = 2.0 / 3.0
 EPSILON    = 1e-3
 IBIAS      = 10e-6
 PAIR_GM_ID = 16
+
+# Common-mode loop and its static error
+CLOCKED         = ("phi1", "phi2")
+SWITCHES_ON_CMC = ("preset_n", "preset_p", "dummy_n", "dummy_p", "cr_n", "cr_p")
+TAIL_CHAIN      = ("mbn1", "mpb0", "mpb3", "mbt", "mt")
+CM_SIGMAS       = 3
+CM_ERROR_LIMIT  = 10e-3
+
+# Diodes that close the bias branches: bpr, bpc, bnc, vbias and the tail's
+BIAS_DIODES = ("mpb0", "mbpc", "mbnc", "mvb", "mbt")
 
 
 # ---------------------------------------------------------------------------
@@ -363,20 +376,66 @@ def test_settling_of_both_steps(values, design, spec, kind):
 # ---------------------------------------------------------------------------
 # Common-mode loop
 # ---------------------------------------------------------------------------
+def cmc_capacitance(design, bias):
+    """Gates of both sources, both Cc, Ccm and the switch junctions on cmc."""
+    source = design.devices["m3"]
+    gates = 2 * (bias.points["m3"].cgg_per_um + folded_cascode.OVERLAP_F_PER_UM) * source.width
+    junctions = JUNCTION_F_PER_UM * sum(design.devices[name].width for name in SWITCHES_ON_CMC)
+    return gates + 2 * design.cc + design.ccm + junctions
+
+
+def preset_resistance(design, table, level, vdd):
+    """Preset transmission gate at the preset level, both devices at zero VDS."""
+    nfet, pfet = design.devices["preset_n"], design.devices["preset_p"]
+    n_point = table.point(nfet.model, nfet.length, table.vds[0], level, vgs=vdd - level)
+    p_point = table.point(pfet.model, pfet.length, table.vds[0], vdd - level, vgs=level)
+    return 1.0 / (n_point.gds_per_um * nfet.width + p_point.gds_per_um * pfet.width)
+
+
+def common_mode_loop(values, design, bias, table, state):
+    """DC gain and poles of one side of the common-mode loop in a state.
+
+    The output node of each state follows from the amplify-phase load. In
+    the preset the switch and half of cmc hang on the output node, which
+    splits the output pole in two."""
+    gm, rout = values["gm"]["m3"], values["rout_ohm"]
+    fold = values["fold_pole_hz"]
+    cmc = cmc_capacitance(design, bias)
+    phi1_load = values["c_out_f"] + design.cf * values["beta"]
+    if state == "phi1":
+        sense = 2 * design.cc
+        return gm * rout * sense / (cmc - 2 * design.cc + sense), (
+            1 / (2 * math.pi * rout * phi1_load), fold)
+    if state == "phi2":
+        sense = 2 * design.cc + 2 * design.cr
+        load = values["c_out_f"] + design.cr
+        return gm * rout * sense / (cmc - 2 * design.cc + sense), (
+            1 / (2 * math.pi * rout * load), fold)
+
+    voltages = values["voltages"]
+    resistance = preset_resistance(design, table, voltages["preset"], voltages["vdd"])
+    half = cmc / 2
+    load = phi1_load - design.cc
+    roots = np.roots([resistance * half * rout * load,
+                      resistance * half + rout * (load + half), 1.0])
+    return gm * rout, tuple(-root.real / (2 * math.pi) for root in roots) + (fold,)
+
+
 def test_cmfb_dividers(values, design, bias):
-    width = design.devices["mca"].width
-    gate = (bias.points["mca"].cgg_per_um + folded_cascode.OVERLAP_F_PER_UM) * width
+    rest = cmc_capacitance(design, bias) - 2 * design.cc
     two_cc, two_cr = 2 * design.cc, 2 * design.cr
 
-    phi1 = two_cc / (two_cc + design.ccm + gate)
-    phi2 = (two_cc + two_cr) / (two_cc + two_cr + design.ccm + gate)
+    phi1 = two_cc / (two_cc + rest)
+    phi2 = (two_cc + two_cr) / (two_cc + two_cr + rest)
+    assert values["cmfb"]["preset"]["divider"] == pytest.approx(1.0, rel=1e-9)
     assert values["cmfb"]["phi1"]["divider"] == pytest.approx(phi1, rel=1e-9)
     assert values["cmfb"]["phi2"]["divider"] == pytest.approx(phi2, rel=1e-9)
+    assert values["cmfb"]["preset"]["cmc_f"] == pytest.approx(rest + two_cc, rel=1e-12)
 
 
 def test_cmfb_divider_ratio(values, design):
-    # The capacitance on the sense node other than Cc (Ccm and the gate)
-    # follows from the phi1 divider, so the ratio needs no table.
+    # The capacitance on the sense node other than Cc (Ccm, the gates and
+    # the junctions) follows from the phi1 divider, so the ratio needs no table.
     phi1 = values["cmfb"]["phi1"]["divider"]
     two_cc, two_cr = 2 * design.cc, 2 * design.cr
     rest = two_cc / phi1 - two_cc
@@ -385,13 +444,65 @@ def test_cmfb_divider_ratio(values, design):
     assert values["cmfb"]["phi2"]["divider"] == pytest.approx(expected, rel=1e-9)
 
 
-def test_cmfb_margin_is_worse_phase(result):
+def test_preset_switch_resistance(values, design, tables):
+    voltages = values["voltages"]
+    expected = preset_resistance(design, tables[CHECKED], voltages["preset"], voltages["vdd"])
+    assert values["cmfb"]["preset"]["switch_ohm"] == pytest.approx(expected, rel=1e-6)
+
+
+@pytest.mark.parametrize("state", ["preset", "phi1", "phi2"])
+def test_cmfb_state_crossover_and_margin(values, design, bias, tables, state):
+    gain, poles = common_mode_loop(values, design, bias, tables[CHECKED], state)
+    frequency = crossover(gain, poles)
+    predicted = values["cmfb"][state]
+    assert predicted["ugf_hz"] == pytest.approx(frequency, rel=1e-3)
+    assert predicted["pm_deg"] == pytest.approx(phase_margin(frequency, poles), abs=0.1)
+
+
+def test_cmfb_margin_is_worse_clocked_phase(result):
     for corner, values in result.predictions.items():
-        phases = values["cmfb"]
-        lower = min(phases, key=lambda phase: phases[phase]["pm_deg"])
-        assert phases["phi1"]["pm_deg"] != pytest.approx(phases["phi2"]["pm_deg"], abs=0.5)
+        states = values["cmfb"]
+        assert set(states) == {"preset", "phi1", "phi2"}, corner
+        lower = min(CLOCKED, key=lambda phase: states[phase]["pm_deg"])
+        assert states["phi1"]["pm_deg"] != pytest.approx(states["phi2"]["pm_deg"], abs=0.5)
         assert values["cmfb_phase"] == lower, corner
-        assert values["cmfb_pm_deg"] == phases[lower]["pm_deg"], corner
+        assert values["cmfb_pm_deg"] == states[lower]["pm_deg"], corner
+        assert values["cmfb_pm_preset_deg"] == states["preset"]["pm_deg"], corner
+
+
+def test_every_loop_state_keeps_its_target(result):
+    for corner, values in result.predictions.items():
+        for state, figures in values["cmfb"].items():
+            assert figures["pm_deg"] >= result.targets.cmfb_pm_deg, (corner, state)
+            assert figures["ugf_hz"] > 0, (corner, state)
+        assert values["cmfb"]["preset"]["switch_ohm"] > 0, corner
+
+
+def test_preset_switch_is_the_least_that_holds(result, tables, spec):
+    design = result.design
+    width = design.devices["preset_n"].width
+    narrower = [step for step in PRESET_WIDTHS if step < width]
+    assert narrower, f"the preset switch is already the narrowest, {width} um"
+    trial = add_switches(design, result.switch_width, narrower[-1])
+    margins = [folded_cascode.figures(trial, tables[corner], spec)["cmfb_pm_preset_deg"]
+               for corner in result.predictions]
+    assert min(margins) < result.targets.cmfb_pm_deg
+
+
+def test_without_ccm_is_nominal_when_ccm_is_zero(result):
+    assert result.design.ccm == 0
+    assert result.without_ccm == result.predictions
+
+
+def test_ccm_slows_the_preset_and_steadies_the_clocked_states(design, tables, spec):
+    table = tables[CHECKED]
+    bare = folded_cascode.figures(replace(design, ccm=0.0), table, spec)["cmfb"]
+    loaded = replace(design, ccm=0.5e-12)
+    with_ccm = folded_cascode.figures(loaded, table, spec)["cmfb"]
+    assert with_ccm["preset"]["pm_deg"] < bare["preset"]["pm_deg"]
+    for phase in CLOCKED:
+        assert with_ccm[phase]["pm_deg"] > bare[phase]["pm_deg"], phase
+    assert folded_cascode.figures(loaded, table, spec, ccm=0.0)["cmfb"] == bare
 
 
 @pytest.mark.parametrize("margins, expected", [
@@ -403,6 +514,47 @@ def test_cmfb_margin_is_worse_phase(result):
 def test_worst_phase_picks_lower(margins, expected):
     common_mode = {phase: {"pm_deg": margin} for phase, margin in margins.items()}
     assert worst_phase(common_mode) == expected
+
+
+# ---------------------------------------------------------------------------
+# Static output common-mode error
+# ---------------------------------------------------------------------------
+def test_static_error_is_systematic_plus_three_sigma(result):
+    for corner, values in result.predictions.items():
+        voltages = values["voltages"]
+        assert values["cm_error_v"] == pytest.approx(voltages["cmc"] - voltages["vbias"],
+                                                     abs=1e-12), corner
+        assert values["cm_worst_v"] == pytest.approx(
+            abs(values["cm_error_v"]) + CM_SIGMAS * values["cm_sigma_v"], rel=1e-12), corner
+        assert values["cm_worst_v"] <= CM_ERROR_LIMIT, corner
+
+
+def test_static_sigma_of_the_bias_chains(values, design, bias):
+    """The sources carry what the sinks and the tail take, so their random
+    currents over both sources' gm move cmc; vbias moves with its diode
+    and its feed."""
+    def relative(name):
+        part, point = design.devices[name], bias.points[name]
+        threshold = mismatch.threshold_sigma(part.model, part.finger_width, part.length,
+                                             part.fingers)
+        return point.gm_per_um / point.id_per_um * threshold
+
+    currents = bias.currents
+    chain = math.sqrt(sum(relative(name) ** 2 for name in TAIL_CHAIN))
+    delta = math.sqrt(2 * (currents["sink"] * relative("m9")) ** 2
+                      + (currents["tail"] * chain) ** 2
+                      + 2 * (currents["branch"] * relative("m3")) ** 2)
+    needed = delta / (2 * values["gm"]["m3"])
+    vbias = currents["vbias"] * math.hypot(relative("mbvb"), relative("mvb")) / values["gm"]["mvb"]
+    assert values["cm_sigma_v"] == pytest.approx(math.hypot(needed, vbias), rel=1e-9)
+
+
+def test_static_sigma_follows_the_kit_coefficients(values, design, tables, spec, monkeypatch):
+    monkeypatch.setattr(mismatch, "MISMATCH_FACTOR", 2 * mismatch.MISMATCH_FACTOR)
+    doubled = folded_cascode.figures(design, tables[CHECKED], spec)
+    assert doubled["cm_sigma_v"] == pytest.approx(2 * values["cm_sigma_v"], rel=1e-9)
+    assert doubled["cm_error_v"] == values["cm_error_v"]
+    assert doubled["cm_worst_v"] > CM_ERROR_LIMIT
 
 
 # ---------------------------------------------------------------------------
@@ -424,8 +576,10 @@ def test_noise_of_one_sample(values, design, spec):
 # ---------------------------------------------------------------------------
 def test_supply_current(result, design, tables, spec):
     for corner, values in result.predictions.items():
-        currents = operating_point(design, tables[corner], spec).currents
-        expected = 2 * currents["branch"] + currents["pair"] + currents["bias"] + IBIAS
+        bias = operating_point(design, tables[corner], spec)
+        branches = sum(bias.points[name].id_per_um * design.devices[name].width
+                       for name in BIAS_DIODES)
+        expected = 2 * bias.currents["branch"] + branches + IBIAS
         assert values["idd_a"] == pytest.approx(expected, rel=1e-12), corner
         assert values["idd_a"] > 2 * values["branch_a"], corner
 
@@ -495,6 +649,17 @@ def test_sized_design_keeps_headroom_and_input_range(result, spec):
         saturation = values["saturation"]
         assert min(saturation["m5"], saturation["m7"]) - swing >= folded_cascode.SATURATION_MARGIN
         assert min(saturation["m1"], saturation["mt"]) >= folded_cascode.SATURATION_MARGIN
+        assert saturation["m7_preset"] >= folded_cascode.SATURATION_MARGIN
+
+
+def test_preset_holds_the_outputs_at_cmc(values, design, tables):
+    voltages = values["voltages"]
+    assert voltages["preset"] == voltages["cmc"]
+    cascode = design.devices["m7"]
+    vds = voltages["preset"] - voltages["vds9"]
+    point = tables[CHECKED].point(cascode.model, cascode.length, vds, voltages["vds9"],
+                                  id_per_um=values["sink_a"] / cascode.width)
+    assert values["saturation"]["m7_preset"] == pytest.approx(vds - point.vdsat, rel=1e-6)
 
 
 # ---------------------------------------------------------------------------

@@ -5,6 +5,7 @@
 import math
 import subprocess
 import sys
+import tomllib
 from pathlib import Path
 
 import pytest
@@ -21,6 +22,7 @@ DESIGN     = REPOSITORY / "designs" / "cds_amp"
 SPEC_NAME  = "specs/cds_amp.toml"
 CROSSING   = "ss_cold"
 COMMAND    = f"jiago size {SPEC_NAME} --topology folded_cascode"
+STATES     = ("preset", "phi1", "phi2")
 
 # Figures that meet every binding row with room
 PASSING = {
@@ -217,6 +219,29 @@ def test_predictions_text_banner(result):
     assert lines[:5] == banner_lines("predictions.toml", "Predicted figures of cds_amp")
 
 
+@pytest.mark.parametrize("label, field", [("nominal", "predictions"),
+                                          ("without_ccm", "without_ccm")])
+def test_predictions_text_holds_every_loop_state(result, label, field):
+    written = tomllib.loads(report.predictions_text(result, COMMAND))[label]
+    for corner, values in getattr(result, field).items():
+        figures = written[corner]
+        for state in STATES:
+            assert figures[f"cmfb_{state}_pm_deg"] == round(values["cmfb"][state]["pm_deg"], 3)
+        assert "cmfb_pm_preset_deg" not in figures
+        assert figures["preset_switch_ohm"] == round(values["cmfb"]["preset"]["switch_ohm"], 1)
+        assert figures["preset_level_v"] == round(values["voltages"]["preset"], 4)
+
+
+def test_predictions_text_holds_the_static_error(result):
+    written = tomllib.loads(report.predictions_text(result, COMMAND))["nominal"]
+    for corner, values in result.predictions.items():
+        figures = written[corner]
+        for key in ("cm_error", "cm_sigma", "cm_worst", "first_phi2"):
+            assert figures[f"{key}_mv"] == round(values[f"{key}_v"] * 1e3, 3), key
+        assert figures["saturation_m7_preset_mv"] == round(
+            values["saturation"]["m7_preset"] * 1e3, 1)
+
+
 # ---------------------------------------------------------------------------
 # Command line
 # ---------------------------------------------------------------------------
@@ -249,6 +274,17 @@ def test_cli_table_lists_binding_rows(sized, spec, corner_names):
             break
         rows.append(line.split()[0])
     assert rows == binding_rows(spec)
+
+
+def test_cli_lists_each_loop_state_with_and_without_ccm(sized):
+    run, _ = sized
+    assert run.returncode == 0, run.stderr
+    lines = run.stdout.splitlines()
+    for state in STATES:
+        listed = [line.split() for line in lines if line.split()[:1] == [state]]
+        assert len(listed) == 1, state
+        assert listed[0][-3:] == ["deg", "without", "Ccm"], state
+    assert any(line.startswith("Static output common-mode error") for line in lines)
 
 
 def test_cli_without_tables_fails(tmp_path):

@@ -3,16 +3,16 @@
 # Current budget just over the sizing's need
 # ===========================================================================
 
-# Current budget lowered from 700 uA to 514 uA. The sizing at the 0.75 um
-# load draws 425.57 uA, which with the design margin needs a budget of
-# 510.68 uA. Its 142.2 uA tail leaves 43.5 deg of common-mode margin at
-# the largest Ccm, so cmfb_margin is raised for budgets up to 532.01 uA,
-# where the 443.35 uA sizing of the 0.5 um load fits.
+# Current budget lowered from 700 uA to 538 uA, over the 534.68 uA at which
+# a tail that fits with the design margin reaches the UGF target. What is
+# left holds no tail chain and vbias feed that keep the static output
+# common-mode error within 10 mV with three sigma of mismatch, so
+# cmfb_margin is raised for budgets up to 616.01 uA.
 
 load_per_side_pf  = 1.0
 closed_loop_gain  = 2.0
 step_v            = 0.5
-current_budget_ua = 514
+current_budget_ua = 538
 
 [input_range]
 pixel_min_v            = 0.5

@@ -3,14 +3,13 @@
 # Current budget just under the sizing's need
 # ===========================================================================
 
-# Current budget lowered from 700 uA to 507 uA. The sizing at the 0.75 um
-# load draws 425.57 uA, which with the design margin needs a budget of
-# 510.68 uA.
+# Current budget lowered from 700 uA to 531 uA. Below a budget of
+# 534.68 uA no tail that fits with the design margin reaches the UGF target.
 
 load_per_side_pf  = 1.0
 closed_loop_gain  = 2.0
 step_v            = 0.5
-current_budget_ua = 507
+current_budget_ua = 531
 
 [input_range]
 pixel_min_v            = 0.5

@@ -3,8 +3,9 @@
 # Common-mode margin just within reach
 # ===========================================================================
 
-# Common-mode margin row raised from 45 deg to 46.8 deg. The largest Ccm
-# gives 56.50 deg, so the threshold is a row of 47.082 deg.
+# Common-mode margin row raised from 45 deg to 59.8 deg. The preset state
+# keeps 71.82 deg at the widest preset switch, 12 um, with no Ccm, so the
+# threshold is a row of 59.850 deg. Both clocked states keep 87 deg.
 
 load_per_side_pf  = 1.0
 closed_loop_gain  = 2.0
@@ -55,7 +56,7 @@ unit   = "deg"
 [[spec]]
 name   = "cmfb_pm"
 figure = "cmloop.pm_deg"
-min    = 46.8
+min    = 59.8
 unit   = "deg"
 
 [[spec]]

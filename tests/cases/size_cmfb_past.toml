@@ -3,8 +3,9 @@
 # Common-mode margin just above reach
 # ===========================================================================
 
-# Common-mode margin row raised from 45 deg to 47.4 deg. The largest Ccm
-# gives 56.50 deg, so the threshold is a row of 47.082 deg.
+# Common-mode margin row raised from 45 deg to 59.9 deg. The preset state
+# keeps 71.82 deg at the widest preset switch, 12 um, with no Ccm, and Ccm
+# only lowers it, so cmfb_margin is raised above a row of 59.850 deg.
 
 load_per_side_pf  = 1.0
 closed_loop_gain  = 2.0
@@ -55,7 +56,7 @@ unit   = "deg"
 [[spec]]
 name   = "cmfb_pm"
 figure = "cmloop.pm_deg"
-min    = 47.4
+min    = 59.9
 unit   = "deg"
 
 [[spec]]

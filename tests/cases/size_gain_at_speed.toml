@@ -5,7 +5,7 @@
 
 # Gain row raised from 55 dB to 61.5 dB. The loads up to 1 um fall short of
 # the gain, and the 2 um load that reaches it misses the loop phase margin,
-# so phase_margin is raised. Rows from 60.234 dB to 63.110 dB raise it.
+# so phase_margin is raised. Rows from 60.251 dB to 63.003 dB raise it.
 
 load_per_side_pf  = 1.0
 closed_loop_gain  = 2.0

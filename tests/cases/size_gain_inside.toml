@@ -3,9 +3,9 @@
 # Gain row just within the longest load
 # ===========================================================================
 
-# Gain row raised from 55 dB to 62.9 dB, under the 63.110 dB row that the
+# Gain row raised from 55 dB to 62.9 dB, under the 63.003 dB row that the
 # 2 um load reaches. That load misses the loop phase margin, so
-# phase_margin is raised for rows from 60.234 dB up to the threshold.
+# phase_margin is raised for rows from 60.251 dB up to the threshold.
 
 load_per_side_pf  = 1.0
 closed_loop_gain  = 2.0

@@ -3,8 +3,8 @@
 # Gain row just beyond the longest load
 # ===========================================================================
 
-# Gain row raised from 55 dB to 63.3 dB. The 2 um load gives 64.69 dB, so
-# dc_gain is raised above a row of 63.110 dB.
+# Gain row raised from 55 dB to 63.3 dB. The 2 um load gives 64.59 dB, so
+# dc_gain is raised above a row of 63.003 dB.
 
 load_per_side_pf  = 1.0
 closed_loop_gain  = 2.0

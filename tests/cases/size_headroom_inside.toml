@@ -5,10 +5,9 @@
 
 # Differential pixel step widened from 0.35 V to 0.4045 V, so the output
 # swings 0.4045 V a side. Headroom is raised for swings above 0.40474 V.
-# Swings up to 0.38343 V size. Above them cmfb_margin is raised, from
-# 0.40407 V phase_margin, and from 0.40428 V current_budget: the cascode
-# biases of the 0.5 um load that keep their 50 mV margin fall short of the
-# UGF target within the budget.
+# Swings up to 0.38381 V size. Above them cmfb_margin is raised, and from
+# 0.40407 V current_budget: the cascode biases of the 0.5 um load that
+# keep their 50 mV margin fall short of the UGF target within the budget.
 
 load_per_side_pf  = 1.0
 closed_loop_gain  = 2.0

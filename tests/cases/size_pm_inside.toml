@@ -3,10 +3,11 @@
 # Phase margin row just within reach
 # ===========================================================================
 
-# Phase margin row raised from 60 deg to 61.5 deg. The threshold is a row
-# of 61.551 deg. The noise row takes Cf to 0.45 pF, where rows above
-# 61.411 deg need a 164.6 uA tail; it leaves 53.1 deg of common-mode
-# margin at the largest Ccm, so cmfb_margin is raised instead.
+# Phase margin row raised from 60 deg to 61.5 deg, under the threshold row
+# of 61.541 deg. The noise row takes Cf to 0.45 pF. The search meets the
+# 73.8 deg target with the first cut's tail chain, where 136.3 uA flows;
+# the three-unit chain chosen afterwards for the static common-mode error
+# carries 163.3 uA, and the phase margin falls to 72.78 deg.
 
 load_per_side_pf  = 1.0
 closed_loop_gain  = 2.0

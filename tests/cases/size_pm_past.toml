@@ -4,7 +4,7 @@
 # ===========================================================================
 
 # Phase margin row raised from 60 deg to 61.8 deg. The threshold is a row
-# of 61.551 deg.
+# of 61.541 deg.
 
 load_per_side_pf  = 1.0
 closed_loop_gain  = 2.0

@@ -3,10 +3,11 @@
 # Settling row just within the budget
 # ===========================================================================
 
-# Settling row cut from 50 ns to 18.7 ns, with the 700 uA budget kept. The
-# threshold is a row of 18.515 ns. The 200.1 uA tail that settles in time
-# leaves 45.7 deg of common-mode margin at the largest Ccm, so cmfb_margin
-# is raised for rows up to 22.810 ns.
+# Settling row cut from 50 ns to 20.5 ns, with the 700 uA budget kept. The
+# threshold is a row of 20.389 ns. Rows from there to 20.4065 ns raise
+# cmfb_margin: the tail that settles in time leaves too little of the
+# budget for a tail chain and vbias feed that hold the static output
+# common-mode error within 10 mV.
 
 load_per_side_pf  = 1.0
 closed_loop_gain  = 2.0
@@ -63,7 +64,7 @@ unit   = "deg"
 [[spec]]
 name   = "settle"
 figure = "step.settle_ns"
-max    = 18.7
+max    = 20.5
 unit   = "ns"
 
 [[spec]]

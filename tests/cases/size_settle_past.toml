@@ -3,8 +3,8 @@
 # Settling row just shorter than the budget allows
 # ===========================================================================
 
-# Settling row cut from 50 ns to 18.3 ns, with the 700 uA budget kept. The
-# threshold is a row of 18.515 ns.
+# Settling row cut from 50 ns to 20.3 ns, with the 700 uA budget kept. The
+# threshold is a row of 20.389 ns.
 
 load_per_side_pf  = 1.0
 closed_loop_gain  = 2.0
@@ -61,7 +61,7 @@ unit   = "deg"
 [[spec]]
 name   = "settle"
 figure = "step.settle_ns"
-max    = 18.3
+max    = 20.3
 unit   = "ns"
 
 [[spec]]

@@ -185,14 +185,24 @@ def size(spec, tables, crossing_tables=()):
         except LookupRangeError:
             continue
         worst_error = min(worst_error, error)
-        if error <= CM_ERROR_LIMIT:
+        if error > CM_ERROR_LIMIT:
+            continue
+        # a wider chain moves the bpr finger, so its copies and the tail
+        # current move too, and every row is held again
+        predictions = evaluate(trial)
+        worst = {key: _worst(predictions, key, bound) for key, bound in (
+            ("ugf_hz", "min"), ("pm_deg", "min"), ("gain_db", "min"),
+            ("settle_s", "max"), ("settle_input_step_s", "max"))}
+        if _meets(worst, targets, ("ugf", "pm", "gain", "settle")) \
+                and _worst(predictions, "idd_a", "max") <= targets.idd_a:
             chosen = trial
             break
     if chosen is None:
         raise Infeasible("cmfb_margin", worst_error,
                          f"the static output common-mode error is {worst_error * 1e3:.1f} mV at "
                          f"best with three sigma of mismatch within the budget, "
-                         f"{CM_ERROR_LIMIT * 1e3:.0f} mV allowed")
+                         f"{CM_ERROR_LIMIT * 1e3:.0f} mV allowed, or no bias width that holds it "
+                         f"keeps every row")
     design = chosen
 
     # Ccm only where a clocked state needs it, since it slows the preset loop

@@ -109,7 +109,7 @@ sampled at the end of reset plus the amplify-phase noise) within its row, so
 the tables and on two estimates that the tables do not hold: 0.25 fF/um of
 gate overlap and 0.5 fF/um of junction capacitance on every source and drain.
 
-Nine test cases are listed misses, reported by pytest as xfailed. Five are
+Eleven test cases are listed misses, reported by pytest as xfailed. Four are
 specs just inside one infeasibility limit that still do not size, because
 another limit binds first. They are listed below.
 
@@ -117,17 +117,30 @@ another limit binds first. They are listed below.
 |---|---|---|
 | `size_gain_inside` | dc_gain | phase_margin: only the 2 um load reaches the gain, and no cascode bias keeps its loop phase margin |
 | `size_headroom_inside` | headroom | current_budget: the cascode biases that keep their 50 mV margin at that swing fall short of the UGF target |
-| `size_budget_inside` | current_budget | cmfb_margin: the 0.75 um load that fits the budget leaves the common-mode loop short at the largest Ccm |
-| `size_pm_inside` | phase_margin | cmfb_margin: the tail that keeps the phase margin leaves the common-mode loop short at the largest Ccm |
-| `size_settle_inside` | settling | cmfb_margin: the tail current that settles in time leaves the common-mode loop short at the largest Ccm |
+| `size_budget_inside` | current_budget | cmfb_margin: the tail that fits leaves too little of the budget for a tail chain and `vbias` feed that hold the static common-mode error within 10 mV |
+| `size_pm_inside` | phase_margin | cmfb_margin: every tail chain and `vbias` feed that holds the static error moves the tail current enough to miss a row, and the search does not retry a smaller tail |
 
-The other two are `size_input_range_crossing`, an input common mode above
-the 1.62 V supply of the `ss_cold` crossing that never reaches the switch
-check because the tail replica loses its margin first, and the command-line
-run of `size_budget_inside`, which exits with 3 for the reason above. The
-last two are in `tests/test_lookup.py`: off the grid, the current-only
-look-ups `Tables.gate` and `Tables.density` are not exact inverses, by up to
-4 mV of VGS in weak inversion.
+The others are:
+
+- `size_input_range_crossing`, an input common mode above the 1.62 V supply
+  of the `ss_cold` crossing that never reaches the switch check because the
+  tail replica loses its margin first;
+- the command-line run of `size_budget_inside`, which exits with 3 for the
+  reason above;
+- two in `tests/test_lookup.py`: off the grid, the current-only look-ups
+  `Tables.gate` and `Tables.density` are not exact inverses, by up to 4 mV of
+  VGS in weak inversion;
+- the predicted wake time in `tests/test_wake.py`, 45.4 ns against 68.3 ns
+  simulated at tt (a ratio of 0.665 against the test's 0.67), because the
+  prediction leaves out the undershoot of the outputs below the preset level;
+- the kit's `pfet_01v8_lvt` current in `tests/test_mismatch.py`, which moves
+  0.78 times gm/ID per volt of its threshold draw at gm/ID 6, so the current
+  mismatch predicted for that device is high;
+- the mirror symmetry of the whole capacitor array of `cds_sw` in
+  `tests/test_capacitors.py`, since each net has units on both sides of the
+  axis and its wiring must cross it, so each pair of nets is joined by two
+  side-by-side met3 bars outside the dummy ring that differ in height by
+  1 um.
 
 ### Refinement
 
