@@ -221,8 +221,9 @@ def test_built_input_pair_passes(default_sizing_path, tmp_path, capsys):
                      "--gds", str(tmp_path)])
     lines = capsys.readouterr().out.splitlines()
     assert code == 0, lines
-    assert lines[0].split() == ["input_pair", "guard", "p", "0.410", "um", "pass"]
-    assert lines[-1].startswith("check-guard-ring: 1 ring in 1 cell, 0 failed")
+    assert ["input_pair", "guard", "p", "0.410", "um", "pass"] in [line.split() for line in lines]
+    cells = len(list(tmp_path.glob("*.gds")))
+    assert lines[-1].startswith(f"check-guard-ring: 1 ring in {cells} cells, 0 failed")
     assert lines[-1].endswith(": PASS")
 
 

@@ -7,7 +7,9 @@ from pathlib import Path
 import gdstk
 
 from jiago import kit, sizing
+from jiago.layout.cds_sw import cds_sw
 from jiago.layout.input_pair import input_pair
+from jiago.layout.sc_cmfb import sc_cmfb
 
 
 def write_gds(cell, path):
@@ -20,8 +22,13 @@ def write_gds(cell, path):
 def write_all(sizing_path, out_dir, kit_name="sky130"):
     """Draw every cell into OUT_DIR/CELL.gds; returns the written paths."""
     kit.resolve(kit_name)
-    sizes = sizing.input_pair(sizing.load(sizing_path), source=str(sizing_path))
-    cell, _ = input_pair(sizes)
-    path = Path(out_dir) / "input_pair.gds"
-    write_gds(cell, path)
-    return [path]
+    table = sizing.load(sizing_path)
+    source = str(sizing_path)
+    cell, _ = input_pair(sizing.input_pair(table, source=source))
+    cells = [cell, cds_sw(table, source).cell, sc_cmfb(table, source).cell]
+    paths = []
+    for cell in cells:
+        path = Path(out_dir) / f"{cell.name}.gds"
+        write_gds(cell, path)
+        paths.append(path)
+    return paths

@@ -17,7 +17,6 @@ import gdstk
 
 from jiago.layout.devices import (Pin, RowDrawing, band, draw_device, far_band, plan_device,
                                   read_netlist)
-from jiago.layout.build import write_gds
 from jiago.layout.layers import rule, snap, snap_up
 from jiago.layout.primitives import Drawing, LayoutError, cut, tap
 
@@ -113,19 +112,31 @@ def pair_stacks(devices, rails):
     return sorted(stacks, key=lambda stack: min(position[d.name] for d in stack.values()))
 
 
-def order_stacks(stacks, rails):
-    """Chain the stacks, each next to the one it shares most nets with."""
+def order_stacks(stacks, rails, sides=None):
+    """Chain the stacks, each next to the one it shares most nets with.
+
+    `sides` may map nets to "left" or "right". Stacks on a left net then
+    come first and stacks on a right net last, in the reverse of their
+    chain, so that mirror-image ports at the two ends meet mirror-image runs
+    of devices; a stack on both sides, or on neither, stays in the middle."""
     def nets(stack):
         return {net for device in stack.values() for net in signal_nets(device, rails)}
 
-    remaining = list(stacks)
-    order = [remaining.pop(0)]
-    while remaining:
-        last = nets(order[-1])
-        best = max(range(len(remaining)),
-                   key=lambda index: (len(last & nets(remaining[index])), -index))
-        order.append(remaining.pop(best))
-    return order
+    def chain(group):
+        remaining = list(group)
+        order = [remaining.pop(0)] if remaining else []
+        while remaining:
+            last = nets(order[-1])
+            best = max(range(len(remaining)),
+                       key=lambda index: (len(last & nets(remaining[index])), -index))
+            order.append(remaining.pop(best))
+        return order
+
+    groups = {"left": [], "middle": [], "right": []}
+    for stack in stacks:
+        touched = {(sides or {}).get(net) for net in nets(stack)} - {None}
+        groups[touched.pop() if len(touched) == 1 else "middle"].append(stack)
+    return chain(groups["left"]) + chain(groups["middle"]) + chain(groups["right"])[::-1]
 
 
 def place(order, plans):
@@ -165,44 +176,85 @@ class Track:
     y: float = 0.0
 
 
-def port_columns(ports, nets, rails):
-    """Port columns at the channel's two ends, each end in port order.
+def port_columns(ports, nets, rails, ends=None):
+    """Port columns at the channel's two ends, as (port, side, x) from left
+    to right.
 
-    A port leaves at the end nearer the mean of its pins."""
+    `ends` may give, for "left" and "right", ports to place next to the
+    devices, from the devices outward, with None for a column left free; a
+    port given for both ends has a column at each, and equal lists leave
+    mirror-image columns. Every other port leaves at the end nearer the
+    mean of its pins, further out, each end in port order."""
+    ends = ends or {}
     slots = [slot(pin.x) for pins in nets.values() for pin in pins]
     low, high = min(slots), max(slots)
     middle = (low + high) / 2
+    inner = {side: list(ends.get(side, [])) for side in ("left", "right")}
+    for side, listed in inner.items():
+        named = [port for port in listed if port is not None]
+        for port in named:
+            if port not in ports or port in rails.values():
+                raise LayoutError(f"{port} is placed at the {side} end but is no signal port")
+        if len(set(named)) != len(named):
+            raise LayoutError(f"a port is placed twice at the {side} end: {named}")
+    placed_inner = set(inner["left"]) | set(inner["right"])
     sides = {"left": [], "right": []}
     for port in ports:
-        if port in rails.values():
+        if port in rails.values() or port in placed_inner:
             continue
         pins = nets.get(port, [])
         mean = sum(slot(pin.x) for pin in pins) / len(pins) if pins else high
         sides["left" if mean < middle else "right"].append(port)
-    placed = {}
-    for index, port in enumerate(sides["left"]):
-        placed[port] = ("left", snap((low - len(sides["left"]) + index) * PITCH))
-    for index, port in enumerate(sides["right"]):
-        placed[port] = ("right", snap((high + 1 + index) * PITCH))
-    return placed
+    left = sides["left"] + inner["left"][::-1]
+    right = inner["right"] + sides["right"]
+    columns = [(port, "left", snap((low - len(left) + index) * PITCH))
+               for index, port in enumerate(left) if port is not None]
+    columns += [(port, "right", snap((high + 1 + index) * PITCH))
+                for index, port in enumerate(right) if port is not None]
+    return columns
 
 
-def assign_tracks(nets, ports):
-    """Left-edge packing: one track for each net, nets sorted by left end."""
+def assign_tracks(nets, columns, quiet=()):
+    """Left-edge packing: one track for each net, nets sorted by left end.
+
+    Nets in `quiet` are packed first, on the lowest tracks, each such track
+    with one above it that carries only nets clear of the quiet nets on
+    either side of it."""
     spans = {}
-    for index, (net, pins) in enumerate(nets.items()):
-        columns = [slot(pin.x) for pin in pins]
-        if net in ports:
-            columns.append(slot(ports[net][1]))
-        if len(columns) >= 2:
-            spans[net] = (min(columns), max(columns), index)
+    named = list(nets) + [port for port, _, _ in columns if port not in nets]
+    for index, net in enumerate(named):
+        slots = [slot(pin.x) for pin in nets.get(net, [])]
+        slots += [slot(x) for port, _, x in columns if port == net]
+        if len(slots) >= 2:
+            spans[net] = (min(slots), max(slots), index)
     # Two nets share a track when their met3 ends keep a met3 space.
     gap = math.ceil((2 * track_end() + rule("met3_space")) / PITCH - 1e-9)
+
+    def fits(track, low):
+        return not track.nets or low - spans[track.nets[-1]][1] >= gap
+
+    def clear(low, high, neighbours):
+        return all(high + gap <= spans[net][0] or spans[net][1] + gap <= low
+                   for neighbour in neighbours for net in neighbour.nets)
+
+    order = sorted(spans, key=lambda net: spans[net])
     tracks = []
-    for net in sorted(spans, key=lambda net: spans[net]):
+    for net in (net for net in order if net in quiet):
+        for track in tracks[::2]:
+            if fits(track, spans[net][0]):
+                track.nets.append(net)
+                break
+        else:
+            tracks += [Track(len(tracks), [net]), Track(len(tracks) + 1)]
+    guarded = {track.index for track in tracks[::2]}
+    for net in (net for net in order if net not in quiet):
         low, high, _ = spans[net]
         for track in tracks:
-            if low - spans[track.nets[-1]][1] >= gap:
+            if track.index in guarded:
+                continue
+            neighbours = [tracks[index] for index in (track.index - 1, track.index + 1)
+                          if index in guarded]
+            if fits(track, low) and clear(low, high, neighbours):
                 track.nets.append(net)
                 break
         else:
@@ -224,6 +276,8 @@ class Block:
     ports: dict
     verticals: list
     outline: tuple
+    columns: list = field(default_factory=list)
+    rail_boxes: dict = field(default_factory=dict)
 
     @property
     def width(self):
@@ -244,15 +298,25 @@ class Block:
         return None
 
 
-def draw_block(name, devices, ports):
-    """Place, draw and route `devices`; `ports` are labelled in their order."""
+def draw_block(name, devices, ports, ends=None, quiet=()):
+    """Place, draw and route `devices`; `ports` are labelled in their order,
+    `ends` places some of them first at either end (see port_columns) and
+    `quiet` nets keep clear of the other tracks (see assign_tracks).
+
+    The block's `ports` give the side and x of each port's column, the left
+    one for a port at both ends; `columns` lists them all."""
     devices = list(devices)
     rails = check_devices(devices)
     plans = {}
     for device in devices:
         other = rails["p" if device.polarity == "n" else "n"]
         plans[device.name] = plan_device(device, rails[device.polarity], other, ROW_PITCH)
-    order = order_stacks(pair_stacks(devices, rails), rails)
+    sides = {}
+    for side, listed in (ends or {}).items():
+        for port in listed:
+            if port is not None:
+                sides[port] = side if sides.get(port, side) == side else None
+    order = order_stacks(pair_stacks(devices, rails), rails, sides)
     columns, rows = place(order, plans)
 
     # pins in x, for the router
@@ -261,8 +325,8 @@ def draw_block(name, devices, ports):
         for device in rows[row]:
             for pin in _planned_pins(plans[device.name], columns[device.name], row):
                 nets.setdefault(pin.net, []).append(pin)
-    placed_ports = port_columns(ports, nets, rails)
-    tracks, spans = assign_tracks(nets, placed_ports)
+    placed_columns = port_columns(ports, nets, rails, ends)
+    tracks, spans = assign_tracks(nets, placed_columns, quiet)
 
     # rows and channel in y
     # The tracks pass over the near bars too, which carry nothing on met2 or
@@ -304,12 +368,12 @@ def draw_block(name, devices, ports):
 
     # block ends
     features = [columns[name] + plans[name].left for name in columns]
-    features += [x - column_width() / 2 for _, x in placed_ports.values()]
+    features += [x - column_width() / 2 for _, _, x in placed_columns]
     reach = rule("implant_over_diff") + max(well_reach, rule("nwell_over_pdiff"))
     x0 = snap(min(min(features) - EDGE,
                   min((drawn[d.name].diff[0] - reach for d in rows["p"]), default=math.inf)))
     features = [columns[name] + plans[name].right for name in columns]
-    features += [x + column_width() / 2 for _, x in placed_ports.values()]
+    features += [x + column_width() / 2 for _, _, x in placed_columns]
     x1 = snap(max(max(features) + EDGE,
                   max((drawn[d.name].diff[2] + reach for d in rows["p"]), default=-math.inf)))
 
@@ -337,7 +401,8 @@ def draw_block(name, devices, ports):
         frame.rect("met1", *rail)
         if row == "p":
             frame.rect("nwell", x0, centre - TAP_WIDTH / 2 - well, x1, well_reach)
-        rail_boxes[row] = (x0, frame.cell_y(rail[1]), x1, frame.cell_y(rail[3]))
+        rail_y = sorted((frame.cell_y(rail[1]), frame.cell_y(rail[3])))
+        rail_boxes[row] = (x0, rail_y[0], x1, rail_y[1])
 
     # channel
     verticals = []
@@ -351,7 +416,7 @@ def draw_block(name, devices, ports):
         if track is not None:
             cut(drawing, "via2", pin.x, track.y)
         verticals.append((pin.net, pin.x, box[1], box[3]))
-    for port, (_, x) in placed_ports.items():
+    for port, _, x in placed_columns:
         box = drawing.rect("met2", x - width, channel_bottom, x + width, channel_top)
         if port in track_of:
             cut(drawing, "via2", x, track_of[port].y)
@@ -371,7 +436,11 @@ def draw_block(name, devices, ports):
 
     (bx0, by0), (bx1, by1) = cell.bounding_box()
     outline = (snap(bx0), snap(by0), snap(bx1), snap(by1))
-    return cell, Block(name, rails, rows, drawn, pins, tracks, placed_ports, verticals, outline)
+    placed = {}
+    for port, side, x in placed_columns:
+        placed.setdefault(port, (side, x))
+    return cell, Block(name, rails, rows, drawn, pins, tracks, placed, verticals, outline,
+                       placed_columns, {rails[row]: box for row, box in rail_boxes.items()})
 
 
 def _planned_pins(plan, column, row):
@@ -419,6 +488,10 @@ def main(argv=None):
     parser.add_argument("--gds", required=True)
     parser.add_argument("--schematic", help="also write the transistor-only netlist here")
     arguments = parser.parse_args(argv)
+
+    # build imports the assemblers, which import this module, so it is
+    # loaded only here.
+    from jiago.layout.build import write_gds
 
     netlist, (cell, block) = netlist_block(arguments.netlist, arguments.cell, arguments.name)
     write_gds(cell, Path(arguments.gds))

@@ -8,10 +8,11 @@ column and the ADC of a power-gated implantable fluorescence imager. The
 amplifier is enabled only for the few hundred nanoseconds of each readout
 slot, so bandwidth per unit of supply current is the design goal.
 
-Every cell of `cds_amp` has a sized schematic netlist, and the first drawn
-cell is `input_pair`, the common-centroid NMOS input pair of the
-folded-cascode OTA with its tail device, dummies and guard ring. All sizes
-come from `designs/cds_amp/sizing.toml`.
+Every cell of `cds_amp` has a sized schematic netlist. Three cells are
+drawn: `input_pair`, the common-centroid NMOS input pair of the folded-cascode
+OTA with its tail device, dummies and guard ring, and the two
+switched-capacitor cells `cds_sw` and `sc_cmfb`. All sizes come from
+`designs/cds_amp/sizing.toml`.
 
 ## 1 Set-up
 
@@ -109,7 +110,7 @@ sampled at the end of reset plus the amplify-phase noise) within its row, so
 the tables and on two estimates that the tables do not hold: 0.25 fF/um of
 gate overlap and 0.5 fF/um of junction capacitance on every source and drain.
 
-Eleven test cases are listed misses, reported by pytest as xfailed. Four are
+Twelve test cases are listed misses, reported by pytest as xfailed. Four are
 specs just inside one infeasibility limit that still do not size, because
 another limit binds first. They are listed below.
 
@@ -141,6 +142,9 @@ The others are:
   axis and its wiring must cross it, so each pair of nets is joined by two
   side-by-side met3 bars outside the dummy ring that differ in height by
   1 um.
+- the same exception seen from the assembled `cds_sw` in
+  `tests/test_cds_sw_layout.py`, where the cross-axis bars sit one pitch
+  apart.
 
 ### Refinement
 
@@ -261,6 +265,20 @@ from the kit's KLayout deck and layer map. Generated GDS, extraction output and
 waveforms are never committed. `.ci/run` builds every layout and netlist from
 source and runs `signoff run` on them.
 
+Three cells are drawn, each by its own generator from the committed sizing.
+`input_pair` is a common-centroid array with dummies and its own guard ring.
+`cds_sw` and `sc_cmfb` each join a capacitor array (`jiago/layout/capacitors.py`,
+unit `cap_mim_m3_1` capacitors in a common centroid with a ring of dummies)
+and a transistor block (`jiago/layout/channel.py`, an NMOS and a PMOS row
+with one met3 track a net in the channel between them). Their areas are in
+*cds_amp layout*.
+
+`make check-guard-ring` runs the project's own KLayout check on every drawn
+cell: each guard ring that a generator declares must be one closed loop of
+tap, contacts, li1 and met1 at its drawn width around the box it guards. A
+gap, a thin side, a missing layer or an undeclared ring fails, with the
+cell, the ring and the place named.
+
 | Target | Result |
 |---|---|
 | `make tables` | `build/tables/CORNER.npz` for every corner of the spec file |
@@ -270,6 +288,7 @@ source and runs `signoff run` on them.
 | `make benches` | `build/benches/BENCH.sp` from `templates/bench/` |
 | `make layout` | `build/gds/CELL.gds` from the gdstk generators |
 | `make check-prediction` | predicted figures against ngspice on `cds_amp_probe` |
+| `make check-guard-ring` | the guard-ring check on every drawn cell |
 | `make test` | the pytest suite |
 | `make signoff` | `signoff run signoff/cds_amp.toml` |
 | `make pending` | the open items |
