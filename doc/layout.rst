@@ -93,7 +93,7 @@ into either input.
 
 The figures below come from ``signoff run signoff/cds_amp.toml --only
 drc,lvs,pex`` on two cores (2026-12-21), in a copy of the working tree that
-became commit 4c1a2f0.
+became commit 345a905.
 
 .. list-table::
    :header-rows: 1
