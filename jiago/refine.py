@@ -22,7 +22,7 @@ from jiago.measure import MeasureError
 from jiago.spice import models, run
 from jiago.topologies.folded_cascode import (BalanceError, Infeasible, Targets, balance,
                                              complete, draft, sizing_corner, snap_design)
-from jiago.topologies.folded_cascode.design import CCM_STEP, MARGIN, choices_of
+from jiago.topologies.folded_cascode.design import CCM_STEP, GUARD, MARGIN, choices_of
 from jiago.topologies.folded_cascode.search import CASCODE_LENGTH
 
 EVALUATIONS     = 60
@@ -151,10 +151,14 @@ class Constraint:
         return max(0.0, (value - self.target) / abs(self.target))
 
 
-def constraints(spec, margin=MARGIN):
-    """Every binding row at its design margin, the three common-mode loop
-    states and the first-phi2 common mode."""
-    targets = Targets.from_spec(spec, margin)
+def constraints(spec, margin=None):
+    """Every binding row, the three common-mode loop states and the
+    first-phi2 common mode, with the guard for extraction; with a `margin`
+    (the design margin, a goal) every row takes that margin instead."""
+    if margin is None:
+        targets, linear = Targets.guarded(spec), GUARD
+    else:
+        targets, linear = Targets.from_spec(spec, margin), margin
     return (
         Constraint("gain", "ac", "gain_db", "min", targets.gain_db, decibel=True),
         Constraint("ugf", "ac", "ugf_mhz", "min", targets.ugf_hz / 1e6),
@@ -168,10 +172,10 @@ def constraints(spec, margin=MARGIN):
         # the input step settles only where its output ends inside the band,
         # and this figure is given even where it does not
         Constraint("bigstep_final", "bigstep", "final_err_pct", "max",
-                   SETTLING_BAND_PCT / margin),
+                   SETTLING_BAND_PCT / linear),
         Constraint("idd", "op", "idd_ua", "max", targets.idd_a * 1e6),
         Constraint("idd_off", "op", "idd_off_ua", "max", targets.idd_off_a * 1e6),
-        Constraint("vocm_first", "step", "vocm_err_mv", "max", VOCM_FIRST_MV / margin),
+        Constraint("vocm_first", "step", "vocm_err_mv", "max", VOCM_FIRST_MV / linear),
     )
 
 
@@ -190,6 +194,7 @@ class Evaluation:
     without_ccm_deg: float = math.nan
     result: object = None
     raw: dict = field(default_factory=dict)
+    goals: dict = field(default_factory=dict)
 
     @property
     def complete(self):
@@ -210,10 +215,11 @@ class Evaluation:
                 + MISSING_PENALTY * len(self.missing))
 
 
-def score(evaluation, figures, rules, objective_corner):
+def score(evaluation, figures, rules, objective_corner, goals=()):
     """Fill an evaluation's energy, violations and missing figures from the
     figures of its runs: figures[(bench, corner)] maps names to numbers, or
-    to a Missed, and is a MeasureError where the run failed."""
+    to a Missed, and is a MeasureError where the run failed. `goals` are the
+    same rows at the design margin, whose shortfalls only break ties."""
     evaluation.raw = figures
     corners = sorted({corner for _, corner in figures})
     for (name, corner), found in figures.items():
@@ -235,6 +241,11 @@ def score(evaluation, figures, rules, objective_corner):
                 continue
             evaluation.figures[key] = value
             evaluation.violations[key] = rule.violation(value)
+    for rule in goals:
+        for corner in corners:
+            value = evaluation.figures.get(f"{rule.name}@{corner}")
+            if value is not None:
+                evaluation.goals[f"{rule.name}@{corner}"] = rule.violation(value)
     wake = figures.get(("wake", objective_corner))
     if wake is None:
         evaluation.missing.append(f"wake@{objective_corner}: not run")
@@ -252,11 +263,42 @@ def score(evaluation, figures, rules, objective_corner):
 def best_of(evaluations):
     """The least-energy feasible evaluation, else the least penalised
     complete one; never one with a failed run or a missing figure. Of equal
-    objectives the earlier evaluation wins, whatever the list's order."""
+    objectives the one nearer the design margin wins, and then the earlier
+    evaluation, whatever the list's order."""
     eligible = [item for item in evaluations if item.complete]
     if not eligible:
         return None
-    return min(eligible, key=lambda item: (not item.feasible, item.objective, item.index))
+    return min(eligible, key=lambda item: (not item.feasible, item.objective,
+                                           sum(item.goals.values()), item.index))
+
+
+def margin_of(rule, value):
+    """Margin of a figure over the limit itself, as report.margin gives it."""
+    key = "gain_db" if rule.decibel else "other"
+    return report.margin(value, rule.target, key, rule.bound)
+
+
+def worst_row(evaluation, rule, corners):
+    """Worst corner's margin, corner and value of a row, or None where a
+    corner gave no figure."""
+    found = []
+    for corner in corners:
+        value = evaluation.figures.get(f"{rule.name}@{corner}")
+        if value is None:
+            return None
+        found.append((margin_of(rule, value), corner, value))
+    return min(found)
+
+
+def margins_line(evaluation, spec):
+    """Each row's margin over its limit at the worst corner, for the log."""
+    corners = [corner.name for corner in spec.corners]
+    shown = []
+    for rule in constraints(spec, margin=1.0):
+        worst = worst_row(evaluation, rule, corners)
+        shown.append(f"{rule.name} " + ("not given" if worst is None
+                                         else f"{worst[0] * 100:+.1f}% at {worst[1]}"))
+    return "  margins over the limits: " + ", ".join(shown)
 
 
 # ---------------------------------------------------------------------------
@@ -325,7 +367,8 @@ def evaluate(index, choices, tables, design_spec, folder, command, crossing_tabl
     except (sizing.SizingError, run.SimulationError) as error:
         evaluation.error = f"no runs: {error}"
         return evaluation
-    return score(evaluation, figures, constraints(design_spec), sizing_corner(design_spec).name)
+    return score(evaluation, figures, constraints(design_spec), sizing_corner(design_spec).name,
+                 constraints(design_spec, MARGIN))
 
 
 # ---------------------------------------------------------------------------
@@ -347,7 +390,7 @@ def simplex(start):
     return np.array(points)
 
 
-def search(start, evaluate_point, evaluations=EVALUATIONS, echo=print):
+def search(start, evaluate_point, evaluations=EVALUATIONS, echo=print, describe=None):
     """Nelder-Mead from `start` (values by name) until `evaluations` points
     have been evaluated or the simplex has shrunk. `evaluate_point(index,
     choices)` returns an Evaluation. A point that rounds to one already
@@ -379,6 +422,8 @@ def search(start, evaluate_point, evaluations=EVALUATIONS, echo=print):
         if best is evaluation:
             echo(f"  accepted; predicted common-mode margin without Ccm "
                  f"{evaluation.without_ccm_deg:.1f} deg")
+            if describe is not None:
+                echo(describe(evaluation))
         return evaluation.objective
 
     bounds = [variable.bounds(start[variable.name]) for variable in VARIABLES]

@@ -46,24 +46,6 @@ def start_of(sizing_path, tables_by_corner, design_spec, crossing_tables):
 # ---------------------------------------------------------------------------
 # Side-by-side table
 # ---------------------------------------------------------------------------
-def margin_of(rule, value):
-    """Margin of a figure over the limit itself, as report.margin gives it."""
-    key = "gain_db" if rule.decibel else "other"
-    return report.margin(value, rule.target, key, rule.bound)
-
-
-def worst_row(evaluation, rule, corners):
-    """Worst corner's value and margin of a row, or None where a corner gave
-    no figure."""
-    found = []
-    for corner in corners:
-        value = evaluation.figures.get(f"{rule.name}@{corner}")
-        if value is None:
-            return None
-        found.append((margin_of(rule, value), corner, value))
-    return min(found)
-
-
 def column(evaluation, rules, corners, design_spec, objective_corner):
     figures = evaluation.figures
     cells = [f"{evaluation.energy_pj:.2f}" if math.isfinite(evaluation.energy_pj) else NOT_GIVEN]
@@ -74,7 +56,7 @@ def column(evaluation, rules, corners, design_spec, objective_corner):
     cells.append(NOT_GIVEN if ugf is None or idd is None
                  else f"{ugf * design_spec.load_per_side_pf / (idd * 1e-3):.0f}")
     for rule in rules:
-        worst = worst_row(evaluation, rule, corners)
+        worst = refine.worst_row(evaluation, rule, corners)
         cells.append(NOT_GIVEN if worst is None
                      else f"{worst[2]:.4g} at {worst[1]}, {worst[0] * 100:+.1f}%")
     cells.append("yes" if evaluation.feasible else "no")
@@ -89,7 +71,7 @@ def side_by_side(first, best, design_spec, command, count, runs, written=True):
               f"Supply current at {objective_corner} (uA)", "Supply current at tt (uA)",
               "UGF x C_load / I at tt (MHz pF / mA)"]
     labels += [f"{rule.name}: worst corner, margin over the limit" for rule in rules]
-    labels.append("Meets every constraint with 20% margin")
+    labels.append("Meets every row with the guard for extraction")
     columns = [column(item, rules, corners, design_spec, objective_corner)
                for item in (first, best)]
     second = (f"Refined sizing (evaluation {best.index + 1})" if written else
@@ -101,7 +83,8 @@ def side_by_side(first, best, design_spec, command, count, runs, written=True):
              "is the starting sizing as committed, run before the search. The second",
              f"is evaluation {best.index + 1}. Every figure is an ngspice run of a signoff",
              "bench deck on the schematic netlists. A margin is taken over the limit",
-             "itself, where the search asks for 20%.",
+             "itself. The search holds every row with the guard for extraction (10% on",
+             "linear rows and the gain's linear ratio, 5 deg on margins) and aims for 20%.",
              "",
              ".. list-table::",
              "   :header-rows: 1",
@@ -154,7 +137,8 @@ def main(arguments):
     print(refine.summary_line(committed, "starting sizing as committed, not counted"),
           flush=True)
     history, best = refine.search(start, evaluate_point, count,
-                                  echo=lambda line: print(line, flush=True))
+                                  echo=lambda line: print(line, flush=True),
+                                  describe=lambda item: refine.margins_line(item, design_spec))
     feasible = sum(item.feasible for item in history)
     print(f"{len(history)} evaluations, {feasible} feasible")
     if best is None:

@@ -52,24 +52,91 @@ def test_gain_is_judged_as_a_linear_ratio():
     assert rule.violation(rule.target - 0.1) == pytest.approx(1 - 10 ** (-0.1 / 20))
 
 
-def test_every_binding_row_has_its_margin(design_spec):
+def test_every_binding_row_has_its_guard(design_spec):
     rules = {rule.name: rule for rule in refine.constraints(design_spec)}
     assert set(rules) == {"gain", "ugf", "pm", "cmfb_pm_preset", "cmfb_pm_phi1", "cmfb_pm_phi2",
                           "settle", "settle_input_step", "bigstep_final", "idd", "idd_off",
                           "vocm_first"}
-    assert rules["ugf"].target == pytest.approx(120)
-    assert rules["pm"].target == pytest.approx(72)
-    assert rules["cmfb_pm_phi1"].target == rules["cmfb_pm_phi2"].target == pytest.approx(54)
-    assert rules["cmfb_pm_preset"].target == pytest.approx(54)
+    assert rules["ugf"].target == pytest.approx(110)
+    assert rules["pm"].target == pytest.approx(65)
+    assert rules["cmfb_pm_phi1"].target == rules["cmfb_pm_phi2"].target == pytest.approx(50)
+    assert rules["cmfb_pm_preset"].target == pytest.approx(50)
     assert rules["cmfb_pm_preset"].bound == "min"
     for state in ("preset", "phi1", "phi2"):
         rule = rules[f"cmfb_pm_{state}"]
         assert (rule.bench, rule.figure) == ("cmloop", f"pm_{state}_deg")
-    assert rules["settle"].target == rules["settle_input_step"].target == pytest.approx(50 / 1.2)
-    assert rules["idd"].target == pytest.approx(700 / 1.2)
-    assert rules["idd_off"].target == pytest.approx(1 / 1.2)
+    assert rules["settle"].target == rules["settle_input_step"].target == pytest.approx(50 / 1.1)
+    assert rules["idd"].target == pytest.approx(700 / 1.1)
+    assert rules["idd_off"].target == pytest.approx(1 / 1.1)
+    assert rules["gain"].target == pytest.approx(55 + 20 * math.log10(1.1))
+    assert rules["vocm_first"].target == pytest.approx(20 / 1.1)
+    assert rules["bigstep_final"].target == pytest.approx(0.1 / 1.1)
+
+
+def test_design_margin_is_a_goal_of_its_own(design_spec):
+    rules = {rule.name: rule for rule in refine.constraints(design_spec, refine.MARGIN)}
+    assert rules["ugf"].target == pytest.approx(120)
+    assert rules["pm"].target == pytest.approx(72)
+    assert rules["cmfb_pm_preset"].target == pytest.approx(54)
+    assert rules["settle"].target == pytest.approx(50 / 1.2)
     assert rules["gain"].target == pytest.approx(55 + 20 * math.log10(1.2))
-    assert rules["vocm_first"].target == pytest.approx(20 / 1.2)
+
+
+# Each row just inside and just past its guard: (value inside, value past)
+GUARDED = {
+    "gain":              (55 + 20 * math.log10(1.1) + 0.01, 55 + 20 * math.log10(1.1) - 0.01),
+    "ugf":               (110.01, 109.99),
+    "pm":                (65.01, 64.99),
+    "cmfb_pm_preset":    (50.01, 49.99),
+    "cmfb_pm_phi1":      (50.01, 49.99),
+    "cmfb_pm_phi2":      (50.01, 49.99),
+    "settle":            (50 / 1.1 - 0.01, 50 / 1.1 + 0.01),
+    "settle_input_step": (50 / 1.1 - 0.01, 50 / 1.1 + 0.01),
+    "bigstep_final":     (0.1 / 1.1 - 1e-4, 0.1 / 1.1 + 1e-4),
+    "idd":               (700 / 1.1 - 0.1, 700 / 1.1 + 0.1),
+    "idd_off":           (1 / 1.1 - 1e-3, 1 / 1.1 + 1e-3),
+    "vocm_first":        (20 / 1.1 - 0.01, 20 / 1.1 + 0.01),
+}
+
+
+@pytest.mark.parametrize("name", sorted(GUARDED))
+def test_row_just_inside_and_just_past_its_guard(design_spec, name):
+    rule = next(rule for rule in refine.constraints(design_spec) if rule.name == name)
+    inside, past = GUARDED[name]
+    assert rule.violation(inside) == 0
+    assert rule.violation(past) > 0
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_worst_corner_of_a_guarded_row_in_both_orders(design_spec, order):
+    """One corner inside the ugf guard and one past it: the point is short
+    whichever corner comes first."""
+    rule = next(rule for rule in refine.constraints(design_spec) if rule.name == "ugf")
+    values = (110.5, 109.5)
+    found = {}
+    for corner, index in zip(("tt", "ss_hot"), order):
+        found[("ac", corner)] = {"ugf_mhz": values[index]}
+        found[("wake", corner)] = {"energy_pj": 200.0}
+    evaluation = refine.score(Evaluation(0, {}), found, (rule,), "ss_hot")
+    assert not evaluation.feasible
+    short = [key for key, value in evaluation.violations.items() if value]
+    assert short == [f"ugf@{'ss_hot' if order == (0, 1) else 'tt'}"]
+    worst = refine.worst_row(evaluation, refine.Constraint("ugf", "ac", "ugf_mhz", "min", 100.0),
+                             ["tt", "ss_hot"])
+    assert worst[2] == 109.5
+
+
+def test_equal_objectives_go_to_the_point_nearer_the_design_margin(design_spec):
+    guard = tuple(rule for rule in refine.constraints(design_spec) if rule.name == "ugf")
+    goal = tuple(rule for rule in refine.constraints(design_spec, refine.MARGIN)
+                 if rule.name == "ugf")
+    points = []
+    for index, ugf in enumerate((115.0, 125.0)):
+        found = {("ac", "tt"): {"ugf_mhz": ugf}, ("wake", "tt"): {"energy_pj": 200.0}}
+        points.append(refine.score(Evaluation(index, {}), found, guard, "tt", goal))
+    assert all(point.feasible for point in points)
+    assert refine.best_of(points).index == 1
+    assert refine.best_of(points[::-1]).index == 1
 
 
 def test_vocm_first_is_the_signoff_row(repository):

@@ -9,6 +9,10 @@ from jiago.spec import SpecError
 
 BOLTZMANN = 1.380649e-23
 MARGIN = 1.2
+# Guard for extraction: linear rows and the gain's linear ratio by 10%,
+# margins by 5 deg. It is the constraint of the refinement; MARGIN is a goal.
+GUARD = 1.1
+GUARD_DEG = 5.0
 EPSILON = 1e-3
 
 # ---------------------------------------------------------------------------
@@ -124,6 +128,14 @@ class Targets:
                    settle_input_step_s=high("settle_input_step") * 1e-9 / margin,
                    idd_a=spec.current_budget_ua * 1e-6 / margin,
                    idd_off_a=high("idd_off") * 1e-6 / margin)
+
+    @classmethod
+    def guarded(cls, spec, guard=GUARD, guard_deg=GUARD_DEG):
+        """Binding rows with the guard for extraction: linear quantities and
+        the gain's linear ratio by `guard`, phase margins by `guard_deg`."""
+        linear = cls.from_spec(spec, guard)
+        return replace(linear, pm_deg=spec.row("pm")[0] + guard_deg,
+                       cmfb_pm_deg=spec.row("cmfb_pm")[0] + guard_deg)
 
 
 # ---------------------------------------------------------------------------

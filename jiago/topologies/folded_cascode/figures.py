@@ -87,7 +87,6 @@ def figures(design, table, spec, ccm=None):
                  + (OVERLAP_F_PER_UM + JUNCTION_F_PER_UM) * width["m9"] + per("m9", "cgd_per_um"))
     fold_pole = (gm["m5"] + gmb["m5"]) / (2 * math.pi * c_fold)
     cascode_pole = (gm["m7"] + gmb["m7"]) / (2 * math.pi * c_cascode)
-    feedforward_zero = gm["m1"] / (2 * math.pi * design.cf)
 
     # differential loop
     def open_loop(frequency, load=c_out):
@@ -95,9 +94,11 @@ def figures(design, table, spec, ccm=None):
         return (gain * _pole(frequency, dominant) * _pole(frequency, fold_pole)
                 * _pole(frequency, cascode_pole))
 
+    # The feedforward through Cf runs from the Cs/Cf node, not from the OTA
+    # gate, so it is a zero of the closed-loop response and not of the loop
+    # gain that the probe measures at the gate.
     def loop(frequency, network_beta=beta, load=c_out):
-        return (network_beta * open_loop(frequency, load)
-                * (1 - 1j * frequency / feedforward_zero))
+        return network_beta * open_loop(frequency, load)
 
     ugf = _crossover(open_loop) or 0.0
     loop_ugf, pm = _margin(loop)
