@@ -80,6 +80,8 @@ VARIABLES = (
     Variable("source_gm_id",   6.0,  18.0, 4.0,  0.1),
     Variable("sink_gm_id",     6.0,  20.0, 4.0,  0.1),
     Variable("load_um",        0.5,   2.0, 0.5,  0.05),
+    Variable("source_um",      0.25,  2.0, 0.25, 0.05),
+    Variable("cascode_headroom_mv", 30.0, 150.0, 20.0, 1.0),
     Variable("ccm_ff",         0.0, 2000.0, 200.0, CCM_STEP * 1e15),
     Variable("cc_ff",         25.0, 200.0, 2.0,  5.0, log=True),
 )
@@ -117,7 +119,9 @@ def build(choices, tables, spec, crossing_tables=()):
     the tables hold no bias point for it."""
     reference = tables[sizing_corner(spec).name]
     lengths = {"load": choices["load_um"], "cascode": CASCODE_LENGTH,
-               "source_gm_id": choices["source_gm_id"], "sink_gm_id": choices["sink_gm_id"]}
+               "source_gm_id": choices["source_gm_id"], "sink_gm_id": choices["sink_gm_id"],
+               "source": choices["source_um"],
+               "cascode_headroom": choices["cascode_headroom_mv"] * 1e-3}
     try:
         design = draft(choices["tail_ua"] * 1e-6, lengths, choices["cascode_gm_id"],
                        choices["cf_ff"] * 1e-15, round(choices["ccm_ff"] * 1e-15, 18), reference,

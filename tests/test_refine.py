@@ -16,7 +16,9 @@ from jiago.refine_command import start_of
 
 CORNERS = ("tt", "ss_hot", "ff_cold")
 CHOICES = ("tail_ua", "branch_ratio", "cascode_gm_id", "source_gm_id", "sink_gm_id", "load_um",
-           "ccm_ff", "cc_ff", "vbias_feed", "tail_chain", "cf_ff")
+           "source_um", "cascode_headroom_mv", "ccm_ff", "cc_ff", "vbias_feed", "tail_chain",
+           "cf_ff")
+
 
 @pytest.fixture(scope="module")
 def tables(repository, design_spec):
@@ -344,12 +346,13 @@ def test_choices_are_the_new_set(default_sizing_path):
 
 @pytest.mark.parametrize("old, new, message", [
     ("[choices]", "[chosen]", "no \\[choices\\] table"),
-    ("vbias_feed    = 10\n", "", "lacks \\['vbias_feed'\\]"),
-    ("cc_ff         = 50", 'cc_ff         = "fifty"', "not a positive number"),
-    ("vbias_feed    = 10", "vbias_feed    = 10\nspare = 1", "unknown \\['spare'\\]"),
-    ("tail_chain    = 2", "tail_chain    = -2", "not a positive number"),
-    ("ccm_ff        = 0", "ccm_ff        = -50", "ccm_ff = -50 is not a non-negative number"),
-    ("ccm_ff        = 0", 'ccm_ff        = "none"', "not a non-negative number"),
+    ("vbias_feed          = 10\n", "", "lacks \\['vbias_feed'\\]"),
+    ("cc_ff               = 50", 'cc_ff               = "fifty"', "not a positive number"),
+    ("vbias_feed          = 10", "vbias_feed          = 10\nspare = 1", "unknown \\['spare'\\]"),
+    ("tail_chain          = 2", "tail_chain          = -2", "not a positive number"),
+    ("ccm_ff              = 0", "ccm_ff              = -50",
+     "ccm_ff = -50 is not a non-negative number"),
+    ("ccm_ff              = 0", 'ccm_ff              = "none"', "not a non-negative number"),
 ])
 def test_garbled_choices_fail(tmp_path, default_sizing_path, tables, design_spec, old, new,
                               message):
@@ -375,7 +378,8 @@ def test_ccm_may_be_zero(default_sizing_path):
 
 def test_devices_that_do_not_follow_their_choices_fail(tmp_path, default_sizing_path, tables,
                                                       design_spec):
-    path = garbled(tmp_path, default_sizing_path, "vbias_feed    = 10", "vbias_feed    = 12")
+    path = garbled(tmp_path, default_sizing_path, "vbias_feed          = 10",
+                   "vbias_feed          = 12")
     with pytest.raises(RefineError, match="do not follow"):
         start_of(path, *tables[:1], design_spec, tables[1])
 

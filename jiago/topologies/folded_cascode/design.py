@@ -264,11 +264,12 @@ def draft(tail, lengths, cascode_gm_id, cf, ccm, sizing_table, spec, branch_rati
     source_gm_id = lengths.get("source_gm_id", SOURCE_GM_ID)
     sink_gm_id = lengths.get("sink_gm_id", SINK_GM_ID)
     source_length = lengths.get("source", load)
+    headroom = lengths.get("cascode_headroom", CASCODE_HEADROOM)
 
     # stack voltages at the sizing corner
-    sink_vds = table.point(N, load, 0.3, 0.0, gm_id=sink_gm_id).vdsat + CASCODE_HEADROOM
+    sink_vds = table.point(N, load, 0.3, 0.0, gm_id=sink_gm_id).vdsat + headroom
     source_vds = (table.point(P, source_length, 0.35, 0.0, gm_id=source_gm_id).vdsat
-                  + CASCODE_HEADROOM)
+                  + headroom)
     vtail = 0.3
     for _ in range(6):
         vtail = vcmi - table.point(N, PAIR_LENGTH, vdd - source_vds - vtail, vtail,
@@ -372,6 +373,8 @@ def choices_of(design):
         "source_gm_id": design.choices["source_gm_id"],
         "sink_gm_id": design.choices["sink_gm_id"],
         "load_um": lengths["load"],
+        "source_um": lengths.get("source", lengths["load"]),
+        "cascode_headroom_mv": lengths.get("cascode_headroom", CASCODE_HEADROOM) * 1e3,
         "ccm_ff": design.ccm * 1e15,
         "cc_ff": design.cc * 1e15,
         "vbias_feed": design.vbias_feed,
