@@ -30,7 +30,10 @@ that gave no figure, and ``--`` a row with no prediction.
 
 The gain agrees with the prediction within 0.8 dB, the unity-gain frequency
 within 3.5% and the settling time within 18%. The differential margin is
-11 deg to 13 deg higher than predicted; the cause has not been analysed. The
+11 deg to 13 deg higher than the prediction printed in the table, which held
+a feedforward zero that belongs to the closed loop and not to the loop gain;
+without it the prediction is 3.4 deg to 4.4 deg under the bench (*cds_amp
+first sizing*, section 2). The
 common-mode margin of the preset state agrees within 3 deg, while the
 clocked states read 5 deg to 8 deg under the prediction, which leaves out
 the second common-mode path that the output cut breaks. The supply current

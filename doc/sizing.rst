@@ -87,10 +87,16 @@ commit 87fe304 with the redrawn common-mode loop (2026-12-21).
 
 ``make check-prediction`` renders ``cds_amp_probe`` from the sizing, holds it
 in phi2 with the preset open, and runs an operating point, an open-loop AC
-run and an open-loop slewing transient at each corner. Only the reference,
-the supplies, the phase levels, the 1 pF loads and the DC paths of the
-cut loops are ideal. Each figure must lie within 25% of the prediction, and
-the output common mode within 10 mV of ``vocm``.
+run and an open-loop slewing transient at each corner. A second copy of
+``cds_amp_probe`` in the same deck has its loop closed at the OTA gates
+through the balanced double-injection probe, with the DC paths of the loop
+bench (*cds_amp schematic figures*, section 3), and the check takes its
+phase margin and crossover from the probe's two AC runs with the loop
+bench's own code. Only the reference, the supplies, the phase levels, the
+1 pF loads and the DC paths of the cut loops are ideal. Each figure must lie
+within 25% of the prediction, the phase margin within 5 deg, and the output
+common mode within 10 mV of ``vocm``. A probe that gives no margin fails the
+check.
 
 The worst ratio of predicted to simulated value for each figure over the
 three corners is given below.
@@ -179,6 +185,86 @@ The DC path of ``cmc`` in the bench is 10 MOhm, not the 1 TOhm of the
 architecture, section 3.2. The off switches on ``cmc`` leak about 0.5 pA at
 tt, and through 1 TOhm that put the output common mode 452 mV low in a
 trial. With the 1.6 pF on ``cmc`` the 10 MOhm path has its pole near 10 kHz.
+
+The loop bench read a differential margin 11 deg to 13 deg above the
+prediction. The error was the feedforward zero gm1/(2 pi Cf), which the
+sizing had put into the loop gain. The probe cuts the loop at the OTA
+gates, and the feedforward through Cf runs from the Cs/Cf node, so it is a
+zero of the closed-loop response and not of the loop gain. Without it the
+predicted margin rose from 73.1 deg, 73.5 deg and 72.7 deg to the figures
+below, which ``make check-prediction`` printed on the sizing of commit
+39e9e1f; its predictions have left the zero out since commit 49b0543.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure, predicted / simulated
+     - tt
+     - ss_hot
+     - ff_cold
+   * - Phase margin (deg)
+     - 81.8 / 85.5
+     - 82.3 / 86.7
+     - 81.5 / 84.8
+   * - Loop crossover (MHz)
+     - 68.2 / 64.0
+     - 59.4 / 54.5
+     - 77.4 / 73.8
+
+The probe's copy reads the same margin and crossover, to 0.001 deg and
+1 kHz, as the loop bench run on its own at the three corners. The margin
+stays 3.4 deg to 4.4 deg under the simulation, and at tt most of that comes
+from the non-dominant poles. The sizing places the folding pole, gm plus
+gmb of m5 over the folding node's capacitance, at 580 MHz at tt, and a
+second pole at the source of the NMOS cascode m7 at 2.50 GHz, and puts both
+into the open-loop and the loop gain. At 64 MHz the two take 7.8 deg of
+phase.
+
+For the comparison, the tt run of the prediction bench was repeated with
+its open-loop AC (40 points a decade, 1 Hz to 10 GHz) written out with the
+folding nodes and the NMOS cascode sources, and the poles were read from the
+phases by a script that is not part of the project. ngspice's pole-zero
+analysis would not take the gates' ideal drive as its input port; with the
+stimulus sources replaced by the port, it returned 675 real poles, 636 of
+them in the right half plane of a stable circuit, and was not used. The
+poles at tt are listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pole
+     - Sizing
+     - ngspice
+     - Read from
+   * - Dominant
+     - 135 kHz
+     - 120.5 kHz
+     - Open-loop phase at -45 deg
+   * - Folding node
+     - 580 MHz
+     - 1.02 GHz
+     - One pole fitted to the folding-node voltage from 20 MHz to 1 GHz,
+       with a term for the output's pull through m5
+   * - Source of the NMOS cascode
+     - 2.50 GHz
+     - Not in the path
+     - The node moves by 0.7% of the output
+   * - Output node
+     - None
+     - 2.7 GHz to 2.9 GHz
+     - Phase of the output over the folding node, 580 MHz to 5 GHz
+   * - Phase of the non-dominant poles at 64 MHz
+     - 7.8 deg
+     - 4.9 deg
+     - Open-loop phase beyond the dominant pole
+
+The signal current of the input pair reaches the outputs through the PMOS
+cascode m5; m7 and the sink m9 only load the outputs, so the sizing's
+second pole has no place in the differential gain. The output node lags as
+a pole near 2.8 GHz would, a lag that has not been traced to a device. The
+folding pole and that lag give 4.9 deg at 64 MHz, as the open-loop phase
+does, and the difference to the sizing's 7.8 deg is most of the 3.6 deg by
+which the predicted margin lies under the loop bench at tt.
 
 
 3 Wake

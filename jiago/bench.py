@@ -12,6 +12,7 @@ TEMPLATES = Path(__file__).resolve().parent.parent / "templates" / "bench"
 IBIAS = "10u"
 PIXEL_LEVEL = 0.9
 PREDICTION_STEP = 0.25
+PREDICTION_PROBE = "loop"
 SIGNAL_LEVEL = 0.75
 SERVO_GAIN = 1000
 DC_PATH = "1e12"
@@ -100,7 +101,7 @@ def netlist_paths(netlist_dir):
 
 
 def render_prediction(corner, design_spec, sizing_path, netlist_dir):
-    """The prediction bench of one corner: op, open-loop ac and slew."""
+    """The prediction bench of one corner: op, open-loop ac, loop probe and slew."""
     table = sizing.load(sizing_path)
     source = str(sizing_path)
     probed, paths = [], {}
@@ -117,7 +118,8 @@ def render_prediction(corner, design_spec, sizing_path, netlist_dir):
         vocm=round(design_spec.input_range.vocm_v(corner.vdd), 6),
         vcmi=design_spec.input_range.vcmi_v,
         pixel=PIXEL_LEVEL, ibias=IBIAS, load=f"{load:g}p", step=PREDICTION_STEP,
-        probed=probed, tail=paths["mt"], branch=paths["m3"], sink=paths["m9"])
+        probed=probed, tail=paths["mt"], branch=paths["m3"], sink=paths["m9"],
+        signal=SIGNAL_LEVEL, servo_gain=SERVO_GAIN, dc_path=DC_PATH, probe=PREDICTION_PROBE)
 
 
 # ---------------------------------------------------------------------------

@@ -78,7 +78,8 @@ def main(argv=None):
     refiner.add_argument("--workers", type=int, default=None)
 
     checker = commands.add_parser("check-prediction",
-                                  help="predicted gm, ro, currents, GBW and slew against ngspice")
+                                  help="predicted gm, ro, currents, GBW, slew and loop margin "
+                                       "against ngspice")
     checker.add_argument("--spec", default=str(spec.DEFAULT_SPEC))
     checker.add_argument("--sizing", default=str(sizing.DEFAULT_SIZING))
     checker.add_argument("--predictions", default=None,

@@ -10,9 +10,9 @@ import tomllib
 
 import pytest
 
-from jiago import bench, sizing
+from jiago import bench, post, sizing
 from jiago.checks import prediction
-from jiago.spice import run
+from jiago.spice import models, run
 
 CORNER = "tt"
 
@@ -29,8 +29,16 @@ def deck(corner, design_spec, default_sizing_path, netlist_dir):
 
 @pytest.fixture(scope="module")
 def simulated(deck, tmp_path_factory):
-    text = run.run(deck, tmp_path_factory.mktemp("prediction_run"))
-    return prediction.parse_figures(text, prediction.COMPARED + prediction.BIAS_FIGURES)
+    folder = tmp_path_factory.mktemp("prediction_run")
+    text = run.run(deck, folder)
+    figures = prediction.parse_figures(text, prediction.COMPARED + prediction.BIAS_FIGURES)
+    return figures | prediction.loop_figures(folder)
+
+
+@pytest.fixture(scope="module")
+def predicted(repository):
+    with (repository / "designs" / "cds_amp" / "predictions.toml").open("rb") as handle:
+        return tomllib.load(handle)["nominal"][CORNER]
 
 
 def output_capacitance(table, design_spec):
@@ -92,13 +100,31 @@ def test_law_at_cmc_passes_the_bound(deck, repository, tmp_path):
 # ---------------------------------------------------------------------------
 # Common-mode offset of the bias network
 # ---------------------------------------------------------------------------
-def test_common_mode_offset_against_simulation(simulated, repository):
+def test_common_mode_offset_against_simulation(simulated, predicted):
     """With the charge-balance law at cmc, the output common mode sits off
     vocm by exactly the cmc - vbias that the bias network needs."""
-    with (repository / "designs" / "cds_amp" / "predictions.toml").open("rb") as handle:
-        predicted_mv = tomllib.load(handle)["nominal"][CORNER]["cm_error_mv"]
     offset_mv = (simulated["out_cm_v"] - simulated["vocm_v"]) * 1e3
-    assert offset_mv == pytest.approx(predicted_mv, abs=1.0)
+    assert offset_mv == pytest.approx(predicted["cm_error_mv"], abs=1.0)
+
+
+# ---------------------------------------------------------------------------
+# Differential loop
+# ---------------------------------------------------------------------------
+def test_loop_against_prediction(simulated, predicted):
+    assert abs(predicted["pm_deg"] - simulated["pm_deg"]) <= prediction.BOUND_DEG
+    assert prediction.error(predicted["loop_ugf_mhz"],
+                            simulated["loop_ugf_mhz"]) <= prediction.TOLERANCE
+
+
+def test_loop_against_signoff_loop_bench(simulated, corner, design_spec, netlist_dir, tmp_path):
+    """The second copy of the prediction bench and its probe give the loop
+    of signoff's own loop bench."""
+    header = models.corner_header(corner.process, corner.res, corner.cap)
+    run.run(bench.standalone_deck("loop", corner, design_spec, netlist_dir, header,
+                                  "signoff's loop bench"), tmp_path)
+    signoff = post.loop_figures(post.Run(tmp_path, f"{run.BENCH}.out"))
+    assert simulated["pm_deg"] == pytest.approx(signoff["pm_deg"], abs=0.05)
+    assert simulated["loop_ugf_mhz"] == pytest.approx(signoff["ugf_mhz"], rel=1e-3)
 
 
 def test_cli_fails_on_a_kit_that_is_not_there(repository, tmp_path):

@@ -8,6 +8,9 @@ import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
+from jiago import measure, post
+from jiago.bench import PREDICTION_PROBE
+from jiago.measure import MeasureError
 from jiago.spice import run
 from jiago.spice.run import SimulationError
 
@@ -17,10 +20,15 @@ COMPARED = (
     "tail_ua", "branch_ua", "sink_ua",
     "ugf_mhz", "slew_v_per_us",
 )
+LOOP_FIGURES = ("loop_ugf_mhz", "pm_deg")
+RELATIVE     = COMPARED + ("loop_ugf_mhz",)
 BIAS_FIGURES = ("out_cm_v", "vocm_v", "out_diff_mv")
 BOUND_MV     = 10
+BOUND_DEG    = 5
 TOLERANCE    = 0.25
 PREDICTED    = "nominal"
+LOOP_SUFFIX  = "_loop"
+PROBE_KINDS  = ("voltage", "current")
 
 ASSIGNMENT = re.compile(r"^\s*([a-z_][a-z0-9_]*)\s*=\s*(.*?)\s*$")
 NUMBER     = re.compile(rf"^{run.NUMBER}$")
@@ -30,7 +38,8 @@ class PredictionError(ValueError):
     pass
 
 
-# Bias misses carry their offset in mV and no relative error.
+# Bias and margin misses carry their offset, in mV or deg, and no relative
+# error.
 @dataclass(frozen=True)
 class Miss:
     figure: str
@@ -40,6 +49,7 @@ class Miss:
     ratio: float
     error: float
     offset_mv: float = math.nan
+    offset_deg: float = math.nan
 
 
 # ---------------------------------------------------------------------------
@@ -89,7 +99,7 @@ def load_predictions(path):
         if not isinstance(table, dict):
             raise PredictionError(f"{path}: {PREDICTED}.{corner} is not a corner table")
         figures = {}
-        for figure in COMPARED:
+        for figure in COMPARED + LOOP_FIGURES:
             if figure not in table:
                 raise PredictionError(f"{path}: corner {corner} lacks figure {figure}")
             value = table[figure]
@@ -100,6 +110,16 @@ def load_predictions(path):
             figures[figure] = float(value)
         predictions[corner] = figures
     return predictions
+
+
+def loop_figures(folder):
+    """Phase margin and crossover of the bench's second copy, from the
+    probe files and the static state that its run left in folder."""
+    found = post.Run(folder, f"{run.BENCH}.out")
+    post.static_state(found, LOOP_SUFFIX)
+    frequency, loop_gain = post.probe_runs(found, PREDICTION_PROBE, 6, measure.differential)
+    margin, crossover = measure.phase_margin(frequency, loop_gain)
+    return {"pm_deg": margin, "loop_ugf_mhz": crossover / 1e6}
 
 
 # ---------------------------------------------------------------------------
@@ -126,12 +146,19 @@ def compare(predicted, simulated, corners):
         measured = simulated.get(corner, {})
 
         # compared figures
-        for figure in COMPARED:
+        for figure in RELATIVE:
             p = expected.get(figure, math.nan)
             s = measured.get(figure, math.nan)
             e = error(p, s)
             if not e <= TOLERANCE:
                 misses.append(Miss(figure, corner, p, s, ratio(p, s), e))
+
+        # phase margin
+        p = expected.get("pm_deg", math.nan)
+        s = measured.get("pm_deg", math.nan)
+        if not abs(p - s) <= BOUND_DEG:
+            misses.append(Miss("pm_deg", corner, p, s, ratio(p, s), math.nan,
+                               offset_deg=p - s))
 
         # output common mode
         vocm   = measured.get("vocm_v", math.nan)
@@ -183,6 +210,9 @@ def miss_line(miss):
     if miss.figure in BIAS_FIGURES:
         offset = "unknown" if math.isnan(miss.offset_mv) else f"{miss.offset_mv:+.1f} mV"
         line += f", offset {offset} (bound {BOUND_MV} mV)"
+    if miss.figure == "pm_deg":
+        offset = "unknown" if math.isnan(miss.offset_deg) else f"{miss.offset_deg:+.1f} deg"
+        line += f", difference {offset} (bound {BOUND_DEG} deg)"
     return line
 
 
@@ -192,7 +222,7 @@ def report(predicted, simulated, corners, misses):
 
     # figure table
     rows = [["figure", *corners, "worst"]]
-    for figure in COMPARED:
+    for figure in RELATIVE:
         row, worst = [figure], 0.0
         for corner in corners:
             p = predicted.get(corner, {}).get(figure, math.nan)
@@ -202,6 +232,18 @@ def report(predicted, simulated, corners, misses):
         row.append(percent_text(worst))
         rows.append(row)
     lines += aligned(rows)
+    lines.append("")
+
+    # phase margin
+    rows = []
+    for corner in corners:
+        p = predicted.get(corner, {}).get("pm_deg", math.nan)
+        s = simulated.get(corner, {}).get("pm_deg", math.nan)
+        rows.append(["pm_deg", corner, f"{value_text(p)} / {value_text(s)} deg",
+                     "difference unknown" if math.isnan(p - s)
+                     else f"difference {p - s:+.1f} deg",
+                     f"bound {BOUND_DEG} deg"])
+    lines += aligned(rows, left=2)
     lines.append("")
 
     # output bias
@@ -225,14 +267,16 @@ def report(predicted, simulated, corners, misses):
     # verdict
     tolerance = f"{100 * TOLERANCE:g}%"
     if not misses:
-        lines.append(f"check-prediction: every figure within {tolerance} at every corner")
+        lines.append(f"check-prediction: every figure within {tolerance} at every corner, "
+                     f"phase margin within {BOUND_DEG} deg")
     else:
         lines += [miss_line(miss) for miss in misses]
         missed_corners = sorted({miss.corner for miss in misses}, key=list(corners).index)
         noun = "miss" if len(misses) == 1 else "misses"
         lines.append(f"check-prediction: {len(misses)} {noun} at {len(missed_corners)} of "
                      f"{len(corners)} corners ({', '.join(missed_corners)}), "
-                     f"tolerance {tolerance}, bias bound {BOUND_MV} mV")
+                     f"tolerance {tolerance}, margin bound {BOUND_DEG} deg, "
+                     f"bias bound {BOUND_MV} mV")
     return "\n".join(lines) + "\n"
 
 
@@ -243,18 +287,24 @@ def check(render, corners, predictions_path, folder, workers=None):
     """Simulate each corner's bench and compare it with the predictions.
 
     A corner whose run fails keeps the figures it printed before failing;
-    the rest are missing and so are misses. Returns the report, the misses
-    and the failed runs by corner."""
+    the rest are missing and so are misses, and so are the loop figures of
+    a corner whose probe gives none. Returns the report, the misses and the
+    failed runs and probes by corner."""
     corners = list(corners)
     if not corners:
         raise PredictionError("no corner to check")
     predicted = load_predictions(predictions_path)
 
+    # probe files of an earlier run
     folder = Path(folder)
+    for corner in corners:
+        for kind in PROBE_KINDS:
+            (folder / corner / f"{PREDICTION_PROBE}_{kind}.txt").unlink(missing_ok=True)
+
     decks = {corner: render(corner) for corner in corners}
     outputs, failed = run.run_each(decks, folder, workers)
 
-    simulated = {}
+    simulated, unprobed = {}, {}
     for corner in corners:
         out_path = folder / corner / f"{run.BENCH}.out"
         if corner in failed:
@@ -265,12 +315,20 @@ def check(render, corners, predictions_path, folder, workers=None):
             simulated[corner] = parse_figures(outputs[corner], COMPARED + BIAS_FIGURES)
         except PredictionError as failure:
             raise PredictionError(f"{out_path}: {failure}") from None
+        try:
+            simulated[corner] |= loop_figures(folder / corner)
+        except MeasureError as failure:
+            unprobed[corner] = failure
 
     misses = compare(predicted, simulated, corners)
     text = report(predicted, simulated, corners, misses)
     for corner, failure in failed.items():
         text += f"check-prediction: FAIL: run at {corner} failed: {failure}\n"
-    return text, misses, failed
+    for corner, failure in unprobed.items():
+        unstable = "unstable, " if isinstance(failure, measure.Unstable) else ""
+        text += (f"check-prediction: FAIL: loop probe at {corner} gives no margin: "
+                 f"{unstable}{failure}\n")
+    return text, misses, failed | unprobed
 
 
 def _printed_numbers(text):

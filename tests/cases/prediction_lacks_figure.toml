@@ -24,6 +24,8 @@ branch_ua     = 120
 sink_ua       = 40
 ugf_mhz       = 139.795
 slew_v_per_us = 49.6163
+loop_ugf_mhz  = 68.2208
+pm_deg        = 81.847
 
 [nominal.ss_hot]
 gain_db       = 60.9754
@@ -45,3 +47,5 @@ branch_ua     = 120
 sink_ua       = 40
 ugf_mhz       = 123.788
 slew_v_per_us = 49.6163
+loop_ugf_mhz  = 59.3916
+pm_deg        = 82.3022

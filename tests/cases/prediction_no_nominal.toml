@@ -24,3 +24,5 @@ branch_ua     = 120
 sink_ua       = 40
 ugf_mhz       = 79.544
 slew_v_per_us = 49.6163
+loop_ugf_mhz  = 68.2208
+pm_deg        = 81.847

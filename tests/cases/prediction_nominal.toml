@@ -24,6 +24,8 @@ branch_ua     = 120
 sink_ua       = 40
 ugf_mhz       = 139.795
 slew_v_per_us = 49.6163
+loop_ugf_mhz  = 68.2208
+pm_deg        = 81.847
 
 [nominal.ss_hot]
 gain_db       = 60.9754
@@ -46,6 +48,8 @@ branch_ua     = 120
 sink_ua       = 40
 ugf_mhz       = 123.788
 slew_v_per_us = 49.6163
+loop_ugf_mhz  = 59.3916
+pm_deg        = 82.3022
 
 [nominal.ff_cold]
 gain_db       = 60.9754
@@ -68,6 +72,8 @@ branch_ua     = 120
 sink_ua       = 40
 ugf_mhz       = 155.21
 slew_v_per_us = 49.6163
+loop_ugf_mhz  = 77.3612
+pm_deg        = 81.4954
 
 [tail_halved.tt]
 gm_m1_us      = 688.145

@@ -200,10 +200,12 @@ cells are listed below.
 `make check-prediction` holds `cds_amp_probe` in phi2 with the preset open
 and runs ngspice at the three corners, one run folder and one thread each.
 It compares gm and ro of m1, mt, m3, m5, m7 and m9, gm of mvb, the tail, source and
-sink currents, the unity-gain frequency with the gain-2 loading and the slew
-rate with `predictions.toml`, and fails when any lies more than 25% off or
-when the output common mode is more than 10 mV from `vocm`. The results are
-in the sizing notes (*cds_amp first sizing*, section 2).
+sink currents, the unity-gain frequency with the gain-2 loading, the slew
+rate and the crossover of the gain-2 loop with `predictions.toml`, and fails
+when any lies more than 25% off, when the loop's phase margin (from the same
+double-injection probe as the loop bench) lies more than 5 deg off, or when
+the output common mode is more than 10 mV from `vocm`. The results are in the
+sizing notes (*cds_amp first sizing*, section 2).
 
 ## 5 Benches
 
