@@ -149,8 +149,15 @@ def main(arguments):
             write_report(arguments.report, side_by_side(committed, least, design_spec, command,
                                                         len(history), runs, written=False))
         return 3
-    state = "feasible" if best.feasible else "not feasible: it misses a constraint"
-    print(f"Best: evaluation {best.index + 1}, {best.energy_pj:.2f} pJ, {state}")
+    if not best.feasible:
+        print(f"Least penalised: evaluation {best.index + 1}, {best.energy_pj:.2f} pJ, not "
+              f"feasible; nothing is written", flush=True)
+        print(refine.summary_line(best, "its misses"))
+        if arguments.report:
+            write_report(arguments.report, side_by_side(committed, best, design_spec, command,
+                                                        len(history), runs, written=False))
+        return 3
+    print(f"Best: evaluation {best.index + 1}, {best.energy_pj:.2f} pJ, feasible")
     out = Path(arguments.out) if arguments.out else Path(arguments.sizing).parent
     for path in report.write(best.result, out, command):
         print(f"wrote {path}")
