@@ -52,13 +52,20 @@ def main(argv=None):
     charts.add_argument("--vds", type=float, default=0.9, help="drain-source voltage magnitude (V)")
     charts.add_argument("--vsb", type=float, default=0.0, help="source-bulk voltage magnitude (V)")
 
-    sizer = commands.add_parser("size", help="size a topology for a spec file")
-    sizer.add_argument("spec")
-    sizer.add_argument("--topology", required=True)
-    sizer.add_argument("--tables", default="build/tables")
+    sizer = commands.add_parser(
+        "size", help="size a topology for a spec file",
+        description="Size a topology for a spec file and write sizing.toml and "
+                    "predictions.toml. A spec that the topology cannot meet ends with a named "
+                    "infeasibility, exit code 3 and no file written.")
+    sizer.add_argument("spec", help="the spec file, e.g. specs/cds_amp.toml")
+    sizer.add_argument("--topology", required=True, help="the topology: folded_cascode")
+    sizer.add_argument("--tables", default="build/tables",
+                       help="folder of the gm/ID tables, CORNER.npz (default build/tables)")
     sizer.add_argument("--crossing", action="append", default=None,
-                       help="crossing corners the switches are held to (default ss_cold)")
-    sizer.add_argument("--out", default="designs/cds_amp")
+                       help="crossing corners the switches are held to, repeatable "
+                            "(default ss_cold)")
+    sizer.add_argument("--out", default="designs/cds_amp",
+                       help="folder of the written files (default designs/cds_amp)")
 
     refiner = commands.add_parser("refine", help="refine a sizing with Nelder-Mead on ngspice runs")
     refiner.add_argument("spec")

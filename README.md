@@ -91,6 +91,15 @@ predicts the margin of each loop state (preset, phi1 and phi2), the
 saturation margin with the outputs at the preset level, and the output
 common-mode error at the end of the first phi2.
 
+Another spec is sized in a design folder of its own, so the committed
+`cds_amp` is never overwritten:
+
+    make DESIGN=designs/NAME SPEC=specs/NAME.toml size netlist benches check-prediction
+
+This writes `designs/NAME/sizing.toml` and `predictions.toml`, and the
+netlists, benches and prediction runs under `build/designs/NAME/`.
+`jiago size --help` lists every option of the command.
+
 A specification that the topology cannot meet stops with a named
 infeasibility, exit code 3 and no file written. The names are listed below.
 
@@ -283,9 +292,15 @@ cell, the ring and the place named.
 
 | Target | Result |
 |---|---|
+| `make` | the venv, the tables, every netlist, bench and layout |
+| `make venv` | `build/venv`, the project's own Python environment |
+| `make install` | jiago and the pinned packages of `constraints.txt` in `build/venv` |
 | `make tables` | `build/tables/CORNER.npz` for every corner of the spec file |
 | `make crossings` | `build/tables/ss_cold.npz` |
+| `make plots` | the gm/ID design charts in `build/plots` |
 | `make size` | `designs/cds_amp/sizing.toml` and `predictions.toml` |
+| `make refine` | the refinement on ngspice runs, its table in `doc/refine_table.rst` |
+| `make mc` | 1000 mismatch samples of the mc bench in `build/mc` |
 | `make netlist` | `build/netlist/CELL.spice` from `templates/netlist/` |
 | `make benches` | `build/benches/BENCH.sp` from `templates/bench/` |
 | `make layout` | `build/gds/CELL.gds` from the gdstk generators |
@@ -294,3 +309,4 @@ cell, the ring and the place named.
 | `make test` | the pytest suite |
 | `make signoff` | `signoff run signoff/cds_amp.toml` |
 | `make pending` | the open items |
+| `make clean` | removes `build/`, the venv included |
