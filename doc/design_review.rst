@@ -680,6 +680,13 @@ The findings are listed below in the form of section 1.
        mode no longer sits low in the first phi2. The bigstep bench then
        settled in 26.3 ns at tt and 20.7 ns at ff_cold, while ss_hot still
        ended 0.52% short, so the row stays unmet on the schematic.
+       With the loop margin predicted without the closed-loop zero, two
+       attempts that hold 0.5 V a side were simulated, with 0.184% and
+       0.225% of final error at ss_hot, and two refinements of 60
+       evaluations each with the guard for extraction found points inside
+       the band only with the unity-gain frequency under its limit at
+       ss_hot. The best settled in 68.8 ns with 98.3 MHz (*cds_amp
+       refinement*, section 3). The row stays unmet.
      - Bigstep bench, row settle_input_step (written, run in CI), which
        fails on the schematic and is listed in ``signoff/pending``.
    * - 23

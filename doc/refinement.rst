@@ -21,11 +21,12 @@ method, the result of the full refinement on the first sizing and its cost.
 ------------------
 
 The committed ``sizing.toml`` holds a ``[choices]`` table: what the design
-was built from. The refinement reads it back and rebuilds the design, and it
-refuses a file whose devices do not follow from its choices. It varies the
-ten choices below in scaled units, starting from the file's values. Each
-step of the starting simplex is 0.25 of a scaled unit. Every value is
-clipped to its bounds and rounded to its grid before the design is built.
+was built from, written to 12 digits so that the devices rebuild exactly.
+The refinement reads it back and rebuilds the design, and it refuses a file
+whose devices do not follow from its choices. It varies the ten choices
+below in scaled units, starting from the file's values. Each step of the
+starting simplex is 0.25 of a scaled unit. Every value is clipped to its
+bounds and rounded to its grid before the design is built.
 
 .. list-table::
    :header-rows: 1
@@ -46,171 +47,243 @@ clipped to its bounds and rounded to its grid before the design is built.
      - 8 to 20, 6 to 18, 6 to 20 per V
      - 4 per V
      - 0.1 per V
-   * - ``load_um``, length of sources and sinks
+   * - ``load_um``, length of the sinks
      - 0.5 to 2 um
      - 0.5 um
      - 0.05 um
-   * - ``cmfb_pair_ua``, common-mode pair current
-     - 5 to 60 uA
-     - a factor of 2
-     - 0.1 uA
+   * - ``source_um``, length of the sources and the ``vbias`` diode
+     - 0.25 to 2 um
+     - 0.25 um
+     - 0.05 um
+   * - ``cascode_headroom_mv``, VDS of sources and sinks over their VDSAT
+     - 30 to 150 mV
+     - 20 mV
+     - 1 mV
    * - ``ccm_ff``
-     - 100 to 3000 fF
-     - a factor of 2
+     - 0 to 2000 fF
+     - 200 fF
      - 10 fF
    * - ``cc_ff``
      - 25 to 200 fF
      - a factor of 2
      - 5 fF
-   * - ``wake_ratio``, assist over ``md``
-     - 2 to 20
-     - 4
-     - 0.5
 
-Cf stays at the value that the noise row set in the first sizing. The
-cascode length stays at 0.5 um.
+Cf stays at the value that the noise row set in the first sizing, and the
+width of the tail's reference chain and the ``vbias`` feed stay at the
+first sizing's, which the static common-mode error set. The cascode length
+stays at 0.5 um.
 
 1.2 One evaluation
 ------------------
 
-Each point goes through the sizer's own draft, grid snapping, common-mode
-balance and switch sizing (``jiago.refine.build``). The bias model balances
-the common-mode pair at ss_hot only. A small error there moves the output
-common mode by tens of mV once the loop runs, by the factor of finding 21 of
-the design review. So the tail of the pair, ``mct``, is then trimmed on
-simulation: the ``ac`` bench runs at the three corners at the current trim
-and at 1.05 times it. The trim then takes one linear step along that slope
-to where the middle of the static output common-mode errors over the
-corners is zero. Where a run gives no figure, the trim stays.
-
-In the ``make refine`` run of section 2, the first evaluation trimmed the
-committed sizing by 1.0287. The static errors moved from -7.7 mV, -3.8 mV and
-+0.2 mV (ff_cold, tt, ss_hot) to -4.4 mV, -0.04 mV and +4.5 mV. The output
-common mode at the end of the first phi2 moved from 104.8 mV, 52.2 mV and
-12.6 mV to 59.3 mV, 0.4 mV and 72.8 mV.
-
-The seven signoff decks (``op``, ``ac``, ``loop``, ``cmloop``, ``step``,
+Each point goes through the sizer's own draft, grid snapping, ``vbias``
+balance, preset switch and phase switch sizing (``jiago.refine.build``). The
+seven signoff decks (``op``, ``ac``, ``loop``, ``cmloop``, ``step``,
 ``bigstep``, ``wake``) then run at the three corners: 21 runs in parallel,
 one ngspice thread and one folder a run. Each deck holds the corner's model
 files, included directly, and the schematic netlists. The corner's supply
 goes last, as signoff puts it, since ngspice keeps the last ``.param`` of a
 name. Each run starts with the kit's ngspice start-up settings
 (``ngbehavior=hsa``), as signoff's runs do, and the posts of the signoff run
-read the figures. For the committed sizing, the ac deck at ss_hot was
-compared with signoff's own run, and it was the only deck compared. With the
-kit's settings it gave signoff's 59.6187 dB and 118.924 MHz. Without them it
-gave 59.887 dB and 118.96 MHz.
+read the figures.
 
 1.3 Objective and constraints
 -----------------------------
 
 The objective is the energy of one CDS sample at ss_hot. The wake bench
 integrates the supply power from the rise of en to the end of the settled
-first phi2: the bias wait with its wake assists, phi1, and phi2 up to the
-0.1% point. It prints this as ``wake.energy_pj``. A test holds the figure
-to the op bench's supply current times the wake bench's on-time at 1.62 V,
-within 5%.
+first phi2: the bias wait, phi1, and phi2 up to the 0.1% point. It prints
+this as ``wake.energy_pj``. A test holds the figure to the op bench's supply
+current times the wake bench's on-time at 1.62 V, within 5%.
 
-Each constraint is a relative shortfall against its target, 0 when met:
+Each constraint is a relative shortfall against its target, 0 when met. The
+targets carry the guard for extraction, 10% on the linear rows (the gain by
+its linear ratio) and 5 deg on the phase margins:
 
-- every binding row at every corner, with the 20% design margin (the gain by
-  the linear ratio);
-- the common-mode margin in phi1 and in phi2, each at 54 deg;
+- every binding row at every corner;
+- the common-mode margin of the preset, phi1 and phi2 states, each at
+  50 deg;
 - the output common mode at the end of the first phi2 (the own row
-  vocm_first) at 16.7 mV, with nominal devices; its 20 mismatch samples are
+  vocm_first) at 18.2 mV, with nominal devices; its 20 mismatch samples are
   left to signoff;
-- the final error of the input step at 0.083% (the 0.1% band with the
-  margin). The row gives no settling time while that error is outside the
+- the final error of the input step at 0.091% (the 0.1% band with the
+  guard). The row gives no settling time while that error is outside the
   band, and this figure keeps the search informed there.
 
 The penalised objective is the energy over 100 pJ, plus 10 times the sum of
 the shortfalls, plus 1 for each figure that a run did not give. A point with
 no design or no runs scores 1000.
 
-The best point is the least-energy point that meets every constraint, and
-where there is none, the least penalised one. A point whose run failed, or
-that left any figure out, is never the best. Of equal objectives the earlier
-point wins. When no point gives every figure, nothing is written and the
-command exits with 3. Otherwise the best point is written to ``sizing.toml``
-and ``predictions.toml`` (re-predicted at the refined sizes), and ``make
-refine`` runs the prediction check on them. The predicted common-mode margin
-without Ccm is printed for every point that becomes the best, but it
-constrains nothing.
+The best point is the least-energy point that meets every constraint. The
+20% design margin is a goal: between points of equal objective, the one with
+the smaller shortfall against the 20% targets wins, and then the earlier
+one. Every point that becomes the best prints each row's margin over its
+limit at the worst corner. A point whose run failed, or that left any figure
+out, is never the best. Only a point that meets every constraint is written
+to ``sizing.toml`` and ``predictions.toml`` (re-predicted at the refined
+sizes), and ``make refine`` then runs the prediction check on them. Where no
+point meets every constraint, the least penalised complete point is reported
+with its misses and the side-by-side table, nothing is written, and the
+command exits with 3.
 
 
-2 Result on the first sizing
-============================
+2 Result on the committed sizing
+================================
 
 .. include:: refine_table.rst
 
-The table above comes from ``make refine`` on the committed first sizing
-(2026-12-21, eight cores, 12.7 minutes). None of the 60 evaluations gave
-every figure, so nothing was written, the command exited with 3, and the
-committed sizing is still the first sizing. The table sets the starting
-sizing beside the least penalised evaluation, number 52.
+The table above comes from ``make refine`` on the committed sizing (the
+first sizing with the redrawn common-mode loop, 2026-12-21, six cores).
+None of the 60 evaluations met every constraint, so nothing was written,
+the command exited with 3, and the committed sizing is still the first
+sizing. The table sets the starting sizing beside the least penalised
+complete evaluation, number 54. The same 60 points were first evaluated by
+a run of the same commit on four cores, which took 24 minutes (23 s an
+evaluation).
 
-- **The input step.** Every evaluation left the input step at ss_hot without
-  a settling time. Its final error there ran from 0.219% (evaluation 59) to
-  1.42%, against the 0.1% band, so no point could be the best (finding 22 of
-  the design review).
-- **The first-phi2 common mode against the common-mode margin.** The search
-  found how to trade one for the other: less pair current, less Ccm and more
-  Cc. Eight evaluations met vocm_first's 20 mV at all three corners with
-  nominal devices, the best with 11.5 mV (evaluation 59). Their common-mode
-  margins were 26.9 deg to 35.9 deg, against the 45 deg limit. Of the points
-  that kept 45 deg, the least worst-corner error was 31.7 mV
-  (evaluation 57). This is the trade that finding 21 predicts, since the
-  error falls only as the common-mode crossover rises.
-- **Energy.** The energies ran from 148 pJ to 251 pJ. Evaluation 52 drew
-  435 uA at ss_hot, 18% less than the starting sizing's 528 uA, at about the
-  same UGF x C_load / I (271 against 268 MHz pF / mA). It gave up margins
-  for that: its UGF at ss_hot is 99.1 MHz, under the limit, and its
-  common-mode margin is 30.8 deg.
-- **Margin without Ccm.** No point became the best, so none printed it.
-  The first sizing predicts 11.9 deg to 12.4 deg without Ccm.
-- **The two faults.** Both faults were run on the committed first sizing only,
-  since no refined sizing was written. They are run by ``signoff run`` in CI
-  (*cds_amp schematic figures*).
+The input step's final error at ss_hot was short at every point, and the
+points that came nearest its band gave up unity-gain frequency at ss_hot
+for it. A second run of 60
+evaluations started from the least penalised point of the first
+(evaluation 53, its objective 6.44) on six cores, which took 20 minutes
+(20 s an evaluation). It found no point that meets every constraint either.
+Its least penalised point, evaluation 34, is given in section 3 with the
+others.
 
 
-3 Time
+3 The input step at 0.5 V a side
+================================
+
+The row settle_input_step moves each output 0.5 V from ``vocm``, to 1.31 V
+and 0.31 V at ss_hot, and judges the final value against twice the settled
+value of the 0.25 V step. The 0.1% band therefore asks that the loop gain at
+0.5 V a side fall no further than about a third below its value at
+0.25 V a side: at 60 dB and a feedback factor of 0.475 the step itself ends
+about 0.2% short, and the larger step may end no more than 0.1% shorter.
+
+The attempts below were simulated with every binding-row bench at the three
+corners, each point built by ``jiago.refine.build`` from the choices shown
+and run by ``jiago.refine.evaluate`` (2026-12-21). Room is the sizing's
+predicted VDS over VDSAT of the worse output cascode at 0.5 V a side at
+ss_hot. The figures are those of ss_hot, the corner that binds.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Point
+     - Choices changed from the committed sizing
+     - Room (mV)
+     - Final error
+     - Settling
+     - UGF
+     - Gain
+   * - Committed sizing
+     - none
+     - -67
+     - 0.514%
+     - none
+     - 118.3 MHz
+     - 59.6 dB
+   * - Attempt 1
+     - cascode headroom 60 mV, sources at gm/ID 14, sinks at 18
+     - 13
+     - 0.184%
+     - none
+     - 114.4 MHz
+     - 57.5 dB
+   * - Attempt 2
+     - as attempt 1, with 0.35 um sources and 175 uA of tail
+     - 13
+     - 0.225%
+     - none
+     - 126.5 MHz
+     - 56.1 dB
+   * - Attempt 3, first refinement, evaluation 54
+     - tail 127.6 uA, branch ratio 1.215, cascodes at 14.9, sources at 14.4,
+       sinks at 11.7, 0.6 um loads, 0.55 um sources, headroom 75 mV,
+       Ccm 60 fF, Cc 35 fF
+     - -9
+     - 0.097%
+     - 97.7 ns
+     - 95.1 MHz
+     - 60.1 dB
+   * - Attempt 4, second refinement, evaluation 34
+     - tail 121.5 uA, branch ratio 1.215, cascodes at 14.7, sources at 12.9,
+       sinks at 13.3, 0.55 um loads, 0.6 um sources, headroom 77 mV,
+       Ccm 60 fF, Cc 40 fF
+     - not computed
+     - 0.0965%
+     - 68.8 ns
+     - 98.3 MHz
+     - 62.5 dB
+
+The room at 0.5 V a side is not what binds. Attempts 1 and 2 hold the
+output cascodes saturated there by their own prediction, yet their final
+errors are 0.18% and 0.23%, because the higher gm/ID that buys the room
+costs gain (57.5 dB and 56.1 dB). The points that end inside the band raise
+the gain instead, with longer sources and sinks and less current (60 dB to
+62.5 dB), and every such point in both refinements gave up unity-gain
+frequency at ss_hot: the best reaches 98.3 MHz, under the 100 MHz limit
+itself, and settles the input step in 68.8 ns, since its final value sits
+just inside the band. Raising the tail of that family of points by 11%
+(the second point of the second refinement) met the unity-gain frequency
+and took the final error back out to 0.136%. Attempts 1 and 2 also drew
+less current over the slot than predicted (334 uA to 367 uA against 459 uA
+and 518 uA) and left the first-phi2 common mode off at ff_cold (35.9 mV and
+43.0 mV), and so did attempt 3 (89.2 mV); the cause was not analysed.
+Attempt 4 keeps it (9.9 mV at ff_cold).
+
+The row is therefore unmet on the schematic. The four attempts and the two
+refinements show the trade between the gain that the band needs and the
+unity-gain frequency at ss_hot; they do not prove that no point of this
+topology meets both, since each refinement moved only a few percent from
+its start. The best figure is 68.8 ns with the UGF 1.7% under its own limit
+(attempt 4), and the committed sizing keeps every other row.
+
+
+4 Time
 ======
 
-One evaluation builds the design, runs the two trim batches (three static
-runs each) and then the 21 bench runs. The times below were taken on two
-cores with ``taskset -c 0,1`` on the working tree of 2026-12-21.
+One evaluation builds the design and then runs the 21 bench runs. The times
+below were taken on the working tree of 2026-12-21.
 
-- The three-evaluation test of CI (``tests/test_refine.py``) took 161 s at
-  commit 6e3ac1a, before the runs took the kit's start-up settings. That
-  holds the run of the starting sizing (38 s), three evaluations of 36 s to
-  43 s each, and the rebuild of the start.
-- At about 40 s an evaluation, a full refinement on two cores would take
-  about 40 minutes. It was not run on two cores. The run above used eight
-  cores and took 12.7 minutes.
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Cores
+     - Time
+   * - One evaluation, inside the three-evaluation test of CI, on the first
+       version of the common-mode loop (not timed again)
+     - two
+     - 36 s to 43 s
+   * - ``make refine``, 60 evaluations from the committed sizing
+     - four
+     - 24 minutes (23 s an evaluation)
+   * - The second refinement, 60 evaluations
+     - six
+     - 20 minutes (20 s an evaluation)
+
+No full refinement was run on two or on eight cores. At about 40 s an
+evaluation a full refinement on two cores would take about 40 minutes.
 
 
-4 Misses
+5 Misses
 ========
 
-1. **No refined sizing.** The refinement found no point that gives every
-   figure, so the refined sizing, its prediction check and the re-run of
-   the two faults on it do not exist yet. Both rows that block it are out of
-   reach within this architecture and sizing space, and they are printed as
-   unmet (findings 21 and 22 of the design review).
+1. **No refined sizing.** Neither refinement found a point that meets every
+   constraint, so no refined sizing, prediction check on it or fault run on
+   it exists, and the committed sizing is the first sizing.
 2. **The first-phi2 common mode with nominal devices only.** The search
    judges vocm_first at nominal devices. Its 20 mismatch samples would cost
    20 more transient runs an evaluation, so they are left to signoff.
 3. **The slot's schedule is fixed.** The bias wait is the bench's 200 ns,
-   so a faster wake is not rewarded. The wake-assist ratio changes only the
-   current drawn in that wait, and the release errors of the wake bench are
-   not constraints.
-4. **A rough landscape.** The choices are rounded to their grids, and the
-   bias model goes wrong for some combinations of gm/ID. In a trial
-   evaluation on the working tree (tail 170 uA, cascodes at 14, sources at
-   14 and sinks at 16 per V, 0.75 um loads), the supply drew 313 uA at tt
-   where the design asks for at least 425 uA for the sources alone.
-   Nelder-Mead treats such a point like any other, and in 60 evaluations
-   it moved little: each choice stayed within 8% (the wake-assist ratio) to
-   37% (Ccm) of its bounded range.
+   so a faster wake is not rewarded, and a point whose wake draws little
+   current during the wait is rewarded for it.
+4. **A local search.** Nelder-Mead in ten dimensions with 60 evaluations
+   moved each choice only a few percent from its start in both runs, and
+   points whose bias network leaves the tables' model (attempt 1 drew
+   334 uA over the slot against 459 uA predicted) are treated like any
+   other.
 5. **The starting simplex.** Each starting step goes up one quarter of a
    scaled unit. It goes down only where the start sits on its upper bound.

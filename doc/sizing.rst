@@ -329,3 +329,7 @@ The committed sizing keeps the margins of the other binding rows. Whether
 the output stacks clip at 0.5 V a side is left to the bigstep bench, which
 measures settling against the ideal final value, and the row stays pending
 until then.
+
+The second and third of these were later remade on the redrawn common-mode
+loop and simulated with every binding-row bench, once the loop margin was
+predicted without the closed-loop zero (*cds_amp refinement*, section 3).
