@@ -253,10 +253,13 @@ below were taken on the working tree of 2026-12-21.
    * - Run
      - Cores
      - Time
-   * - One evaluation, inside the three-evaluation test of CI, on the first
-       version of the common-mode loop (not timed again)
+   * - One evaluation of the committed sizing (``jiago.refine.evaluate``
+       with two workers, ``taskset -c 0,1``)
      - two
-     - 36 s to 43 s
+     - 44.5 s
+   * - The same with eight workers, no ``taskset``, while one other job ran
+     - eight
+     - 17.0 s
    * - ``make refine``, 60 evaluations from the committed sizing
      - four
      - 24 minutes (23 s an evaluation)
@@ -264,8 +267,9 @@ below were taken on the working tree of 2026-12-21.
      - six
      - 20 minutes (20 s an evaluation)
 
-No full refinement was run on two or on eight cores. At about 40 s an
-evaluation a full refinement on two cores would take about 40 minutes.
+No full refinement was run on two or on eight cores. At 44.5 s and 17.0 s
+an evaluation, a full refinement would take about 45 minutes on two cores
+and about 17 minutes on eight.
 
 
 5 Misses
