@@ -178,14 +178,14 @@ class _Half:
         return self.shapes + mirrored
 
 
-def _add(cell, name, box):
+def add_shape(cell, name, box):
     target = layer(name)
     x0, y0, x1, y1 = box
     cell.add(gdstk.rectangle((x0, y0), (x1, y1), layer=target.layer, datatype=target.datatype))
 
 
-def _pin(cell, pins, net, metal, box):
-    _add(cell, f"{metal}.pin", box)
+def add_pin(cell, pins, net, metal, box):
+    add_shape(cell, f"{metal}.pin", box)
     label = layer(f"{metal}.label")
     centre = (snap((box[0] + box[2]) / 2), snap((box[1] + box[3]) / 2))
     cell.add(gdstk.Label(net, centre, layer=label.layer, texttype=label.datatype))
@@ -387,7 +387,7 @@ def unit_array(name, width, length, rows, kinds, partner, exits):
 
     cell = gdstk.Cell(name)
     for shape_name, box, _ in half.both(partner):
-        _add(cell, shape_name, box)
+        add_shape(cell, shape_name, box)
     frame = (snap(x_start - RIM), snap(-RIM), snap(-x_start + RIM), snap(top_capm + RIM))
     bars = {}
     for side, band in bands.items():
@@ -398,10 +398,10 @@ def unit_array(name, width, length, rows, kinds, partner, exits):
     for one in all_exits:
         pins_y0, pins_y1 = bands[one.side].pins
         if one.metal == "met4":
-            _pin(cell, pins, one.net, "met4", (snap(one.x - TRUNK_WIDTH / 2), pins_y0,
+            add_pin(cell, pins, one.net, "met4", (snap(one.x - TRUNK_WIDTH / 2), pins_y0,
                                                snap(one.x + TRUNK_WIDTH / 2), pins_y1))
         else:
-            _pin(cell, pins, one.net, "met3", (snap(one.x - PAD_WIDTH / 2), pins_y0,
+            add_pin(cell, pins, one.net, "met3", (snap(one.x - PAD_WIDTH / 2), pins_y0,
                                                snap(one.x + PAD_WIDTH / 2), pins_y1))
 
     # frame of the dummy ring, tied to vss, with a pin on either side
@@ -412,9 +412,9 @@ def unit_array(name, width, length, rows, kinds, partner, exits):
                 (frame[0], inner[3], frame[2], frame[3]),
                 (frame[0], inner[1], inner[0], inner[3]),
                 (inner[2], inner[1], frame[2], inner[3])):
-        _add(cell, "met3", box)
+        add_shape(cell, "met3", box)
     for x0 in (frame[0], snap(frame[2] - RIM)):
-        _pin(cell, pins, "vss", "met3", (x0, inner[1], snap(x0 + RIM), inner[3]))
+        add_pin(cell, pins, "vss", "met3", (x0, inner[1], snap(x0 + RIM), inner[3]))
 
     drops = {}
     for one in all_exits:
@@ -524,18 +524,18 @@ def _bars(cell, band, all_exits, frame):
     for net, y0, y1 in band.levels:
         y = snap((y0 + y1) / 2)
         if net is None:
-            _add(cell, "met3", (-shield_x - STRAP_WIDTH, y0, shield_x + STRAP_WIDTH, y1))
+            add_shape(cell, "met3", (-shield_x - STRAP_WIDTH, y0, shield_x + STRAP_WIDTH, y1))
             continue
         joined = [one for one in all_exits if one.net == net and one.side == band.side]
         xs = sorted(one.x for one in joined)
         box = (snap(xs[0] - BAR_PAST_DROP - TRUNK_WIDTH / 2), y0,
                snap(xs[-1] + BAR_PAST_DROP + TRUNK_WIDTH / 2), y1)
-        _add(cell, "met3", box)
+        add_shape(cell, "met3", box)
         bars[net] = box
         for one in joined:
             cut_name = "via2" if one.metal == "met2" else "via3"
             half = rule(f"{cut_name}_size") / 2
-            _add(cell, cut_name, (snap(one.x - half), snap(y - half),
+            add_shape(cell, cut_name, (snap(one.x - half), snap(y - half),
                                   snap(one.x + half), snap(y + half)))
     shields = [(y0, y1) for net, y0, y1 in band.levels if net is None]
     if band.side == "top":
@@ -543,7 +543,7 @@ def _bars(cell, band, all_exits, frame):
     else:
         near, far = frame[1], min(y0 for y0, _ in shields)
     for x0 in (-shield_x - STRAP_WIDTH, shield_x):
-        _add(cell, "met3", (x0, min(near, far), snap(x0 + STRAP_WIDTH), max(near, far)))
+        add_shape(cell, "met3", (x0, min(near, far), snap(x0 + STRAP_WIDTH), max(near, far)))
     return bars
 
 
@@ -654,7 +654,7 @@ def sc_cmfb_capacitors(table, source="sizing", name="sc_cmfb_capacitors"):
 
     if ccm is None:
         x0 = max(reference.frame[0], sense.frame[0])
-        _add(cell, "met3", (x0, 0.0, -x0, gap))
+        add_shape(cell, "met3", (x0, 0.0, -x0, gap))
     else:
         units["ccm"] = _draw_ccm(cell, ccm, block, gap, sense, sense_dy, reference)
 
@@ -682,7 +682,7 @@ def _draw_ccm(cell, part, block, gap, sense, sense_dy, reference):
     for box in boxes:
         _unit(drawn.put, box, "cmc", "vss", plate=False)
     for shape_name, box, _ in drawn.shapes:
-        _add(cell, shape_name, box)
+        add_shape(cell, shape_name, box)
     grow = rule("met3_over_capm")
     bx0 = min(box[0] for box in boxes)
     bx1 = max(box[2] for box in boxes)
@@ -691,10 +691,10 @@ def _draw_ccm(cell, part, block, gap, sense, sense_dy, reference):
     # The plate spans the wider frame too, so that no gap between Ccm and a
     # ring unit is left bare of met3 (capm.2b measures plate to plate).
     reach = max(-sense.frame[0], -reference.frame[0], snap(bx1 + grow))
-    _add(cell, "met3", (-reach, 0.0, reach, gap))
+    add_shape(cell, "met3", (-reach, 0.0, reach, gap))
     inset = patch_inset()
     strap = (snap(bx0 + inset), snap(by0 + inset), snap(bx1 - inset), snap(by1 - inset))
-    _add(cell, "met4", strap)
+    add_shape(cell, "met4", strap)
 
     # rails up the sides of Cc, then met2 arms under its shield straps to
     # the cmc drops
@@ -707,16 +707,16 @@ def _draw_ccm(cell, part, block, gap, sense, sense_dy, reference):
     arm = ARM_WIDTH / 2
     for sign in (-1, 1):
         x = sign * rail_x
-        _add(cell, "met4", (min(x - half, sign * strap[2]), snap(arm_y - half),
+        add_shape(cell, "met4", (min(x - half, sign * strap[2]), snap(arm_y - half),
                             max(x + half, sign * strap[2]), snap(arm_y + half)))
-        _add(cell, "met4", (snap(x - half), snap(arm_y - half), snap(x + half), snap(bar_y + half)))
-        _add(cell, "met3", (snap(x - half), snap(bar_y - half), snap(x + half), snap(bar_y + half)))
+        add_shape(cell, "met4", (snap(x - half), snap(arm_y - half), snap(x + half), snap(bar_y + half)))
+        add_shape(cell, "met3", (snap(x - half), snap(bar_y - half), snap(x + half), snap(bar_y + half)))
         for cut_name in ("via3", "via2"):
             cut = rule(f"{cut_name}_size") / 2
-            _add(cell, cut_name, (snap(x - cut), snap(bar_y - cut),
+            add_shape(cell, cut_name, (snap(x - cut), snap(bar_y - cut),
                                   snap(x + cut), snap(bar_y + cut)))
         outer = snap(x + sign * (rule("via2_size") / 2 + rule("met2_over_via2_one_way")))
-        _add(cell, "met2", (min(outer, sign * drop_x), snap(bar_y - arm),
+        add_shape(cell, "met2", (min(outer, sign * drop_x), snap(bar_y - arm),
                             max(outer, sign * drop_x), snap(bar_y + arm)))
     return boxes
 

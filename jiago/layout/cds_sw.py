@@ -21,7 +21,8 @@ from dataclasses import dataclass
 import gdstk
 
 from jiago import netlist
-from jiago.layout.capacitors import CDS_SW_PARTNER, Pin, cds_sw_capacitors
+from jiago.layout.capacitors import (CDS_SW_PARTNER, Pin, add_pin, add_shape,
+                                     cds_sw_capacitors)
 from jiago.layout.channel import PITCH, column_width, draw_block
 from jiago.layout.devices import parse_netlist
 from jiago.layout.layers import LAYERS, layer, rule, snap
@@ -110,11 +111,6 @@ def _box(x0, y0, x1, y1):
     return (x0, y0, x1, y1)
 
 
-def _add(cell, name, box):
-    target = layer(name)
-    cell.add(gdstk.rectangle(box[:2], box[2:], layer=target.layer, datatype=target.datatype))
-
-
 def _cut(shapes, name, x, y, net):
     half = rule(f"{name}_size") / 2
     shapes.append((name, _box(x - half, y - half, x + half, y + half), net))
@@ -154,14 +150,6 @@ def _flatten(cell, source, move=None):
         if move is not None:
             move(copied)
         cell.add(copied)
-
-
-def _pin(cell, pins, net, metal, box):
-    _add(cell, f"{metal}.pin", box)
-    label = layer(f"{metal}.label")
-    centre = (snap((box[0] + box[2]) / 2), snap((box[1] + box[3]) / 2))
-    cell.add(gdstk.Label(net, centre, layer=label.layer, texttype=label.datatype))
-    pins.setdefault(net, []).append(Pin(net, metal, tuple(box)))
 
 
 # ---------------------------------------------------------------------------
@@ -278,7 +266,7 @@ def assemble(name, array, parsed, partner, left, quiet=()):
     _flatten(cell, block_cell,
              lambda polygon: polygon.scale(1, -1, (0, 0)).translate(-axis, shift))
     for shape_name, box, _ in shapes:
-        _add(cell, shape_name, box)
+        add_shape(cell, shape_name, box)
 
     # pins: every signal port at the bottom edge, the supplies on their rails
     cell_pins = {}
@@ -287,12 +275,12 @@ def assemble(name, array, parsed, partner, left, quiet=()):
         if port in ports and port not in labelled:
             labelled.add(port)
             x = snap(x - axis)
-            _pin(cell, cell_pins, port, "met2",
+            add_pin(cell, cell_pins, port, "met2",
                  _box(x - column_width() / 2, block_box[1], x + column_width() / 2,
                       block_box[1] + PIN_LENGTH))
     for net, box in block.rail_boxes.items():
         if net in ports:
-            _pin(cell, cell_pins, net, "met1", moved_box(box))
+            add_pin(cell, cell_pins, net, "met1", moved_box(box))
     missing = [port for port in ports if port not in cell_pins]
     if missing:
         raise LayoutError(f"{name}: no pin drawn for {', '.join(missing)}")
