@@ -121,30 +121,19 @@ GAIN_INSIDE = pytest.mark.xfail(
     reason="no design sizes just inside the dc_gain limit: only the 2 um load reaches the "
            "gain, and no cascode bias keeps its loop phase margin, so phase_margin is "
            "raised first")
-HEADROOM_INSIDE = pytest.mark.xfail(
-    strict=True, raises=Infeasible,
-    reason="no design sizes just inside the headroom limit: above a swing of 0.40407 V the "
-           "cascode biases of the 0.5 um load that keep their 50 mV margin fall short of the "
-           "UGF target within the budget, so current_budget is raised first")
 BUDGET_INSIDE = pytest.mark.xfail(
     strict=True, raises=Infeasible,
     reason="no design sizes just inside the current budget limit: the tail that fits leaves "
            "too little of the budget for a tail chain and vbias feed that hold the static "
-           "output common-mode error within 10 mV, so cmfb_margin is raised first up to a "
-           "budget of 616.01 uA")
-PM_INSIDE = pytest.mark.xfail(
-    strict=True, raises=Infeasible,
-    reason="no design sizes just inside the phase margin limit: the search meets 73.8 deg "
-           "with the first cut's tail chain, and every tail chain and vbias feed that holds "
-           "the static common-mode error within 10 mV moves the tail current enough to miss "
-           "a row again, so cmfb_margin is raised; the search does not retry a smaller tail")
+           "output common-mode error within 10 mV, so cmfb_margin is raised first, from "
+           "515 uA to at least 538 uA")
 
 
 @pytest.mark.parametrize("case, figure", [
-    pytest.param("size_headroom_inside", None, marks=HEADROOM_INSIDE),
+    ("size_headroom_inside",    None),
     pytest.param("size_budget_inside", None, marks=BUDGET_INSIDE),
     pytest.param("size_gain_inside", "gain_db", marks=GAIN_INSIDE),
-    pytest.param("size_pm_inside", "pm_deg", marks=PM_INSIDE),
+    ("size_pm_inside",          "pm_deg"),
     ("size_cmfb_inside",        "cmfb_pm_preset_deg"),
     ("size_cmfb_static_inside", "cm_worst_v"),
     ("size_settle_inside",      "settle_s"),
@@ -176,7 +165,6 @@ def test_gain_just_inside_is_no_longer_dc_gain(size):
 
 
 @pytest.mark.parametrize("case, name", [
-    ("size_headroom_inside",    "current_budget"),
     ("size_budget_inside",      "cmfb_margin"),
 ])
 def test_case_beside_its_limit_names_what_fails_first(size, case, name):

@@ -147,10 +147,6 @@ def dominant_pole(values, load):
     return 1.0 / (2 * math.pi * values["rout_ohm"] * load)
 
 
-def feedforward_zero(values, design):
-    return values["gm"]["m1"] / (2 * math.pi * design.cf)
-
-
 def input_step_loop(values, design, gain):
     """Feedback factor, load and crossover of the input-step circuit.
 
@@ -160,7 +156,7 @@ def input_step_loop(values, design, gain):
     load = values["c_out_f"] + design.cf * (values["beta"] - beta)
     poles = (dominant_pole(values, load), values["fold_pole_hz"], values["cascode_pole_hz"])
     dc = values["gm"]["m1"] * values["rout_ohm"]
-    return beta, load, crossover(beta * dc, poles, (feedforward_zero(values, design),))
+    return beta, load, crossover(beta * dc, poles, ())
 
 
 # ---------------------------------------------------------------------------
@@ -228,20 +224,25 @@ def test_loop_crossover_near_beta_ugf(values):
 
 
 def test_loop_crossover_and_phase_margin(values, design):
-    zero = feedforward_zero(values, design)
+    """Three poles and no zero: the feedforward through Cf starts at the
+    Cs/Cf node, not at the gate where the loop is cut."""
     poles = (dominant_pole(values, values["c_out_f"]), values["fold_pole_hz"],
              values["cascode_pole_hz"])
     dc = values["beta"] * values["gm"]["m1"] * values["rout_ohm"]
-    frequency = crossover(dc, poles, (zero,))
+    frequency = crossover(dc, poles, ())
     assert values["loop_ugf_hz"] == pytest.approx(frequency, rel=1e-3)
 
     # dominant pole taken as a full 90 degrees
     fc = values["loop_ugf_hz"]
     rough = 90.0 - math.degrees(math.atan(fc / values["fold_pole_hz"])
-                                + math.atan(fc / values["cascode_pole_hz"])
-                                + math.atan(fc / zero))
+                                + math.atan(fc / values["cascode_pole_hz"]))
     assert values["pm_deg"] == pytest.approx(rough, abs=2.0)
-    assert values["pm_deg"] == pytest.approx(phase_margin(frequency, poles, (zero,)), abs=0.1)
+    assert values["pm_deg"] == pytest.approx(phase_margin(frequency, poles, ()), abs=0.1)
+
+    # a right-half-plane zero at gm1 / Cf would take the margin down by its
+    # own phase at the crossover, about 8 deg here
+    zero = values["gm"]["m1"] / (2 * math.pi * design.cf)
+    assert values["pm_deg"] - phase_margin(crossover(dc, poles, (zero,)), poles, (zero,)) > 5
 
 
 # ---------------------------------------------------------------------------

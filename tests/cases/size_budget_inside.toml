@@ -3,16 +3,15 @@
 # Current budget just over the sizing's need
 # ===========================================================================
 
-# Current budget lowered from 700 uA to 538 uA, over the 534.68 uA at which
-# a tail that fits with the design margin reaches the UGF target. What is
-# left holds no tail chain and vbias feed that keep the static output
-# common-mode error within 10 mV with three sigma of mismatch, so
-# cmfb_margin is raised for budgets up to 616.01 uA.
+# Current budget lowered from 700 uA to 515 uA, over the 512 uA at which
+# current_budget is raised. What is left holds no tail chain and vbias feed
+# that keep the static output common-mode error within 10 mV with three
+# sigma of mismatch, so cmfb_margin is raised; it still is at 538 uA.
 
 load_per_side_pf  = 1.0
 closed_loop_gain  = 2.0
 step_v            = 0.5
-current_budget_ua = 538
+current_budget_ua = 515
 
 [input_range]
 pixel_min_v            = 0.5

@@ -3,13 +3,13 @@
 # Current budget just under the sizing's need
 # ===========================================================================
 
-# Current budget lowered from 700 uA to 531 uA. Below a budget of
-# 534.68 uA no tail that fits with the design margin reaches the UGF target.
+# Current budget lowered from 700 uA to 512 uA. Budgets of 512 uA and less
+# raise current_budget; from 515 uA cmfb_margin is raised.
 
 load_per_side_pf  = 1.0
 closed_loop_gain  = 2.0
 step_v            = 0.5
-current_budget_ua = 531
+current_budget_ua = 512
 
 [input_range]
 pixel_min_v            = 0.5

@@ -3,9 +3,10 @@
 # Gain row reached only without the phase margin
 # ===========================================================================
 
-# Gain row raised from 55 dB to 61.5 dB. The loads up to 1 um fall short of
+# Gain row raised from 55 dB to 62.5 dB. The loads up to 1 um fall short of
 # the gain, and the 2 um load that reaches it misses the loop phase margin,
-# so phase_margin is raised. Rows from 60.251 dB to 63.003 dB raise it.
+# so phase_margin is raised. Rows of 62 dB size, rows of 62.25 dB to 63 dB
+# raise phase_margin, and 63.5 dB raises dc_gain.
 
 load_per_side_pf  = 1.0
 closed_loop_gain  = 2.0
@@ -38,7 +39,7 @@ cap     = "high"
 [[spec]]
 name   = "gain"
 figure = "ac.gain_db"
-min    = 61.5
+min    = 62.5
 unit   = "dB"
 
 [[spec]]

@@ -3,11 +3,8 @@
 # Phase margin row just within reach
 # ===========================================================================
 
-# Phase margin row raised from 60 deg to 61.5 deg, under the threshold row
-# of 61.541 deg. The noise row takes Cf to 0.45 pF. The search meets the
-# 73.8 deg target with the first cut's tail chain, where 136.3 uA flows;
-# the three-unit chain chosen afterwards for the static common-mode error
-# carries 163.3 uA, and the phase margin falls to 72.78 deg.
+# Phase margin row raised from 60 deg to 68.5 deg, under the rows of
+# 68.6 deg and more that no longer size.
 
 load_per_side_pf  = 1.0
 closed_loop_gain  = 2.0
@@ -52,7 +49,7 @@ unit   = "MHz"
 [[spec]]
 name   = "pm"
 figure = "loop.pm_deg"
-min    = 61.5
+min    = 68.5
 unit   = "deg"
 
 [[spec]]

@@ -3,8 +3,9 @@
 # Phase margin row just above reach
 # ===========================================================================
 
-# Phase margin row raised from 60 deg to 61.8 deg. The threshold is a row
-# of 61.541 deg.
+# Phase margin row raised from 60 deg to 68.8 deg. Rows of 68.5 deg size,
+# rows of 68.6 and 68.7 deg raise cmfb_margin, and from 68.8 deg
+# phase_margin is raised.
 
 load_per_side_pf  = 1.0
 closed_loop_gain  = 2.0
@@ -49,7 +50,7 @@ unit   = "MHz"
 [[spec]]
 name   = "pm"
 figure = "loop.pm_deg"
-min    = 61.8
+min    = 68.8
 unit   = "deg"
 
 [[spec]]

@@ -3,8 +3,9 @@
 # Settling row just shorter than the budget allows
 # ===========================================================================
 
-# Settling row cut from 50 ns to 20.3 ns, with the 700 uA budget kept. The
-# threshold is a row of 20.389 ns.
+# Settling row cut from 50 ns to 16 ns, with the 700 uA budget kept. Rows
+# of 18 ns size, a row of 17 ns raises cmfb_margin, and rows of 16 ns and
+# less raise settling.
 
 load_per_side_pf  = 1.0
 closed_loop_gain  = 2.0
@@ -61,7 +62,7 @@ unit   = "deg"
 [[spec]]
 name   = "settle"
 figure = "step.settle_ns"
-max    = 20.3
+max    = 16
 unit   = "ns"
 
 [[spec]]

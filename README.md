@@ -119,16 +119,14 @@ sampled at the end of reset plus the amplify-phase noise) within its row, so
 the tables and on two estimates that the tables do not hold: 0.25 fF/um of
 gate overlap and 0.5 fF/um of junction capacitance on every source and drain.
 
-Twelve test cases are listed misses, reported by pytest as xfailed. Four are
+Ten test cases are listed misses, reported by pytest as xfailed. Two are
 specs just inside one infeasibility limit that still do not size, because
 another limit binds first. They are listed below.
 
 | Case | Limit bracketed | What is raised instead |
 |---|---|---|
 | `size_gain_inside` | dc_gain | phase_margin: only the 2 um load reaches the gain, and no cascode bias keeps its loop phase margin |
-| `size_headroom_inside` | headroom | current_budget: the cascode biases that keep their 50 mV margin at that swing fall short of the UGF target |
 | `size_budget_inside` | current_budget | cmfb_margin: the tail that fits leaves too little of the budget for a tail chain and `vbias` feed that hold the static common-mode error within 10 mV |
-| `size_pm_inside` | phase_margin | cmfb_margin: every tail chain and `vbias` feed that holds the static error moves the tail current enough to miss a row, and the search does not retry a smaller tail |
 
 The others are:
 
