@@ -6,7 +6,7 @@ import argparse
 import sys
 from pathlib import Path
 
-from jiago import kit, netlist, plots, sizing, spec, tables
+from jiago import kit, netlist, sizing, spec, tables
 from jiago.layout import build
 from jiago.layout.primitives import LayoutError
 from jiago.spice.models import ModelError
@@ -125,6 +125,8 @@ def main(argv=None):
             from jiago import bench
             written = bench.write_signoff_benches(spec.load(arguments.spec), arguments.out)
         elif arguments.command == "plot-gmid":
+            # matplotlib loads in about a second, so only this command imports it
+            from jiago import plots
             written = plots.plot_gmid(arguments.tables, arguments.out, arguments.corner,
                                       arguments.vds, arguments.vsb)
         else:

@@ -5,6 +5,7 @@
 import json
 import math
 import os
+import shutil
 import subprocess
 import zipfile
 import zlib
@@ -282,21 +283,124 @@ def assemble(corner, run_dir, library):
 
 
 def save(table, path):
+    """Write CORNER.npz and its uncompressed copy."""
     arrays = {name.replace("/", "__"): values for name, values in table["arrays"].items()}
     np.savez_compressed(path, meta=np.array(json.dumps(table["meta"])), **arrays)
+    unpack(path)
+
+
+# ---------------------------------------------------------------------------
+# Uncompressed copy
+# ---------------------------------------------------------------------------
+# CORNER.npz stays the table of record. Beside it, CORNER.arrays/ holds its
+# members as plain .npy files, which load by memory map with no
+# decompression, and an index of the archive's size and modification time
+# and of the CRC and size of each member as the archive lists them. A copy
+# whose index differs from the archive, or whose files are not of the
+# listed size, is written again before it is read.
+UNPACKED_SUFFIX = ".arrays"
+INDEX = "index.json"
+
+
+def unpacked_folder(path):
+    """The copy's folder, beside the archive itself where `path` is a link."""
+    path = Path(path).resolve()
+    return path.with_name(path.stem + UNPACKED_SUFFIX)
+
+
+def _index(path):
+    """What the copy must match: the archive's size and modification time,
+    and the CRC and size of every member from the archive's own index."""
+    try:
+        status = path.stat()
+        with zipfile.ZipFile(path) as archive:
+            members = {info.filename: [info.CRC, info.file_size] for info in archive.infolist()}
+    except (OSError, ValueError, zipfile.BadZipFile, EOFError) as error:
+        raise TableError(f"{path}: not a readable gm/ID table ({error})") from None
+    for name in members:
+        if Path(name).name != name or not name.endswith(".npy"):
+            raise TableError(f"{path}: not a readable gm/ID table (member {name!r})")
+    return {"size": status.st_size, "modified_ns": status.st_mtime_ns, "members": members}
+
+
+def _current(folder, index):
+    """Whether the copy in `folder` is that of the archive with `index`."""
+    try:
+        if json.loads((folder / INDEX).read_text()) != index:
+            return False
+        return all((folder / name).stat().st_size == size
+                   for name, (_, size) in index["members"].items())
+    except (OSError, ValueError):
+        return False
+
+
+def unpack(path):
+    """Write the uncompressed copy of a table from its archive."""
+    path = Path(path)
+    index = _index(path)
+    folder = unpacked_folder(path)
+    staging = folder.with_name(f"{folder.name}.{os.getpid()}.tmp")
+    try:
+        shutil.rmtree(staging, ignore_errors=True)
+        staging.mkdir(parents=True)
+        with zipfile.ZipFile(path) as archive:
+            for name in index["members"]:
+                with archive.open(name) as source, (staging / name).open("wb") as target:
+                    shutil.copyfileobj(source, target, 1 << 22)
+        (staging / INDEX).write_text(json.dumps(index))
+
+        if folder.is_dir():
+            shutil.rmtree(folder, ignore_errors=True)
+        try:
+            os.replace(staging, folder)
+        except OSError:
+            # another process may have written the same copy meanwhile
+            if not _current(folder, index):
+                raise
+    except (zipfile.BadZipFile, zlib.error, EOFError) as error:
+        raise TableError(f"{path}: not a readable gm/ID table ({error})") from None
+    except OSError as error:
+        raise TableError(f"{folder}: cannot write the uncompressed copy of {path.name} "
+                         f"({error}); run `{sweep_command(path.stem)}` to write the table "
+                         f"and its copy") from None
+    finally:
+        shutil.rmtree(staging, ignore_errors=True)
+    return folder
+
+
+def _read_unpacked(path, folder, index):
+    try:
+        meta = json.loads(str(np.load(folder / "meta.npy", allow_pickle=False)))
+        # plain views of the maps index faster than numpy.memmap does
+        arrays = {name.removesuffix(".npy").replace("__", "/"):
+                  np.load(folder / name, mmap_mode="r", allow_pickle=False).view(np.ndarray)
+                  for name in index["members"] if name != "meta.npy"}
+    except (OSError, ValueError, EOFError) as error:
+        raise TableError(f"{path}: not a readable gm/ID table ({error})") from None
+    return meta, arrays
 
 
 def load(path):
-    """Read a table written by `save`; any damage is a TableError."""
+    """Read a table written by `save`, through its uncompressed copy; any
+    damage is a TableError."""
     path = Path(path)
     if not path.is_file():
         raise TableError(f"{path}: table not found (run `{sweep_command(path.stem)}`)")
+    index = _index(path)
+    folder = unpacked_folder(path)
+    if not _current(folder, index):
+        unpack(path)
     try:
-        with np.load(path, allow_pickle=False) as data:
-            meta = json.loads(str(data["meta"]))
-            arrays = {name.replace("__", "/"): data[name] for name in data.files if name != "meta"}
-    except (OSError, ValueError, KeyError, zipfile.BadZipFile, zlib.error, EOFError) as error:
-        raise TableError(f"{path}: not a readable gm/ID table ({error})") from None
+        meta, arrays = _read_unpacked(path, folder, index)
+    except TableError:
+        # a copy of the listed sizes can still be damaged; one more from the
+        # archive settles whether the archive itself is
+        unpack(path)
+        meta, arrays = _read_unpacked(path, folder, index)
+    return _checked(path, meta, arrays)
+
+
+def _checked(path, meta, arrays):
     if not isinstance(meta, dict):
         raise TableError(f"{path}: table metadata is not a record")
     if meta.get("format") != FORMAT_VERSION:

@@ -2,6 +2,8 @@
 # test_lookup.py
 # Table lookup against direct ngspice operating points
 # ===========================================================================
+import bisect
+import itertools
 import math
 import os
 import re
@@ -13,8 +15,9 @@ import numpy as np
 import pytest
 
 from jiago import spec
-from jiago.lookup import LookupRangeError, Tables
+from jiago.lookup import EDGE, LOG_QUANTITIES, LookupRangeError, Tables, _interpolate
 from jiago.spice import models
+from jiago.tables import QUANTITIES
 
 REPOSITORY = Path(__file__).resolve().parent.parent
 TABLES     = REPOSITORY / "build" / "tables"
@@ -362,3 +365,161 @@ def test_current_only_lookups_refuse_the_outside(corner_tables):
         table.density("nfet_01v8", 0.5, 3.0, 0.0, 0.8)
     with pytest.raises(LookupRangeError, match="ID/W"):
         table.gate("nfet_01v8", 0.5, 0.9, 0.0, 1.0)
+
+
+# ---------------------------------------------------------------------------
+# Kept look-ups against the plain interpolation
+# ---------------------------------------------------------------------------
+# The plain interpolation below is the one that `Tables` replaced: numpy
+# slices, np.interp and nothing kept. The kept look-ups must give its values
+# to the last bit, and of its types.
+def plain_bracket(grid, value):
+    grid = [float(item) for item in grid]
+    upper = bisect.bisect_left(grid, value - EDGE)
+    if upper == 0 or abs(grid[upper] - value) <= EDGE:
+        return [(upper, 1.0)]
+    weight = (value - grid[upper - 1]) / (grid[upper] - grid[upper - 1])
+    return [(upper - 1, 1.0 - weight), (upper, weight)]
+
+
+def plain_slices(table, device, length, vds, vsb):
+    for (li, lw), (si, sw), (di, dw) in itertools.product(
+            plain_bracket(table.lengths(device), length), plain_bracket(table.vsb, vsb),
+            plain_bracket(table.vds, vds)):
+        columns = {quantity: table.arrays[f"{device}/{quantity}"][li, si, di, :].astype(float)
+                   for quantity in QUANTITIES}
+        yield lw * sw * dw, columns
+
+
+def plain_at_vgs(table, columns, vgs):
+    grid = table.vgs.tolist()
+    upper = min(max(bisect.bisect_left(grid, vgs), 1), len(grid) - 1)
+    lower = upper - 1
+    weight = min(max((vgs - grid[lower]) / (grid[upper] - grid[lower]), 0.0), 1.0)
+    result = {"vgs": vgs}
+    for quantity, values in columns.items():
+        first, second = float(values[lower]), float(values[upper])
+        if quantity in LOG_QUANTITIES and first > 0 and second > 0:
+            result[quantity] = math.exp(math.log(first) * (1 - weight)
+                                        + math.log(second) * weight)
+        else:
+            result[quantity] = first * (1 - weight) + second * weight
+    return result
+
+
+def plain_gate_at_density(table, current, id_per_um):
+    current = np.maximum.accumulate(current / table.width)
+    return float(np.interp(np.log(id_per_um), np.log(np.maximum(current, 1e-30)), table.vgs))
+
+
+def plain_gate_at_gm_id(table, columns, gm_id):
+    with np.errstate(divide="ignore", invalid="ignore"):
+        ratio = np.where(columns["id"] > 0, columns["gm"] / columns["id"], np.nan)
+    peak = int(np.nanargmax(ratio))
+    branch = np.minimum.accumulate(np.nan_to_num(ratio[peak:], nan=0.0))
+    return float(np.interp(gm_id, branch[::-1], table.vgs[peak:][::-1]))
+
+
+def plain_point(table, device, length, vds, vsb, gm_id=None, vgs=None, id_per_um=None):
+    total = {}
+    for weight, columns in plain_slices(table, device, length, vds, vsb):
+        if gm_id is not None:
+            gate = plain_gate_at_gm_id(table, columns, gm_id)
+        elif id_per_um is not None:
+            gate = plain_gate_at_density(table, columns["id"], id_per_um)
+        else:
+            gate = vgs
+        for quantity, value in plain_at_vgs(table, columns, gate).items():
+            total[quantity] = total.get(quantity, 0.0) + weight * value
+    width = table.width
+    return {"vgs": total["vgs"], "gm_id": total["gm"] / total["id"],
+            "id_per_um": total["id"] / width, "gm_per_um": total["gm"] / width,
+            "gds_per_um": total["gds"] / width, "gmbs_per_um": total["gmbs"] / width,
+            "cgg_per_um": total["cgg"] / width, "cgs_per_um": total["cgs"] / width,
+            "cgd_per_um": total["cgd"] / width, "cdd_per_um": total["cdd"] / width,
+            "vth": total["vth"], "vdsat": total["vdsat"]}
+
+
+def plain_density(table, device, length, vds, vsb, vgs):
+    total = 0.0
+    for weight, columns in plain_slices(table, device, length, vds, vsb):
+        total += weight * plain_at_vgs(table, {"id": columns["id"]}, vgs)["id"]
+    return total / table.width
+
+
+def plain_gate(table, device, length, vds, vsb, id_per_um):
+    total = 0.0
+    for weight, columns in plain_slices(table, device, length, vds, vsb):
+        total += weight * plain_gate_at_density(table, columns["id"], id_per_um)
+    return total
+
+
+def identical(first, second):
+    return type(first) is type(second) and (first == second
+                                            or (math.isnan(first) and math.isnan(second)))
+
+
+# lengths, VDS and VSB on the grid, between grid points and at its ends;
+# numpy scalars among them, as the sizer passes the grid's own ends
+EXACT_LENGTHS = (0.35, 0.45, 2.0)
+EXACT_VDS = (0.05, 0.9, 0.925, np.float64(1.2))
+EXACT_VSB = (0.0, 0.075, np.float64(0.3))
+EXACT_BIASES = [{"gm_id": 8}, {"gm_id": 12.0}, {"gm_id": np.float64(18.0)},
+                {"vgs": 0.0}, {"vgs": 0.55}, {"vgs": np.float64(0.805)}, {"vgs": 1.8},
+                {"id_per_um": 2e-7}, {"id_per_um": 3e-6}, {"id_per_um": np.float64(4e-5)}]
+
+
+@pytest.mark.parametrize("device", list(DEVICES))
+def test_kept_point_gives_the_plain_interpolation(corner_tables, device):
+    source = corner_tables("tt")
+    table = Tables({"meta": source.meta, "arrays": source.arrays})
+    compared, outside = 0, 0
+    for length, vds, vsb, bias in itertools.product(EXACT_LENGTHS, EXACT_VDS, EXACT_VSB,
+                                                    EXACT_BIASES):
+        try:
+            point = table.point(device, length, vds, vsb, **bias)
+        except LookupRangeError:
+            outside += 1
+            continue
+        expected = plain_point(table, device, length, vds, vsb, **bias)
+
+        # asked twice, the kept point is the same
+        assert table.point(device, length, vds, vsb, **bias) is point
+        for name, value in expected.items():
+            assert identical(getattr(point, name), value), (
+                f"{device} L {length} VDS {vds!r} VSB {vsb!r} {bias}: {name} "
+                f"{getattr(point, name)!r}, plainly {value!r}")
+        compared += 1
+    assert compared >= 3 * outside
+
+
+@pytest.mark.parametrize("device", list(DEVICES))
+def test_kept_current_lookups_give_the_plain_interpolation(corner_tables, device):
+    source = corner_tables("tt")
+    table = Tables({"meta": source.meta, "arrays": source.arrays})
+    for length, vds, vsb in itertools.product(EXACT_LENGTHS, EXACT_VDS, EXACT_VSB):
+        for vgs in (0.0, 0.55, np.float64(0.805), 1.8):
+            density = table.density(device, length, vds, vsb, vgs)
+            assert identical(density, plain_density(table, device, length, vds, vsb, vgs))
+            assert identical(table.density(device, length, vds, vsb, vgs), density)
+
+            # the gate back at that density, where the swept current reaches it
+            if vgs in (0.0, 1.8):
+                continue
+            gate = table.gate(device, length, vds, vsb, density)
+            assert identical(gate, plain_gate(table, device, length, vds, vsb, density))
+            assert identical(table.gate(device, length, vds, vsb, density), gate)
+
+
+def test_list_interpolation_is_np_interp():
+    generator = np.random.default_rng(21)
+    for _ in range(200):
+        size = int(generator.integers(2, 40))
+        # rising with flat runs, as the running maximum of a current makes
+        steps = generator.random(size) * (generator.random(size) > 0.3)
+        xp = np.cumsum(steps) - 0.5 * size * generator.random()
+        fp = generator.normal(size=size)
+        inside = generator.uniform(xp[0], xp[-1], 20)
+        for x in [*inside, *xp, xp[0] - 1.0, xp[-1] + 1.0]:
+            assert identical(_interpolate(float(x), xp.tolist(), fp.tolist()),
+                             float(np.interp(x, xp, fp)))

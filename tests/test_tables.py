@@ -4,6 +4,7 @@
 # ===========================================================================
 import json
 import os
+import shutil
 import subprocess
 import sys
 import zipfile
@@ -307,6 +308,106 @@ def test_meta_not_object_raises(tmp_path):
     np.savez_compressed(path, meta=np.array(json.dumps([1, 2])))
     with pytest.raises(TableError):
         tables.load(path)
+
+
+# ---------------------------------------------------------------------------
+# Uncompressed copy
+# ---------------------------------------------------------------------------
+def archived(path):
+    """Meta and arrays straight from the compressed archive."""
+    with np.load(path, allow_pickle=False) as data:
+        meta = json.loads(str(data["meta"]))
+        arrays = {name.replace("__", "/"): data[name] for name in data.files if name != "meta"}
+    return meta, arrays
+
+
+def assert_as_archived(loaded, path):
+    meta, arrays = archived(path)
+    assert loaded["meta"] == meta
+    assert sorted(loaded["arrays"]) == sorted(arrays)
+    for name, values in arrays.items():
+        assert loaded["arrays"][name].dtype == values.dtype, name
+        assert np.array_equal(loaded["arrays"][name], values), name
+
+
+def test_built_table_copy_matches_archive():
+    path = table_path("tt")
+    assert_as_archived(tables.load(path), path)
+    assert tables.unpacked_folder(path).is_dir()
+
+
+def test_save_writes_the_copy(tmp_path):
+    path = saved(tiny_table(), tmp_path)
+    folder = tables.unpacked_folder(path)
+    assert folder == tmp_path / "tiny.arrays"
+    assert sorted(item.name for item in folder.iterdir()) == sorted(
+        ["index.json", "meta.npy"] + [f"nfet_01v8__{quantity}.npy"
+                                      for quantity in tables.QUANTITIES])
+    assert_as_archived(tables.load(path), path)
+
+
+def test_missing_copy_is_written(tmp_path):
+    path = saved(tiny_table(), tmp_path)
+    shutil.rmtree(tables.unpacked_folder(path))
+
+    assert_as_archived(tables.load(path), path)
+    assert tables.unpacked_folder(path).is_dir()
+
+
+def test_copy_of_an_older_archive_is_written_again(tmp_path):
+    path = saved(tiny_table(), tmp_path)
+    newer = tiny_table()
+    newer["arrays"]["nfet_01v8/gm"] = newer["arrays"]["nfet_01v8/gm"] * 2
+    arrays = {name.replace("/", "__"): values for name, values in newer["arrays"].items()}
+    np.savez_compressed(path, meta=np.array(json.dumps(newer["meta"])), **arrays)
+
+    loaded = tables.load(path)
+    assert np.array_equal(loaded["arrays"]["nfet_01v8/gm"], newer["arrays"]["nfet_01v8/gm"])
+    assert_as_archived(loaded, path)
+
+
+def test_truncated_copy_is_written_again(tmp_path):
+    path = saved(tiny_table(), tmp_path)
+    member = tables.unpacked_folder(path) / "nfet_01v8__cgd.npy"
+    size = member.stat().st_size
+    member.write_bytes(member.read_bytes()[:size // 2])
+
+    assert_as_archived(tables.load(path), path)
+    assert member.stat().st_size == size
+
+
+# A header overwritten in place keeps the listed size, so the index alone
+# cannot tell; reading it fails, and the copy is written again.
+def test_garbled_copy_is_written_again(tmp_path):
+    path = saved(tiny_table(), tmp_path)
+    member = tables.unpacked_folder(path) / "nfet_01v8__id.npy"
+    data = bytearray(member.read_bytes())
+    data[:16] = bytes(16)
+    member.write_bytes(bytes(data))
+
+    assert_as_archived(tables.load(path), path)
+
+
+def test_copy_that_cannot_be_written_names_make_tables(tmp_path):
+    path = saved(tiny_table(), tmp_path)
+    folder = tables.unpacked_folder(path)
+    shutil.rmtree(folder)
+    folder.write_text("in the way")
+
+    with pytest.raises(TableError, match=r"cannot write the uncompressed copy.*`make tables`"):
+        tables.load(path)
+
+
+def test_linked_archive_is_read_through_the_copy_beside_it(tmp_path):
+    built = tmp_path / "built"
+    built.mkdir()
+    path = saved(tiny_table(), built)
+    link = tmp_path / "tiny.npz"
+    link.symlink_to(path)
+
+    assert_as_archived(tables.load(link), path)
+    assert tables.unpacked_folder(link) == built / "tiny.arrays"
+    assert not (tmp_path / "tiny.arrays").exists()
 
 
 # ---------------------------------------------------------------------------

@@ -3,6 +3,7 @@
 # Operating point solved from the bias network
 # ===========================================================================
 import math
+import weakref
 from dataclasses import dataclass, field, replace
 
 from jiago.lookup import LookupRangeError
@@ -40,34 +41,70 @@ class BalanceError(LookupRangeError):
     """The common-mode pair cannot balance the source and sink currents."""
 
 
+# Devices whose sizes the bias network's solution depends on
+SOLVED_DEVICES = ("mb0", "mbn1", "mpb0", "mbn2", "mbpc", "mpb1", "mbnc", "mbvb", "mvb", "mr", "mbt",
+                  "mpb3", "m9", "m7", "mt", "m5", "m1", "m3")
+SOLUTIONS_KEPT = 5_000
+
+# solved networks and bias diodes of each table
+_solutions = weakref.WeakKeyDictionary()
+
+
 def operating_point(design, table, spec):
     """Node voltages, branch currents and device operating points at one
     corner, solved from the bias network: every mirror takes the gate
-    voltage of its diode and its own VDS and VSB."""
+    voltage of its diode and its own VDS and VSB.
+
+    The search asks for the same network many times, with only the
+    switches or the capacitors changed, so each solution is kept and handed
+    out as a copy."""
     corner = corner_of(table, spec)
-    vdd = corner["vdd"]
-    vocm = spec.input_range.vocm_v(vdd)
+    vocm = spec.input_range.vocm_v(corner["vdd"])
     vcmi = spec.input_range.vcmi_v
-    device = design.devices
+    key = ("network", tuple(corner.items()), vocm, vcmi,
+           tuple(design.devices.get(name) for name in SOLVED_DEVICES))
+    solutions = _solutions.setdefault(table, {})
+    solved = _kept(solutions, key,
+                   lambda: _solve(design.devices, table, corner, vocm, vcmi, solutions))
+    return Bias(corner=dict(solved.corner), points=dict(solved.points),
+                voltages=dict(solved.voltages), saturation=dict(solved.saturation),
+                currents=dict(solved.currents))
+
+
+def _kept(solutions, key, solve):
+    """What `solve` gives, once for each key of a table's solutions."""
+    found = solutions.get(key)
+    if found is None:
+        found = solve()
+        if len(solutions) >= SOLUTIONS_KEPT:
+            solutions.clear()
+        solutions[key] = found
+    return found
+
+
+def _solve(device, table, corner, vocm, vcmi, solutions):
+    vdd = corner["vdd"]
     low, high = table.vds[0], table.vds[-1]
     vsb_high = table.vsb[-1]
 
+    # the clips are written out, since the solves below call these closures
+    # tens of thousands of times in one sizing
     def at(name, current, vds, vsb=0.0):
         part = device[name]
-        return table.point(part.model, part.length, _clip(vds, low, high),
-                           _clip(vsb, 0.0, vsb_high), id_per_um=current / part.width)
+        return table.point(part.model, part.length, min(max(vds, low), high),
+                           min(max(vsb, 0.0), vsb_high), id_per_um=current / part.width)
 
     def driven(name, vgs, vds, vsb=0.0):
         """Current of a device at a given gate voltage."""
         part = device[name]
-        return part.width * table.density(part.model, part.length, _clip(vds, low, high),
-                                          _clip(vsb, 0.0, vsb_high), vgs)
+        return part.width * table.density(part.model, part.length, min(max(vds, low), high),
+                                          min(max(vsb, 0.0), vsb_high), vgs)
 
     def gate(name, current, vds, vsb=0.0):
         """Gate voltage of a device at a given current."""
         part = device[name]
-        return table.gate(part.model, part.length, _clip(vds, low, high),
-                          _clip(vsb, 0.0, vsb_high), current / part.width)
+        return table.gate(part.model, part.length, min(max(vds, low), high),
+                          min(max(vsb, 0.0), vsb_high), current / part.width)
 
     def diode_vgs(name, current):
         vgs = 0.7
@@ -87,23 +124,35 @@ def operating_point(design, table, spec):
             current = fed
         return current, _diode_point(table, device[diode], current)
 
+    # The bias diodes recur across candidates that differ only in the
+    # amplifier, so each is kept by the devices and voltages it depends on.
+    def kept_diode_fed(mirror, diode, gate_voltage):
+        key = ("fed", device[mirror], device[diode], gate_voltage, type(gate_voltage), vdd)
+        return _kept(solutions, key, lambda: diode_fed(mirror, diode, gate_voltage))
+
     # reference and the diodes it feeds
-    b0 = _diode_point(table, device["mb0"], IBIAS)
+    b0 = _kept(solutions, ("reference", device["mb0"]),
+               lambda: _diode_point(table, device["mb0"], IBIAS))
     bn = b0.vgs
-    i_pref, pref = diode_fed("mbn1", "mpb0", bn)
-    i_bpc, bpc = diode_fed("mbn2", "mbpc", bn)
-    i_bnc, bnc = diode_fed("mpb1", "mbnc", pref.vgs)
-    i_vbias, vbias_point = diode_fed("mbvb", "mvb", bn)
+    i_pref, pref = kept_diode_fed("mbn1", "mpb0", bn)
+    i_bpc, bpc = kept_diode_fed("mbn2", "mbpc", bn)
+    i_bnc, bnc = kept_diode_fed("mpb1", "mbnc", pref.vgs)
+    i_vbias, vbias_point = kept_diode_fed("mbvb", "mvb", bn)
     vbias = vdd - vbias_point.vgs
 
     # tail replica: mr holds the drain of mbt at the tail's VDS
-    i_replica, rt, bt = BIAS_BRANCH, 0.25, 0.6
-    for _ in range(10):
-        rt = vcmi - gate("mr", i_replica, bt - rt, rt)
-        last, bt = bt, gate("mbt", i_replica, rt)
-        i_replica = driven("mpb3", pref.vgs, vdd - bt)
-        if abs(bt - last) < SOLVE_TOLERANCE:
-            break
+    def replica():
+        i_replica, rt, bt = BIAS_BRANCH, 0.25, 0.6
+        for _ in range(10):
+            rt = vcmi - gate("mr", i_replica, bt - rt, rt)
+            last, bt = bt, gate("mbt", i_replica, rt)
+            i_replica = driven("mpb3", pref.vgs, vdd - bt)
+            if abs(bt - last) < SOLVE_TOLERANCE:
+                break
+        return i_replica, rt, bt
+
+    i_replica, rt, bt = _kept(solutions, ("replica", device["mr"], device["mbt"], device["mpb3"],
+                                          pref.vgs, type(pref.vgs), vcmi, vdd), replica)
 
     # sinks under the NMOS cascodes
     vds9 = 0.2

@@ -40,12 +40,13 @@ def _margin(gain_of):
     return crossover, 180.0 + phase if phase <= 0 else phase - 180.0
 
 
-def _pole(frequency, pole):
-    return 1.0 / (1.0 + 1j * frequency / pole)
+def figures(design, table, spec, ccm=None, loop_only=False):
+    """Predicted figures of the design at the table's corner.
 
-
-def figures(design, table, spec, ccm=None):
-    """Predicted figures of the design at the table's corner."""
+    With loop_only, only the bias, the gain, the differential loop, the
+    settling and the supply current, which is all that the tail search
+    reads; the common-mode states, the mismatch, the wake, the noise and
+    the leakage are left out."""
     bias = operating_point(design, table, spec)
     p = bias.points
     device = design.devices
@@ -88,22 +89,26 @@ def figures(design, table, spec, ccm=None):
     fold_pole = (gm["m5"] + gmb["m5"]) / (2 * math.pi * c_fold)
     cascode_pole = (gm["m7"] + gmb["m7"]) / (2 * math.pi * c_cascode)
 
-    # differential loop
-    def open_loop(frequency, load=c_out):
-        dominant = 1.0 / (2 * math.pi * rout * load)
-        return (gain * _pole(frequency, dominant) * _pole(frequency, fold_pole)
-                * _pole(frequency, cascode_pole))
+    # differential loop; the poles are written out, since the crossover
+    # searches call these some hundred thousand times in one sizing
+    def open_loop(frequency, dominant=1.0 / (2 * math.pi * rout * c_out)):
+        return (gain * (1.0 / (1.0 + 1j * frequency / dominant))
+                * (1.0 / (1.0 + 1j * frequency / fold_pole))
+                * (1.0 / (1.0 + 1j * frequency / cascode_pole)))
 
     # The feedforward through Cf runs from the Cs/Cf node, not from the OTA
     # gate, so it is a zero of the closed-loop response and not of the loop
     # gain that the probe measures at the gate.
-    def loop(frequency, network_beta=beta, load=c_out):
-        return network_beta * open_loop(frequency, load)
+    def loop(frequency):
+        return beta * open_loop(frequency)
+
+    def loop_input_step(frequency,
+                        dominant=1.0 / (2 * math.pi * rout * c_out_input_step)):
+        return beta_input_step * open_loop(frequency, dominant)
 
     ugf = _crossover(open_loop) or 0.0
     loop_ugf, pm = _margin(loop)
-    loop_ugf_input_step, pm_input_step = _margin(
-        lambda f: loop(f, beta_input_step, c_out_input_step))
+    loop_ugf_input_step, pm_input_step = _margin(loop_input_step)
     # a full slew moves half the tail current into each side's load
     slew = tail / (2 * c_out)
 
@@ -111,6 +116,11 @@ def figures(design, table, spec, ccm=None):
     settle = _settling(spec.step_v / 2, loop_ugf, slew)
     settle_input_step = _settling(spec.step_v * spec.closed_loop_gain / 2,
                                   loop_ugf_input_step, tail / (2 * c_out_input_step))
+    if loop_only:
+        return {"corner": bias.corner["name"], "gain_db": 20 * math.log10(gain), "ugf_hz": ugf,
+                "loop_ugf_hz": loop_ugf or 0.0, "pm_deg": pm, "settle_s": settle,
+                "settle_input_step_s": settle_input_step, "idd_a": bias.currents["supply"],
+                "saturation": bias.saturation, "voltages": bias.voltages}
 
     # common-mode loop in its three states
     c_gate = 2 * (per("m3", "cgg_per_um") + OVERLAP_F_PER_UM * width["m3"])
@@ -197,7 +207,7 @@ def common_mode_states(design, table, bias, gm_source, rout, fold_pole, c_gate, 
             else:
                 output = 1.0 / (1.0 / rout + s * load)
                 sense = sensed / (sensed + c_cmc - plates)
-            return gm_source * output * sense * _pole(frequency, fold_pole)
+            return gm_source * output * sense * (1.0 / (1.0 + 1j * frequency / fold_pole))
 
         crossover, margin = _margin(loop)
         states[state] = {"divider": abs(loop(1.0)) / (gm_source * rout),

@@ -73,8 +73,8 @@ def _meets(values, targets, names):
     return True
 
 
-def _at_corners(design, tables, spec, ccm=None):
-    return {name: figures(design, table, spec, ccm) for name, table in tables.items()}
+def _at_corners(design, tables, spec, ccm=None, loop_only=False):
+    return {name: figures(design, table, spec, ccm, loop_only) for name, table in tables.items()}
 
 
 def worst_corner(predictions, key, bound):
@@ -112,9 +112,9 @@ def size(spec, tables, crossing_tables=()):
             raise Infeasible("headroom", None, f"no bias point at the sizing corner ({error})")
         return snap_design(raw)
 
-    def evaluate(design, ccm=None):
+    def evaluate(design, ccm=None, loop_only=False):
         try:
-            return _at_corners(design, tables, spec, ccm)
+            return _at_corners(design, tables, spec, ccm, loop_only)
         except LookupRangeError as error:
             raise Infeasible("headroom", None, f"a device leaves the swept range ({error})")
 
@@ -324,7 +324,7 @@ def _search_tail(candidate, evaluate, targets, load_length, cf, spec):
             break
         for cascode_gm_id in CASCODE_GM_IDS:
             design = candidate(tail, load_length, cascode_gm_id, cf)
-            predictions = evaluate(design)
+            predictions = evaluate(design, loop_only=True)
             # a cascode bias that leaves no headroom is never chosen
             problem = _bias_problem(predictions, spec)
             if problem:
