@@ -41,7 +41,7 @@ ngspice run for each corner of the spec file. Each run loads the kit library
 once, places nfet_01v8, pfet_01v8, nfet_01v8_lvt and pfet_01v8_lvt at every
 length of the grid with a 5 um finger, and sweeps VGS, VDS and VSB in one
 pass. The result is `build/tables/CORNER.npz`, with an uncompressed copy
-(`CORNER.arrays/`) beside it that the loader maps into memory; a copy that
+(`CORNER.arrays/`) beside it that the loader maps into memory. A copy that
 is missing or older than its npz is rebuilt from it before it is read. The crossings of the
 specification's ranges are swept with `jiago tables --corner NAME`
 (`make crossings` sweeps `ss_cold`, which the switch sizing needs), and `jiago plot-gmid` draws the design charts
