@@ -5,6 +5,7 @@
 import gdstk
 import pytest
 from test_capacitors import Traced, asymmetry, capacitor_units
+from test_channel import fingerprint
 
 from jiago import netlist, sizing
 from jiago.checks.guard_ring import check_folder, declarations
@@ -72,15 +73,6 @@ def _bounds(polygon):
 
 def _inside(point, box):
     return box[0] <= point[0] <= box[2] and box[1] <= point[1] <= box[3]
-
-
-def fingerprint(cell):
-    polygons = sorted((polygon.layer, polygon.datatype,
-                       tuple(tuple(round(value, 4) for value in point) for point in polygon.points))
-                      for polygon in cell.polygons)
-    labels = sorted((label.text, label.layer, label.texttype,
-                     tuple(round(value, 4) for value in label.origin)) for label in cell.labels)
-    return polygons, labels
 
 
 # ---------------------------------------------------------------------------

@@ -7,6 +7,7 @@ import random
 
 import gdstk
 import pytest
+from test_primitives import box, shapes
 
 from jiago.layout.channel import (PITCH, column_width, draw_block, netlist_block, order_stacks,
                                   pair_stacks, check_devices)
@@ -38,16 +39,6 @@ SMALL = {
     "gate":     (GATE,     ["a", "b", "on", "off", "vdd", "vss"]),
     "nor":      (NOR,      ["a", "b", "y", "vdd", "vss"]),
 }
-
-
-def shapes(cell, name):
-    pair = layer(name).pair
-    return [polygon for polygon in cell.polygons if (polygon.layer, polygon.datatype) == pair]
-
-
-def box(polygon):
-    (x0, y0), (x1, y1) = polygon.bounding_box()
-    return x0, y0, x1, y1
 
 
 def area(polygons):
