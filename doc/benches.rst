@@ -52,9 +52,11 @@ settling time is given there. At tt and ff_cold it settles in 26.3 ns and
 gain at 0.5 V a side (*cds_amp first sizing*, section 4). The table keeps no
 value for the row at any corner while one corner fails.
 
-The own rows ``vocm_first`` and ``vocm_first_corners`` are met: the output
-common mode at the end of the first phi2 is 1.42 mV, 1.55 mV and 2.16 mV
-from vocm, and 0.10 mV to 3.01 mV over the 20 mismatch samples at tt.
+The own rows ``vocm_first`` and ``vocm_first_corners`` are met on the
+schematic; with the drawn ``sc_cmfb`` extracted they fail. On the schematic
+the output common mode at the end of the first phi2 is 1.42 mV, 1.55 mV and
+2.16 mV from vocm, and 0.10 mV to 3.01 mV over the 20 mismatch samples at
+tt.
 
 The stretch row ``loop_ugf`` is missed with 54.5 MHz to 73.8 MHz, since the
 gain-2 loop crosses near 0.45 times the OTA's unity-gain frequency. The
@@ -194,6 +196,10 @@ must lie inside the band over the last fifth of the phase, or the bench
 gives no figure. ``bigstep`` first runs the 0.25 V step and then the 0.5 V
 step, and judges the second against twice the first's settled value, so a
 clipped or compressed output shows as unsettled.
+
+vres and vsig are ideal sources in every bench, so the settling figures hold
+for a column buffer of low output impedance. The column's output impedance
+adds to the settling time, and a 10 kOhm column fails the settling row.
 
 The static benches hold ``cds_amp_probe`` in phi2 with the preset pin low;
 ``cmloop`` also holds it in phi1 and with the preset set, and ``noise`` in

@@ -17,6 +17,9 @@ plus ``cmc`` - ``vbias``, the gate voltage that the sources need to carry the
 tail and the sinks less the diode's.
 
 A latch set by en and cleared by the rise of the first phi1 holds the preset.
+It is set only while en and phi1 are both low, and nothing sets it at
+power-up, so the wake must follow the order given in the opening section of
+*jiago*.
 While it is set, switches tie ``cmc`` to both OTA outputs, the output-side
 plates of Cc sit at vocm and the OTA-side reset switches hold the OTA inputs
 at ``vcmi``. The OTA then drives its own sources' gates, and ``cmc`` settles
@@ -94,8 +97,9 @@ The figures below come from ``signoff run signoff/cds_amp.toml`` of
 the wake and settled supply current of the first version, which come from
 ``signoff sim signoff/cds_amp.toml wake --schematic`` on commit dac40d7.
 
-The own rows vocm_first and vocm_first_corners are met on the schematic, as
-the following table shows.
+The own rows vocm_first and vocm_first_corners are met on the schematic; with
+the drawn sc_cmfb extracted they fail. The table below gives the schematic
+figures.
 
 .. list-table::
    :header-rows: 1

@@ -17,7 +17,7 @@ budgets. Ten faults were found, each with a failing case, and the architecture
 was changed for every one of them. A second round after the first sizing found
 nine more (section 3), a first transient trial of the whole schematic found
 two more (section 4), the signoff benches found another two (section 5), and
-the review of the redrawn common-mode loop and its first runs found eight
+the review of the redrawn common-mode loop and its runs found nine
 (section 6).
 Sections of the architecture are cited as the architecture now stands.
 
@@ -851,3 +851,10 @@ The predicted figures are those of ``jiago size`` for the same sizing
        first. The same run then gave 0.12%, 0.18% and 0.14%.
      - Step bench, whose gain error is printed at every corner (CI). The
        netlist tests hold the drive of the reset switches.
+   * - 32
+     - en high during the supply ramp or rising in phi1 leaves the preset
+       clear; a high-impedance column slows settling; drawn ``sc_cmfb``
+       couples lines into ``cmc``.
+     - medium
+     - Documents state each limit.
+     - The pending list keeps the two vocm_first rows open.
