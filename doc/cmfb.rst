@@ -17,9 +17,6 @@ plus ``cmc`` - ``vbias``, the gate voltage that the sources need to carry the
 tail and the sinks less the diode's.
 
 A latch set by en and cleared by the rise of the first phi1 holds the preset.
-It is set only while en and phi1 are both low, and nothing sets it at
-power-up, so the wake must follow the order given in the opening section of
-*jiago*.
 While it is set, switches tie ``cmc`` to both OTA outputs, the output-side
 plates of Cc sit at vocm and the OTA-side reset switches hold the OTA inputs
 at ``vcmi``. The OTA then drives its own sources' gates, and ``cmc`` settles
@@ -27,7 +24,9 @@ at exactly the level that balances the currents, whatever their mismatch.
 Cc stores vocm minus that level. The latch lets go of ``cmc`` before the
 phase switches act, because those are driven four inverters deep, and Cc's
 plates return to the outputs two gates after that. The charge on ``cmc`` is
-then right, and the first phi1 moves the outputs to vocm.
+then right, and the first phi1 moves the outputs to vocm. The latch is set
+only while en and phi1 are both low, and nothing sets it at power-up, so the
+wake must follow the order given in the opening section of *jiago*.
 
 The first version drove a 10 uA NMOS pair and a one-finger PMOS diode
 between ``cmc`` and the sources, with wake assists on both bias nodes, and

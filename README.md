@@ -8,9 +8,9 @@ column and the ADC of a power-gated implantable fluorescence imager. The
 amplifier is enabled only for the few hundred nanoseconds of each readout
 slot, so bandwidth per unit of supply current is the design goal.
 `en` must be low while the supply comes up, and must rise while `phi1` is
-low; the first `phi1` follows after the 200 ns bias wait. A wake with en high
-during the supply ramp, or with `en` rising while `phi1` is high, leaves the
-preset clear, and the outputs then fail for many slots.
+low; the first `phi1` follows after the 200 ns bias wait. A wake with `en`
+high during the supply ramp, or with `en` rising while `phi1` is high,
+leaves the preset clear, and the outputs then fail for many slots.
 
 Every cell of `cds_amp` has a sized schematic netlist. Three cells are
 drawn: `input_pair`, the common-centroid NMOS input pair of the folded-cascode
